@@ -1,0 +1,59 @@
+* cal: start-up search on transistors with the logic in d_cosim, then R*C of both main integrators at the found code
+* Prints (post script benches/cal_post.py): code, rc_err_pct, r1_kohm, c1_pf, r2_kohm, c2_pf, rc1_err_pct,
+* rc2_err_pct, and the replica's held output at each of the five decisions with its margin to both rails.
+* The whole modulator runs (sdm_top, input at zero) so the search sees the product's supply and bias. Beside it,
+* one sdm_int1 and one sdm_int2 with their OTAs off take the same code bus (the loop's banks see the same code):
+* each summing node is held at vcm by a source, the input resistor sees a 0.1 V DC step, and the bank is driven
+* by a 10 mV, 1 MHz sine at the output; R from the DC current, C from the admittance (sdm/calfit.py).
+* The measurement instances are separate devices: under mismatch they take their own draws.
+.param ts=390.625n
+.param fm=1meg
+.include circuit/sdm_core.spice
+.include circuit/sdm_top.spice
+.model sdm_cal_logic d_cosim(simulation="$ROOT/build/cosim/sdm_cal_cosim.so")
+
+Vdd vdd 0 {vdd}
+Vref vrefs 0 0.5
+Rvref vrefs vref 100
+Vinp ap 0 {vdd/2}
+Vinn an 0 {vdd/2}
+Rsp ap vip 1k
+Rsn an vin 1k
+Vclk clks 0 pulse(0 {vdd} 100n 1n 1n {ts/2-1n} {ts})
+Rclk clks clk 50
+Ven ens 0 pwl(0 0 1u 0 1.001u {vdd})
+Ren ens en 1k
+Rovr ovr 0 1k
+Roc4 oc4 0 1k
+Roc3 oc3 0 1k
+Roc2 oc2 0 1k
+Roc1 oc1 0 1k
+Roc0 oc0 0 1k
+Xtop vip vin clk vref en ovr oc4 oc3 oc2 oc1 oc0 q qb ready code4 code3 code2 code1 code0
++ bias_ok filt v1p v1n v2p v2n vdd 0 sdm_top
+
+* measurement instances (OTAs off: en = 0; ib pins to vdd, where the off OTA parks them)
+Vmcm mcm 0 {vdd/2}
+Vmin1 m1in 0 {vdd/2 + 0.1}
+Vh1 m1s 0 {vdd/2}
+Vdrv1 m1drv 0 sin({vdd/2} 10m {fm})
+Xm1 m1in mcm mcm m1drv m1s mcm mcm mcm code4 code3 code2 code1 code0 mcm vdd 0 vdd 0 sdm_int1
+Vmin2 m2in 0 {vdd/2 + 0.1}
+Vh2 m2s 0 {vdd/2}
+Vdrv2 m2drv 0 sin({vdd/2} 10m {fm})
+Xm2 m2in mcm mcm m2drv m2s mcm code4 code3 code2 code1 code0 mcm vdd 0 vdd 0 sdm_int2
+
+.options method=gear reltol=1e-4
+.control
+save v(vdd) v(ready) v(clk) i(vh1) i(vh2) v(m1drv) v(m2drv) v(m1in) v(m2in) v(mcm)
++ v(code4) v(code3) v(code2) v(code1) v(code0) v(xtop.rclk) v(xtop.cmp_cal) v(xtop.xrep.vop) v(xtop.xrep.von)
+tran 1n 30u
+* measurement window: the last 4 us (4 periods of fm), well after ready
+echo "fm 1e6 t0 26e-6 t1 30e-6" > cal_meta.txt
+let dv1 = v(m1in) - v(mcm)
+let dv2 = v(m2in) - v(mcm)
+set wr_singlescale
+set wr_vecnames
+wrdata cal_wave.txt v(vdd) v(ready) v(clk) i(vh1) i(vh2) v(m1drv) v(m2drv) dv1 dv2 v(code4) v(code3) v(code2) v(code1) v(code0) v(xtop.rclk) v(xtop.cmp_cal) v(xtop.xrep.vop) v(xtop.xrep.von)
+.endc
+.end

@@ -1,0 +1,64 @@
+* loop: the whole modulator on transistors, start-up search first, then the bit-stream mean at a DC input
+* Prints (post script benches/loop_post.py): mean_err_pct, power_uw, bits_mean, ones, cpu_s, timepoints.
+* Sequence: supply settled from t = 0 with en = 0; en rises at 1 us; the logic waits for bias_ok, releases its
+* reset through two flops, waits 16 clocks, searches for 25 clocks and raises ready; then 64 settling cycles
+* and 256 measured cycles. The run stops at a fixed time of 380 clocks (148.4 us), which covers that with room.
+.param vin_fs=0
+.param ts=390.625n
+.include circuit/sdm_core.spice
+.include circuit/sdm_top.spice
+.model sdm_cal_logic d_cosim(simulation="$ROOT/build/cosim/sdm_cal_cosim.so")
+
+Vdd vdd 0 {vdd}
+* bench reference: 0.5 V through 100 Ohm of wiring and source impedance
+Vref vrefs 0 0.5
+Rvref vrefs vref 100
+* DC input: differential vin_fs * 0.5 V about vdd/2, each side through the 1 kOhm source of the specification
+Vinp ap 0 {vdd/2 + vin_fs*0.25}
+Vinn an 0 {vdd/2 - vin_fs*0.25}
+Rsp ap vip 1k
+Rsn an vin 1k
+* clock: 2.56 MHz, 1 ns edges, 50 Ohm source; first rising edge at 100 ns
+Vclk clks 0 pulse(0 {vdd} 100n 1n 1n {ts/2-1n} {ts})
+Rclk clks clk 50
+* enable rises at 1 us (1 ns edge, 1 kOhm source); no override
+Ven ens 0 pwl(0 0 1u 0 1.001u {vdd})
+Ren ens en 1k
+Rovr ovr 0 1k
+Roc4 oc4 0 1k
+Roc3 oc3 0 1k
+Roc2 oc2 0 1k
+Roc1 oc1 0 1k
+Roc0 oc0 0 1k
+
+Xtop vip vin clk vref en ovr oc4 oc3 oc2 oc1 oc0 q qb ready code4 code3 code2 code1 code0
++ bias_ok filt v1p v1n v2p v2n vdd 0 sdm_top
+
+.options method=gear reltol=1e-4
+.control
+save v(vdd) v(clk) v(ready) v(q) v(ap) v(an) i(vdd) v(v1p) v(v1n) v(v2p) v(v2n) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 1n 148.4375u
+rusage all > loop_usage.txt
+let vind = v(ap) - v(an)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_wave.txt v(clk) v(ready) v(q) vind i(vdd)
+let vh = v(vdd)[0]/2
+meas tran tready when v(ready)=$&vh rise=1
+let tend = 148u
+meas tran b4 find v(code4) at=$&tend
+meas tran b3 find v(code3) at=$&tend
+meas tran b2 find v(code2) at=$&tend
+meas tran b1 find v(code1) at=$&tend
+meas tran b0 find v(code0) at=$&tend
+let code = 16*(b4 > vh) + 8*(b3 > vh) + 4*(b2 > vh) + 2*(b1 > vh) + (b0 > vh)
+echo "code = $&code"
+let tready_us = tready*1e6
+echo "tready_us = $&tready_us"
+* largest differential integrator outputs over the run (v1 <= 0.37 V and v2 <= 0.2 V planned)
+let v1pk = vecmax(abs(v(v1p) - v(v1n)))
+let v2pk = vecmax(abs(v(v2p) - v(v2n)))
+echo "v1_peak_v = $&v1pk"
+echo "v2_peak_v = $&v2pk"
+.endc
+.end

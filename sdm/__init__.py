@@ -1,0 +1,1 @@
+"""custom-tuned-sigma-delta: measurement and model code of the modulator."""
