@@ -19,6 +19,9 @@ Vinp ap 0 {vdd/2}
 Vinn an 0 {vdd/2}
 Rsp ap vip 1k
 Rsn an vin 1k
+* input pins: pad, ESD and wiring estimate
+Cinp vip 0 0.5p
+Cinn vin 0 0.5p
 Vclk clks 0 pulse(0 {vdd} 100n 1n 1n {ts/2-1n} {ts})
 Rclk clks clk 50
 Ven ens 0 pwl(0 0 1u 0 1.001u {vdd})
@@ -43,11 +46,11 @@ Vh2 m2s 0 {vdd/2}
 Vdrv2 m2drv 0 sin({vdd/2} 10m {fm})
 Xm2 m2in mcm mcm m2drv m2s mcm code4 code3 code2 code1 code0 mcm vdd 0 vdd 0 sdm_int2
 
-.options method=gear reltol=1e-4
+.options method=gear
 .control
 save v(vdd) v(ready) v(clk) i(vh1) i(vh2) v(m1drv) v(m2drv) v(m1in) v(m2in) v(mcm)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(xtop.rclk) v(xtop.cmp_cal) v(xtop.xrep.vop) v(xtop.xrep.von)
-tran 1n 30u
+tran 10n 30u 0 10n
 * measurement window: the last 4 us (4 periods of fm), well after ready
 echo "fm 1e6 t0 26e-6 t1 30e-6" > cal_meta.txt
 let dv1 = v(m1in) - v(mcm)

@@ -18,6 +18,9 @@ Vinp ap 0 {vdd/2 + vin_fs*0.25}
 Vinn an 0 {vdd/2 - vin_fs*0.25}
 Rsp ap vip 1k
 Rsn an vin 1k
+* input pins: pad, ESD and wiring estimate
+Cinp vip 0 0.5p
+Cinn vin 0 0.5p
 * clock: 2.56 MHz, 1 ns edges, 50 Ohm source; first rising edge at 100 ns
 Vclk clks 0 pulse(0 {vdd} 100n 1n 1n {ts/2-1n} {ts})
 Rclk clks clk 50
@@ -34,10 +37,10 @@ Roc0 oc0 0 1k
 Xtop vip vin clk vref en ovr oc4 oc3 oc2 oc1 oc0 q qb ready code4 code3 code2 code1 code0
 + bias_ok filt v1p v1n v2p v2n vdd 0 sdm_top
 
-.options method=gear reltol=1e-4
+.options method=gear
 .control
 save v(vdd) v(clk) v(ready) v(q) v(ap) v(an) i(vdd) v(v1p) v(v1n) v(v2p) v(v2n) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 1n 148.4375u
+tran 10n 148.4375u 0 10n
 rusage all > loop_usage.txt
 let vind = v(ap) - v(an)
 set wr_singlescale
@@ -51,7 +54,7 @@ meas tran b3 find v(code3) at=$&tend
 meas tran b2 find v(code2) at=$&tend
 meas tran b1 find v(code1) at=$&tend
 meas tran b0 find v(code0) at=$&tend
-let code = 16*(b4 > vh) + 8*(b3 > vh) + 4*(b2 > vh) + 2*(b1 > vh) + (b0 > vh)
+let code = 16*(b4 gt vh) + 8*(b3 gt vh) + 4*(b2 gt vh) + 2*(b1 gt vh) + (b0 gt vh)
 echo "code = $&code"
 let tready_us = tready*1e6
 echo "tready_us = $&tready_us"

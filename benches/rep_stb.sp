@@ -1,0 +1,121 @@
+rep_stb: OTAr loop gain in the closed replica integrator, double injection (Tian), DM and CM
+* The replica is built from its own parts (sdm_rep_ctl, sdm_rep_ota, sdm_rep_net, sdm_rep_cmp, as in sdm_rep) with
+* the loop opened at the two OTA outputs: a voltage source (a -> b) and a current source into b on each side.
+* Run 1: voltage injection, run 2: current injection; T = (Tv*Ti - 1)/(Tv + Ti + 2) (Middlebrook/Tian), with
+* Tv = -v(a)/v(b) and Ti = -i(a->b)/(i(a->b) + Ii). DM: the two sides driven in antiphase, CM: in phase.
+* Configuration: the hold phase of a search step (rst = int = 0: Rr parked, gates on the summing nodes), the Cr
+* bank at .param code, the comparator (reset, its state between decisions) as load. The operating point comes
+* from bench-only DC feedback: a 1e12 H inductor from each summing node to its opposite output less (vdd/2 - 0.25 V),
+* so the summing nodes sit at vref/2 as in a search step; it is open above a few mHz (the integrator has no DC
+* path of its own) and the sweep starts at 100 Hz. In the window Rr (400 kOhm) also loads each summing node; at the
+* loop's unity gain it is three decades above the impedance of Cr, so the hold phase stands for both.
+* Figures: pm_deg, ugf_mhz (DM), dc_gain_db (DM loop gain at 100 Hz: OTA gain times the capacitive feedback
+* factor), cm_pm_deg, cm_ugf_mhz.
+.param code = 0
+.param dv = 1
+.param di = 0
+.param sdir = -1
+Vdd vdd 0 {vdd}
+Vref vref0 0 0.5
+Rrefs vref0 vref 10
+* bench bias until sdm_ref is instantiated: vcm and a 2.5 uA NMOS mirror sink on ibr
+Vcm0 vcm0 0 {vdd/2}
+Rcm0 vcm0 vcm 50k
+Ccm0 vcm 0 10p
+Ibb vdd nsk 2.5u
+XSK1 nsk nsk 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XSK2 ibr nsk 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+Vc4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+Vc3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vc2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vc1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vc0 code0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+Vrst rst 0 0
+Vint int 0 0
+Vck cmpclk 0 0
+Ven en 0 {vdd}
+XCTL rst int cmpclk en code4 code3 code2 code1 code0 rstl rstb s1on s1onb intd intdb s5on s5onb ckg enl enb
++ c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd 0 sdm_rep_ctl
+XOTA gp gn oap oan vcms vcm ibr enl enb vdd 0 sdm_rep_ota
+XNET vref sp sn gp gn vop von vcms rstl rstb s1on s1onb intd intdb s5on s5onb enl
++ c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd 0 sdm_rep_net
+XCMP vop von ckg cmp_cal vdd 0 sdm_rep_cmp
+Ccal cmp_cal 0 10f
+* the cell itself, held off (en = 0, inputs low, ibr open): the deck names sdm_rep so that its file, which
+* carries the parts above, is supplied; it draws only leakage and touches no net of the loop
+XOFF 0 0 0 0 0 0 0 0 0 0 xoff_cal xoff_ibr 0 vdd 0 sdm_rep
+* wire/load estimate: Cr bottom plates and wiring on the outputs, wiring on the summing nodes
+Cbop vop 0 130f
+Cbon von 0 130f
+Cwsp sp 0 20f
+Cwsn sn 0 20f
+* loop break (a = OTA output, b = network)
+Vip vop oap dc 0 ac {dv}
+Vin von oan dc 0 ac {dv*sdir}
+Iip 0 vop dc 0 ac {di}
+Iin 0 von dc 0 ac {di*sdir}
+* bench-only DC feedback (open in the sweep): sp to von - (vdd/2 - 0.25 V), sn to vop - (vdd/2 - 0.25 V)
+Efp efp 0 von 0 1
+Vsp efp efp2 {vdd/2-0.25}
+Lfp efp2 sp 1e12
+Efn efn 0 vop 0 1
+Vsn efn efn2 {vdd/2-0.25}
+Lfn efn2 sn 1e12
+.control
+save v(vop) v(von) v(oap) v(oan) i(Vip) i(Vin) v(sp) v(sn)
+op
+let vop0 = v(vop)
+let von0 = v(von)
+let vsp0 = v(sp)
+echo "op_vop = $&vop0"
+echo "op_von = $&von0"
+echo "op_sp = $&vsp0"
+* DM: voltage injection, then current injection
+alterparam dv = 1
+alterparam di = 0
+alterparam sdir = -1
+reset
+ac dec 40 100 3e9
+let tvd = -(v(oap) - v(oan))/(v(vop) - v(von))
+alterparam dv = 0
+alterparam di = 1
+reset
+ac dec 40 100 3e9
+let iabd = -(ac2.i(Vip) - ac2.i(Vin))/2
+let tid = -iabd/(iabd + 1)
+let td = (ac1.tvd*tid - 1)/(ac1.tvd + tid + 2)
+* CM
+alterparam dv = 1
+alterparam di = 0
+alterparam sdir = 1
+reset
+ac dec 40 100 3e9
+let tvc = -(v(oap) + v(oan))/(v(vop) + v(von))
+alterparam dv = 0
+alterparam di = 1
+reset
+ac dec 40 100 3e9
+let iabc = -(ac4.i(Vip) + ac4.i(Vin))/2
+let tic = -iabc/(iabc + 1)
+let tc = (ac3.tvc*tic - 1)/(ac3.tvc + tic + 2)
+setplot ac4
+let tdm = db(ac2.td)
+let tcm = db(tc)
+let ph_d = 180/pi*cph(ac2.td)
+let ph_c = 180/pi*cph(tc)
+meas ac ugf when tdm = 0 fall = 1
+meas ac phu find ph_d when tdm = 0 fall = 1
+meas ac g0 find tdm at = 100
+meas ac ugfc when tcm = 0 fall = 1
+meas ac phuc find ph_c when tcm = 0 fall = 1
+let pm_deg = 180 + phu
+let cm_pm_deg = 180 + phuc
+let ugf_mhz = ugf/1e6
+let ugfc_mhz = ugfc/1e6
+echo "pm_deg = $&pm_deg"
+echo "cm_pm_deg = $&cm_pm_deg"
+echo "ugf_mhz = $&ugf_mhz"
+echo "cm_ugf_mhz = $&ugfc_mhz"
+echo "dc_gain_db = $&g0"
+.endc
+.end
