@@ -37,10 +37,20 @@ Roc0 oc0 0 1k
 Xtop vip vin clk vref en ovr oc4 oc3 oc2 oc1 oc0 q qb ready code4 code3 code2 code1 code0
 + bias_ok filt v1p v1n v2p v2n vdd 0 sdm_top
 
+* gear integration, 5 ns largest step; see doc/notes/timestep-too-small-at-clock-edges.md
 .options method=gear
 .control
 save v(vdd) v(clk) v(ready) v(q) v(ap) v(an) i(vdd) v(v1p) v(v1n) v(v2p) v(v2n) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 10n 148.4375u 0 10n
+tran 5n 148.4375u 0 5n
+* A run that stops short ("timestep too small" at a clock edge) is run once more with first-order gear;
+* the log says so. A second stop leaves the tables short, and the post script then fails the run.
+let tlast = time[length(time)-1]
+if tlast < 148.4375u*0.999
+  echo "loop: the transient stopped at $&tlast s; rerun with maxord=1"
+  echo "$&tlast" > loop_retry.txt
+  option maxord=1
+  tran 5n 148.4375u 0 5n
+end
 rusage all > loop_usage.txt
 let vind = v(ap) - v(an)
 set wr_singlescale
