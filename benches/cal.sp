@@ -51,18 +51,9 @@ Xm2 m2in mcm mcm m2drv m2s mcm code4 code3 code2 code1 code0 mcm vdd 0 vdd 0 sdm
 .control
 save v(vdd) v(ready) v(clk) i(vh1) i(vh2) v(m1drv) v(m2drv) v(m1in) v(m2in) v(mcm)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(xtop.rclk) v(xtop.cmp_cal) v(xtop.xrep.vop) v(xtop.xrep.von)
-tran 5n 30u 0 5n
-* A run that stops short ("timestep too small" at a clock edge) is run once more with first-order gear;
-* the log says so. A second stop leaves the tables short, and the post script then fails the run.
-let tlast = time[length(time)-1]
-if tlast < 30u*0.999
-  echo "cal: the transient stopped at $&tlast s; rerun with maxord=1"
-  echo "$&tlast" > cal_retry.txt
-  option maxord=1
-  tran 5n 30u 0 5n
-end
+tran 5n 40u 0 5n
 * measurement window: the last 4 us (4 periods of fm), well after ready
-echo "fm 1e6 t0 26e-6 t1 30e-6" > cal_meta.txt
+echo "fm 1e6 t0 36e-6 t1 40e-6" > cal_meta.txt
 let dv1 = v(m1in) - v(mcm)
 let dv2 = v(m2in) - v(mcm)
 set wr_singlescale

@@ -25,10 +25,6 @@ def read_meta(path):
         raise CalError(f"{path}: {e}") from e
 
 
-def retried(run_dir):
-    """1 when the deck had to rerun its transient (it writes cal_retry.txt), else 0."""
-    return 1 if os.path.exists(os.path.join(run_dir, "cal_retry.txt")) else 0
-
 
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
@@ -78,7 +74,6 @@ def main():
     print(f"r2_kohm = {r2 / 1e3:.4f}")
     print(f"c2_pf = {c2 * 1e12:.5f}")
     print(f"ready_us = {ready[0] * 1e6:.4f}")
-    print(f"retried = {retried(run_dir)}")
     for k, h in enumerate(held, start=1):
         print(f"held{k}_mv = {h * 1e3:.3f}")
     print(f"held_rail_margin_v = {min(margins):.4f}")

@@ -2,7 +2,7 @@
 * Prints (post script benches/loop_post.py): mean_err_pct, power_uw, bits_mean, ones, cpu_s, timepoints.
 * Sequence: supply settled from t = 0 with en = 0; en rises at 1 us; the logic waits for bias_ok, releases its
 * reset through two flops, waits 16 clocks, searches for 25 clocks and raises ready; then 64 settling cycles
-* and 256 measured cycles. The run stops at a fixed time of 380 clocks (148.4 us), which covers that with room.
+* and 256 measured cycles. The run stops at a fixed time of 420 clocks (164.06 us), which covers that with room.
 .param vin_fs=0
 .param ts=390.625n
 .include circuit/sdm_core.spice
@@ -41,16 +41,7 @@ Xtop vip vin clk vref en ovr oc4 oc3 oc2 oc1 oc0 q qb ready code4 code3 code2 co
 .options method=gear
 .control
 save v(vdd) v(clk) v(ready) v(q) v(ap) v(an) i(vdd) v(v1p) v(v1n) v(v2p) v(v2n) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 5n 148.4375u 0 5n
-* A run that stops short ("timestep too small" at a clock edge) is run once more with first-order gear;
-* the log says so. A second stop leaves the tables short, and the post script then fails the run.
-let tlast = time[length(time)-1]
-if tlast < 148.4375u*0.999
-  echo "loop: the transient stopped at $&tlast s; rerun with maxord=1"
-  echo "$&tlast" > loop_retry.txt
-  option maxord=1
-  tran 5n 148.4375u 0 5n
-end
+tran 5n 164.0625u 0 5n
 rusage all > loop_usage.txt
 let vind = v(ap) - v(an)
 set wr_singlescale
@@ -58,7 +49,7 @@ set wr_vecnames
 wrdata loop_wave.txt v(clk) v(ready) v(q) vind i(vdd)
 let vh = v(vdd)[0]/2
 meas tran tready when v(ready)=$&vh rise=1
-let tend = 148u
+let tend = 164u
 meas tran b4 find v(code4) at=$&tend
 meas tran b3 find v(code3) at=$&tend
 meas tran b2 find v(code2) at=$&tend

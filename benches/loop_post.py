@@ -34,10 +34,6 @@ def read_usage(path):
     return out
 
 
-def retried(run_dir):
-    """1 when the deck had to rerun its transient (it writes loop_retry.txt), else 0."""
-    return 1 if os.path.exists(os.path.join(run_dir, "loop_retry.txt")) else 0
-
 
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
@@ -63,7 +59,6 @@ def main():
     print(f"ones = {ones}")
     print(f"mean_err_pct = {mean_err_pct(bits, vin):.5f}")
     print(f"power_uw = {power:.3f}")
-    print(f"retried = {retried(run_dir)}")
     usage = read_usage(os.path.join(run_dir, "loop_usage.txt"))
     for key, name in (("cpu_s", "cpu_s"), ("timepoints", "timepoints")):
         if key not in usage:

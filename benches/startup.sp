@@ -44,15 +44,6 @@ save v(vdd) v(ready) v(bias_ok) v(xtop.rrst) v(v1p) v(v1n) v(v2p) v(v2n)
 + v(xtop.xcore.xref.si1) v(xtop.xcore.xref.si2) v(xtop.xcore.xref.snr1)
 + v(xtop.xcore.xdac.t1r) v(xtop.xcore.xdac.t2r) v(xtop.xcore.xdac.p1pr) v(xtop.xcore.xdac.p2pr)
 tran 5n 50u 0 5n
-* A run that stops short ("timestep too small" at a clock edge) is run once more with first-order gear;
-* the log says so. A second stop leaves the tables short, and the post script then fails the run.
-let tlast = time[length(time)-1]
-if tlast < 50u*0.999
-  echo "startup: the transient stopped at $&tlast s; rerun with maxord=1"
-  echo "$&tlast" > startup_retry.txt
-  option maxord=1
-  tran 5n 50u 0 5n
-end
 echo "tramp 10e-6 clock 390.625e-9" > startup_meta.txt
 let ib1 = v(xtop.xcore.xref.si1)
 let ib2 = v(xtop.xcore.xref.si2)

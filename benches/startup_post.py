@@ -17,10 +17,6 @@ CURRENTS = ("ib1", "ib2", "iref", "idac1n", "idac2n", "idac1p", "idac2p")
 COMMON_MODES = ("cm1", "cm2")
 
 
-def retried(run_dir):
-    """1 when the deck had to rerun its transient (it writes startup_retry.txt), else 0."""
-    return 1 if os.path.exists(os.path.join(run_dir, "startup_retry.txt")) else 0
-
 
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
@@ -50,7 +46,6 @@ def main():
         return 1
     settle = max(times.values())
     print(f"settle_us = {settle * 1e6:.4f}")
-    print(f"retried = {retried(run_dir)}")
     for name, v in times.items():
         print(f"settle_{name}_us = {v * 1e6:.4f}")
     print(f"bias_ok_us = {(bias_ok[0] - tramp) * 1e6:.4f}")

@@ -2,18 +2,24 @@
 * DAC1: NMOS tail 2*I1 = 4.95 uA steered by an NMOS switch pair (q = 1 -> s1p), PMOS I1 = 2.475 uA into each of
 *       s1p and s1n. So q = 1 pulls net I1 out of s1p and pushes I1 into s1n.
 * DAC2: the same with I2 = 0.293 uA into s2p/s2n.
-* Every current source: rppd degeneration, main device (>= 1500 um2 gate, for 1/f), cascode. NMOS degeneration
-* 0.2 V, PMOS 0.25 V (sdm_ref carries replica diodes of exactly these geometries: nb1/nb2/pb1/pb2 are their
-* filtered gate voltages). ncas/pcas: wide-swing cascode gate biases made in sdm_ref (added ports).
+* Every current source: rppd degeneration, main device, cascode. NMOS degeneration 0.2 V, PMOS 0.25 V (sdm_ref
+* carries replica diodes of exactly these L, densities and degenerations: nb1/nb2/pb1/pb2 are their gate lines).
+* ncas/pcas: wide-swing cascode gate biases made in sdm_ref (added ports).
+* Gate areas: DAC1 tail 1600 um2 (its noise is differential); DAC1 PMOS 400 um2 and DAC2 53 um2 each. In noise1
+* (tt, 70 C) the degeneration resistors' thermal noise dominates these sources: at 1600 um2 a DAC1 PMOS showed
+* 1.05 uV of flicker against 2.5 uV of channel and 4.8 uV of resistor noise; at 400 um2 the DAC1 PMOS group reads
+* 8.3 uV (8.0 uV at 1600 um2), and DAC2 (after the first integrator's gain) < 0.01 uV. The smaller gates cut the
+* pb1/pb2/nb2 line capacitance and gate leakage, which set the lines' start-up time and their leakage shift.
 * Headroom at ss_1v08_0c, summing node 0.54 V: NMOS 0.2 (R) + ~0.13 (main) + ~0.1 (cascode) + ~0.03 (switch);
 * PMOS 0.25 (R) + ~0.13 (main) + ~0.1 (cascode) from 1.08 V leaves >= 0.06 V.
 .subckt sdm_dac q qb s1p s1n s2p s2n nb1 pb1 nb2 pb2 ncas pcas vdd vss
 * ---------------- DAC1 ----------------
 * NMOS tail 4.95 uA: 0.2 V / 4.95 uA = 40.4 kOhm (155 squares of 260 Ohm), w=1 u, 2 segments
 XR1T t1r vss vss rppd w=1e-6 l=77.84e-6 b=1
-* tail main: W/L = 4 at L = 20 u puts it in weak inversion (Vgs ~0.28 V); 1600 um2 for 1/f
+* tail main: W/L = 4 at L = 20 u puts it in weak inversion (Vgs ~0.28 V); 1600 um2 for 1/f (the tail's noise
+* reaches the input 1:1, all of it steered to one side)
 XM1T t1c nb1 t1r vss sg13_lv_nmos w=80e-6 l=20e-6 ng=8 as=12e-12 ad=12e-12 ps=97e-6 pd=97e-6
-* tail cascode: 0.25 uA/um density, same as its bias diode in sdm_ref (W = 2.5 u at 0.62 uA)
+* tail cascode: 0.25 uA/um density, same as its bias diode in sdm_ref
 XM1C t1s ncas t1c vss sg13_lv_nmos w=20e-6 l=1e-6 ng=4 as=3e-12 ad=3e-12 ps=25e-6 pd=25e-6
 * steering switches: gate swing 0/vdd; 4 u / 0.13 u keeps the drop ~50 mV at ss_1v08_0c (body effect at 0.49 V source)
 * so the tail cascode stays saturated; still small enough for sub-ns switching
@@ -22,7 +28,8 @@ XM1SN s1n qb t1s vss sg13_lv_nmos w=4e-6 l=0.13e-6 ng=2 as=0.8e-12 ad=0.8e-12 ps
 * PMOS sources 2.475 uA each: 0.25 V / 2.475 uA = 101 kOhm (388 squares), w=1 u, 4 segments
 XR1PP vdd p1pr vss rppd w=1e-6 l=97.14e-6 b=3
 XR1PN vdd p1nr vss rppd w=1e-6 l=97.14e-6 b=3
-* PMOS main: W/L = 4 at L = 20 u (weak inversion, Vsg ~0.46 V); 1600 um2 for 1/f
+* PMOS main: W/L = 4 at L = 10 u (weak inversion, Vsg ~0.46 V), 400 um2: a quarter of the first cut's gate, for a
+* 4x lighter pb1 line (start-up) and 4x less gate leakage on it (dacfilt at ff_1v32_70c); +0.3 uV of noise1
 XM1PP p1pc pb1 p1pr vdd sg13_lv_pmos w=40e-6 l=10e-6 ng=4 as=6e-12 ad=6e-12 ps=45e-6 pd=45e-6
 XM1PN p1nc pb1 p1nr vdd sg13_lv_pmos w=40e-6 l=10e-6 ng=4 as=6e-12 ad=6e-12 ps=45e-6 pd=45e-6
 * PMOS cascodes: 0.062 uA/um, same density as the pcas diode in sdm_ref
@@ -31,7 +38,8 @@ XM1CN s1n pcas p1nc vdd sg13_lv_pmos w=40e-6 l=1e-6 ng=4 as=6e-12 ad=6e-12 ps=45
 * ---------------- DAC2 (I2/I1 = 0.1184) ----------------
 * NMOS tail 0.586 uA: 0.2 V -> 341 kOhm (1312 squares), w=0.5 u, 8 segments
 XR2T t2r vss vss rppd w=0.5e-6 l=83.24e-6 b=7
-* tail main: W/L = 4 * 0.1184 = 0.4737 at L = 60 u, 1704 um2 for 1/f
+* tail main: W/L = 4 * 0.1184 = 0.474 at L = 10.55 u, 53 um2 (1/32 of the first cut's 1704 um2: DAC2's noise enters
+* after the first integrator's gain; the light nb2 line settles in a few us)
 XM2T t2c nb2 t2r vss sg13_lv_nmos w=5e-6 l=10.55e-6 ng=1 as=1.5e-12 ad=1.5e-12 ps=10.6e-6 pd=10.6e-6
 * cascode at the same 0.25 uA/um density as DAC1's
 XM2C t2s ncas t2c vss sg13_lv_nmos w=2.36e-6 l=1e-6 ng=1 as=0.7e-12 ad=0.7e-12 ps=5.3e-6 pd=5.3e-6
@@ -41,7 +49,7 @@ XM2SN s2n qb t2s vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 
 * PMOS sources 0.293 uA each: 0.25 V -> 853 kOhm (3281 squares), w=0.5 u, 16 segments
 XR2PP vdd p2pr vss rppd w=0.5e-6 l=104.23e-6 b=15
 XR2PN vdd p2nr vss rppd w=0.5e-6 l=104.23e-6 b=15
-* PMOS main: W/L = 0.4737 at L = 60 u, 1704 um2 for 1/f
+* PMOS main: W/L = 0.474 at L = 10.55 u, 53 um2 (as the tail: the pb2 line went from 59 us to < 12 us of settling)
 XM2PP p2pc pb2 p2pr vdd sg13_lv_pmos w=5e-6 l=10.55e-6 ng=1 as=1.5e-12 ad=1.5e-12 ps=10.6e-6 pd=10.6e-6
 XM2PN p2nc pb2 p2nr vdd sg13_lv_pmos w=5e-6 l=10.55e-6 ng=1 as=1.5e-12 ad=1.5e-12 ps=10.6e-6 pd=10.6e-6
 * PMOS cascodes at 0.062 uA/um, as DAC1's

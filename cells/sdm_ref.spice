@@ -1,21 +1,32 @@
 * sdm_ref: reference current, DAC gate lines, OTA bias sinks, vcm and bias_ok.
 * V-to-I: a two-stage amplifier (NMOS pair, tail from an rppd bias, not self-biased) drives the gates (pg) of a
 * degenerated PMOS mirror directly; the first PMOS (MP0) feeds Rref and the loop holds that node (x) at vref:
-* Iref = vref/Rref = 0.5 V / 50.5 kOhm = 9.9 uA. Every PMOS of the mirror has 0.25 V of rppd degeneration.
-* Branches of the mirror feed replica diodes of the DAC devices (same geometry and degeneration as in sdm_dac):
-* nr1 -> nb1, nr2 -> nb2, pr1 -> pb1, pr2 -> pb2, each through a MOS pseudo-resistor with a MIM to its rail,
-* bypassed by a switch while filt = 0. The pseudo-resistors are kept moderate (40..60 kOhm on pb, 0.3..0.6 MOhm
-* on nb) because the kit's lv gate leakage on the >= 1500 um2 DAC gates is 0.1..7 nA a line: a 5 Hz corner would
-* need ~6 GOhm with 5 pF and would move the DAC currents by volts' worth of gate drive. See dacfilt. ncas/pcas: wide-swing cascode gate biases for sdm_dac (added ports).
-* ib1/ib2/ibr: degenerated NMOS sinks of 2.475 uA from the nr1 line. vcm = vdd/2 from an rppd string with MIM
-* decoupling; a tap at 20/42 vdd checks the supply. bias_ok = en & (Iref > 80 %) & (vdd > ~1.05 V).
+* Iref = vref/Rref = 0.5 V / 50.5 kOhm = 9.9 uA. Every PMOS of the mirror has 0.35 V of rppd degeneration.
+* Branches of the mirror feed replica diodes of the DAC devices (same L, density and degeneration as in sdm_dac):
+* nb1 (DAC1 tail replica) is the DAC1 tail gate line itself; nr2 -> nb2, pr1 -> pb1, pr2 -> pb2 each through a
+* MOS pseudo-resistor with a MIM to its rail, bypassed by a switch while filt = 0.
+* Noise (noise1, tt 70 C): DAC1's whole tail is steered to one summing node, so the relative noise of the nb1
+* chain (amplifier, Rref, MP0, MP1, the nb1 replica) reaches the input 1:1 on 0.5 V: each stage's resistor adds
+* 4kT/(V_R*I) to the tail's relative noise power, and the amplifier's input noise appears 1:1. The pb lines' noise
+* is common to both DAC PMOS sources and cancels. A gate-line RC filter cannot help in band: its corner would have
+* to sit below 20 Hz, and the kit's gate leakage on the DAC gates (up to ~7 nA on pb1 at ff_1v32_70c with the
+* former 1600 um2 gates) bounds R to ~1 mV/I_leak (~0.15 MOhm), which would need ~50 nF of MIM. A series R below
+* that only adds its own 4kTR (the former 0.3-0.6 MOhm nb1 pseudo-resistor gave 18.8 uV of input noise), so nb1
+* has none: the replica's own impedance (~60 kOhm) with its MIM and the DAC gate is the line's only filter.
+* Start-up: while filt = 0 a booster (7 more copies of the pb1 replica and of its sink) drives pb1 with 8x the
+* current and 1/8 of the source impedance; it is parked (gates at the off rail) when filt = 1.
+* ncas/pcas: wide-swing cascode gate biases for sdm_dac (added ports).
+* ib1/ib2/ibr: degenerated NMOS sinks of 2.475 uA from the nb1 line (ibr only while filt = 0, the search).
+* vcm = vdd/2 from an rppd string with MIM decoupling; a tap at 20/42 vdd checks the supply.
+* bias_ok = en & (Iref > 80 %) & (vdd > ~1.05 V).
+* Supply current (filt = 1, ib outputs excluded): 19.7 uA at tt.
 .subckt sdm_ref vref en filt ib1 ib2 ibr nb1 pb1 nb2 pb2 ncas pcas vcm bias_ok vdd vss
 * ---------------- control inverters (each digital pin drives a local inverter) ----------------
 XMI1P enb en vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XMI1N enb en vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 XMI2P enl enb vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XMI2N enl enb vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
-* filter control: byn = 1 (to the NMOS bypass switches) while filt = 0 or en = 0
+* filter control: byn = 1 (to the NMOS bypass switches and the booster) while filt = 0 or en = 0
 XMI3P fb filt vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XMI3N fb filt vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 * byn = fb | enb  (NOR + inverter)
@@ -28,119 +39,143 @@ XMI4N byn nor1 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e
 * ---------------- amplifier bias: rppd from vdd (not self-biased) ----------------
 * PMOS switch: on while en = 1
 XMBS bsw enb vdd vdd sg13_lv_pmos w=2e-6 l=0.13e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-* 850 kOhm: ~1 uA at 1.2 V ((vdd - Vgs)/R), 0.8..1.3 uA over supply and corners
-XRB bsw nbias vss rppd w=0.5e-6 l=103.86e-6 b=15
-* bias diode, W/L = 1 at L = 4 u (weak inversion, Vgs ~0.3 V)
+* 1.7 MOhm: 0.57 uA at tt ((vdd - Vgs)/R), 0.43..0.74 uA over supply and corners; half the former 1 uA, so that
+* the current goes to the nb1 replica instead
+XRB bsw nbias vss rppd w=0.5e-6 l=103.86e-6 b=31
+* bias diode, W/L = 1 at L = 4 u (weak inversion, Vgs ~0.23 V)
 XMB0 nbias nbias vss vss sg13_lv_nmos w=4e-6 l=4e-6 ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
 * pulls the bias line low while en = 0
 XMBO nbias enb vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 * ---------------- V-to-I amplifier: two stages, Miller-compensated ----------------
 * Two stages because the lv NMOS has an intrinsic gain of only ~30-50 in weak inversion (halo DITS), so a one-stage
-* NMOS-pair amplifier gave 38 dB of loop gain; two stages give > 70 dB. No room for cascodes at ss_1v08_0c
-* (pg sits at ~0.33 V there).
-* stage-1 tail 0.6 uA (W ratio 2.4/4 to the bias diode)
-XMAT at nbias vss vss sg13_lv_nmos w=2.4e-6 l=4e-6 ng=1 as=0.72e-12 ad=0.72e-12 ps=5.7e-6 pd=5.7e-6
-* input pair: 200 um2 each (low 1/f), W/L = 0.5 so Vgs ~0.3 V keeps the tail node near 0.2 V; its gate cap (1.4 pF
-* on x) sets the x pole with Rref near 2 MHz
+* NMOS-pair amplifier gave 38 dB of loop gain; two stages give 63-67 dB with the 0.35 V mirror degeneration. No room
+* for cascodes at ss_1v08_0c. Its input noise reaches the modulator input 1:1 (15 uV of noise1 at tt 70 C).
+* stage-1 tail 1.3 uA at tt (set by simulation: W = 7.1 u gives 2.3x the bias diode's current at L = 4 u): twice
+* the former 0.6 uA, for sqrt(2) less thermal noise of the pair and loads
+XMAT at nbias vss vss sg13_lv_nmos w=7.1e-6 l=4e-6 ng=1 as=2.1e-12 ad=2.1e-12 ps=14.8e-6 pd=14.8e-6
+* input pair: 200 um2 each (low 1/f; larger adds gate-current shot noise and x-node capacitance), W/L = 0.5 so Vgs
+* ~0.3 V keeps the tail node near 0.2 V; its gate cap (1.4 pF on x) sets the x pole with Rref near 2 MHz
 XMA1 o1 x at vss sg13_lv_nmos w=10e-6 l=20e-6 ng=1 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
 XMA2 da vref at vss sg13_lv_nmos w=10e-6 l=20e-6 ng=1 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
-* PMOS mirror load (diode on the vref side), 100 um2 each, L = 10 u for a good PMOS ro
+* PMOS mirror load (diode on the vref side), 100 um2 each, L = 10 u; L = 20 u at W/L = 0.25 cut their noise by a
+* quarter but left MA5 (density-matched) in moderate inversion and the loop at 24-27 deg of phase margin
 XMA3 da da vdd vdd sg13_lv_pmos w=10e-6 l=10e-6 ng=1 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
 XMA4 o1 da vdd vdd sg13_lv_pmos w=10e-6 l=10e-6 ng=1 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
-* stage 2: PMOS common source at 1 uA, 10/3 x the density-matched size of MA3 (no systematic offset)
-XMA5 pg o1 vdd vdd sg13_lv_pmos w=33e-6 l=10e-6 ng=3 as=5e-12 ad=5e-12 ps=40e-6 pd=40e-6
-* stage-2 load: 1 uA sink, 1:1 with the bias diode
-XMA6 pg nbias vss vss sg13_lv_nmos w=4e-6 l=4e-6 ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
-* Miller capacitor 4 pF (UGF ~ gm1*1.75/(2 pi Cm) ~ 0.4 MHz; small enough that pg slews 0.8 V in ~5 us at start-up) with a nulling rppd of 80 kOhm (> 1/gm5 = 36 kOhm:
-* the zero goes to the left half plane)
+* stage 2: PMOS common source at 1.1 uA, 1.65 x MA3 for the same density as MA3 at 0.65 uA (no systematic offset)
+XMA5 pg o1 vdd vdd sg13_lv_pmos w=16.5e-6 l=10e-6 ng=2 as=2.5e-12 ad=2.5e-12 ps=20e-6 pd=20e-6
+* stage-2 load: 1.1 uA sink from the bias diode (W = 6 u, set by simulation)
+XMA6 pg nbias vss vss sg13_lv_nmos w=6e-6 l=4e-6 ng=1 as=1.8e-12 ad=1.8e-12 ps=13.2e-6 pd=13.2e-6
+* Miller capacitor 6 pF with a 99 kOhm nulling rppd (zero in the left half plane): phase margin 59-65 deg over the
+* corners (ref_stb) with the larger (L = 4 u) mirror gates on pg; 8 pF gave 71-75 deg but Iref 1 us later at
+* start-up, 5 pF 50 deg at ff_1v32_70c; the margin is steep in Rz (at 6 pF and the 0.25 V mirror: 40 kOhm 13 deg,
+* 160 kOhm 11 deg), so Rz stays near 100 kOhm
 XCM o1 cz cap_cmim w=63.2e-6 l=63.2e-6
-XRZ cz pg vss rppd w=0.5e-6 l=38.81e-6 b=3
+XRZ cz pg vss rppd w=0.5e-6 l=48.51e-6 b=3
 * o1 to vdd while en = 0 (stage 2 off)
 XMO1 o1 enl vdd vdd sg13_lv_pmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 * pg to vdd while en = 0 (all PMOS branches off)
 XMPO pg enl vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
-* ---------------- PMOS mirror: L = 2 u family, 9.9 uA per 64 u of width, 0.25 V degeneration ----------------
-* MP0 feeds Rref: 25.25 kOhm = 0.25 V / 9.9 uA
-XR0 vdd sp0 vss rppd w=1e-6 l=48.41e-6 b=1
+* ---------------- PMOS mirror: L = 4 u family, 9.9 uA per 128 u of width, 0.35 V degeneration ----------------
+* L = 4 u (4x the former gate area at L = 2 u) for 1/f: MP1's flicker was the largest single share (22 uV); L = 6 u
+* gained 0.9 uV more but cost 6 deg of margin and 4 us of start-up at ss. 0.35 V of degeneration (was 0.25 V): the
+* resistors' relative noise falls as 1/sqrt(V_R) and the mirrors' 1/f as 1/V_R; headroom at ss_1v08_0c: x = 0.5 V
+* leaves Vsd >= 0.2 V, pg sits near 0.25 V.
+* MP0 feeds Rref: 35.35 kOhm = 0.35 V / 9.9 uA
+XR0 vdd sp0 vss rppd w=1e-6 l=67.77e-6 b=1
 XMP0 x pg sp0 vdd sg13_lv_pmos w=128e-6 l=4e-6 ng=16 as=19e-12 ad=19e-12 ps=146e-6 pd=146e-6
 * Rref = 50.5 kOhm = (Rin + Rs)/2
 XRREF x vss vss rppd w=1e-6 l=97.46e-6 b=1
-* MP1: 1.2375 uA (Iref/8) to the nr1 replica; 202 kOhm
-XR1 vdd sp1 vss rppd w=1e-6 l=98.83e-6 b=3
-XMP1 nr1 pg sp1 vdd sg13_lv_pmos w=32e-6 l=4e-6 ng=4 as=4.8e-12 ad=4.8e-12 ps=37e-6 pd=37e-6
-* MP2: 0.586 uA (= 2*I2, Iref*3.79/64) to the nr2 replica; 426.6 kOhm
-XR2 vdd sp2 vss rppd w=0.5e-6 l=104.15e-6 b=7
+* MP1: 3.71 uA (3/8 Iref) to the nb1 replica; 94.3 kOhm. 3x the former 1.24 uA: the nb1 chain's thermal noise
+* falls as 1/sqrt(I)
+XR1 vdd sp1 vss rppd w=1e-6 l=90.35e-6 b=3
+XMP1 nb1 pg sp1 vdd sg13_lv_pmos w=48e-6 l=4e-6 ng=6 as=7.2e-12 ad=7.2e-12 ps=55e-6 pd=55e-6
+* MP2: 0.586 uA (= 2*I2) to the nr2 replica; 597 kOhm
+XR2 vdd sp2 vss rppd w=0.5e-6 l=145.81e-6 b=7
 XMP2 nr2 pg sp2 vdd sg13_lv_pmos w=7.58e-6 l=4e-6 ng=1 as=1.14e-12 ad=1.14e-12 ps=8.2e-6 pd=8.2e-6
-* MP3: 0.619 uA (Iref/16) to the ncas diode; 404 kOhm
-XR3 vdd sp3 vss rppd w=0.5e-6 l=98.74e-6 b=7
-XMP3 ncas pg sp3 vdd sg13_lv_pmos w=8e-6 l=4e-6 ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
-* MP4: 0.619 uA (Iref/16) into Rmon = 20 Rref: mon = 1.25 vref at full Iref, = vref at 80 %; 404 kOhm
-XR4 vdd sp4 vss rppd w=0.5e-6 l=98.74e-6 b=7
-XMP4 mon pg sp4 vdd sg13_lv_pmos w=8e-6 l=4e-6 ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
-XRMON mon vss vss rppd w=0.5e-6 l=98.68e-6 b=19
+* MP3: 0.31 uA (Iref/32) to the ncas diode; 1.13 MOhm (half the former current, to pay for MP1)
+XR3 vdd sp3 vss rppd w=0.5e-6 l=138.24e-6 b=15
+XMP3 ncas pg sp3 vdd sg13_lv_pmos w=4e-6 l=4e-6 ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
+* MP4: 0.31 uA (Iref/32) into Rmon = 40 Rref: mon = 1.25 vref at full Iref, = vref at 80 %; 1.13 MOhm
+XR4 vdd sp4 vss rppd w=0.5e-6 l=138.24e-6 b=15
+XMP4 mon pg sp4 vdd sg13_lv_pmos w=4e-6 l=4e-6 ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
+XRMON mon vss vss rppd w=0.5e-6 l=98.68e-6 b=39
 * ---------------- NMOS replicas of the DAC tails (0.2 V degeneration, as in sdm_dac) ----------------
-* nr1: quarter of the DAC1 tail (W = 20 u, L = 20 u) at 1.2375 uA; 161.6 kOhm
-XRN1 snr1 vss vss rppd w=1e-6 l=77.52e-6 b=3
-XMNR1 nr1 nr1 snr1 vss sg13_lv_nmos w=40e-6 l=20e-6 ng=4 as=6e-12 ad=6e-12 ps=45e-6 pd=45e-6
-* nr2: full copy of the DAC2 tail (W = 28.4 u, L = 60 u) at 0.586 uA; 341 kOhm
+* nb1: 3/4 of the DAC1 tail (W = 60 u, L = 20 u) at 3.71 uA; 53.9 kOhm (1.333 x the tail's 155.7 squares, same
+* w = 1 u and two segments as the tail's resistor). This node is the DAC1 tail gate line: no series element.
+XRN1 snr1 vss vss rppd w=1e-6 l=103.8e-6 b=1
+XMNR1 nb1 nb1 snr1 vss sg13_lv_nmos w=60e-6 l=20e-6 ng=6 as=9e-12 ad=9e-12 ps=67e-6 pd=67e-6
+* nr2: full copy of the DAC2 tail (W = 5 u, L = 10.55 u) at 0.586 uA; 341 kOhm
 XRN2 snr2 vss vss rppd w=0.5e-6 l=83.24e-6 b=7
 XMNR2 nr2 nr2 snr2 vss sg13_lv_nmos w=5e-6 l=10.55e-6 ng=1 as=1.5e-12 ad=1.5e-12 ps=10.6e-6 pd=10.6e-6
-* nr lines pulled low while en = 0
-XMNO1 nr1 enb vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+* replica lines pulled low while en = 0
+XMNO1 nb1 enb vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 XMNO2 nr2 enb vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
-* ---------------- OTA bias sinks: 2.475 uA each (2x the nr1 replica: W = 40 u, 80.8 kOhm) ----------------
+* ---------------- OTA bias sinks: 2.475 uA each (W = 40 u at the nb1 density, 80.8 kOhm) ----------------
 XRI1 si1 vss vss rppd w=1e-6 l=77.52e-6 b=3
-XMI1 ib1 nr1 si1 vss sg13_lv_nmos w=40e-6 l=20e-6 ng=4 as=6e-12 ad=6e-12 ps=45e-6 pd=45e-6
+XMI1 ib1 nb1 si1 vss sg13_lv_nmos w=40e-6 l=20e-6 ng=4 as=6e-12 ad=6e-12 ps=45e-6 pd=45e-6
 XRI2 si2 vss vss rppd w=1e-6 l=77.52e-6 b=3
-XMI2 ib2 nr1 si2 vss sg13_lv_nmos w=40e-6 l=20e-6 ng=4 as=6e-12 ad=6e-12 ps=45e-6 pd=45e-6
+XMI2 ib2 nb1 si2 vss sg13_lv_nmos w=40e-6 l=20e-6 ng=4 as=6e-12 ad=6e-12 ps=45e-6 pd=45e-6
+* ibr (the replica's OTA) is cut by a series switch in sdm_rep at ready: its sink's drain and source then fall to
+* 0 V and its 800 um2 channel took charge from nb1 (a 15 % dip of every nb1 current, 8 us to recover). So its gate
+* is nr1g (nb1 while filt = 0, parked at vss once filt = 1, which the logic raises at ready with the replica off).
 XRI3 si3 vss vss rppd w=1e-6 l=77.52e-6 b=3
-XMI3 ibr nr1 si3 vss sg13_lv_nmos w=40e-6 l=20e-6 ng=4 as=6e-12 ad=6e-12 ps=45e-6 pd=45e-6
+XMI3 ibr nr1g si3 vss sg13_lv_nmos w=40e-6 l=20e-6 ng=4 as=6e-12 ad=6e-12 ps=45e-6 pd=45e-6
+* with the sink off and sdm_rep's series switch open, ibr would float: held at vss while filt = 1
+XIBO ibr nor1 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 * ---------------- PMOS replicas of the DAC PMOS sources (0.25 V degeneration) ----------------
-* pr1 sink: half the nr1 replica (W = 10 u) at 0.619 uA; 323 kOhm
+* pr1 sink: W = 10 u at the nb1 density, 0.619 uA; 323 kOhm
 XRS1 ss1 vss vss rppd w=0.5e-6 l=78.81e-6 b=7
-XMS1 pr1 nr1 ss1 vss sg13_lv_nmos w=10e-6 l=20e-6 ng=1 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
-* pr1: quarter of a DAC1 PMOS (W = 20 u, L = 20 u) at 0.619 uA; 404 kOhm
+XMS1 pr1 nb1 ss1 vss sg13_lv_nmos w=10e-6 l=20e-6 ng=1 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
+* pr1: quarter of a DAC1 PMOS (W = 10 u, L = 10 u) at 0.619 uA; 404 kOhm
 XRP1 vdd spr1 vss rppd w=0.5e-6 l=98.74e-6 b=7
 XMPR1 pr1 pr1 spr1 vdd sg13_lv_pmos w=10e-6 l=10e-6 ng=1 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
-* pr2 sink: half the nr2 replica (W = 14.2 u, L = 60 u) at 0.293 uA; 682 kOhm
+* pr2 sink: half the nr2 replica (W = 2.5 u, L = 10.55 u) at 0.293 uA; 682 kOhm
 XRS2 ss2 vss vss rppd w=0.5e-6 l=83.20e-6 b=15
 XMS2 pr2 nr2 ss2 vss sg13_lv_nmos w=2.5e-6 l=10.55e-6 ng=1 as=0.75e-12 ad=0.75e-12 ps=5.6e-6 pd=5.6e-6
-* pr2: full copy of a DAC2 PMOS (W = 28.4 u, L = 60 u) at 0.293 uA; 853 kOhm
+* pr2: full copy of a DAC2 PMOS (W = 5 u, L = 10.55 u) at 0.293 uA; 853 kOhm
 XRP2 vdd spr2 vss rppd w=0.5e-6 l=104.23e-6 b=15
 XMPR2 pr2 pr2 spr2 vdd sg13_lv_pmos w=5e-6 l=10.55e-6 ng=1 as=1.5e-12 ad=1.5e-12 ps=10.6e-6 pd=10.6e-6
 * ---------------- cascode biases for sdm_dac ----------------
-* ncas = 0.33 V (0.619 uA * 532 kOhm) + Vgs of a diode at the DAC cascodes' 0.25 uA/um: the DAC main devices get
+* ncas = 0.33 V (0.31 uA * 1.07 MOhm) + Vgs of a diode at the DAC cascodes' 0.25 uA/um: the DAC main devices get
 * Vds = 0.33 - 0.2 = 0.13 V
-XRC1 sc1 vss vss rppd w=0.5e-6 l=130.22e-6 b=7
-XMNC ncas ncas sc1 vss sg13_lv_nmos w=2.5e-6 l=1e-6 ng=1 as=0.75e-12 ad=0.75e-12 ps=5.6e-6 pd=5.6e-6
-* pcas = vdd - 0.38 V (0.619 uA * 613 kOhm) - Vsg of a diode at the DAC PMOS cascodes' 0.062 uA/um
-XMS3 pcas nr1 ss3 vss sg13_lv_nmos w=10e-6 l=20e-6 ng=1 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
-XRS3 ss3 vss vss rppd w=0.5e-6 l=78.81e-6 b=7
-XRC2 vdd sc2 vss rppd w=0.5e-6 l=150.15e-6 b=7
-XMPC pcas pcas sc2 vdd sg13_lv_pmos w=10e-6 l=1e-6 ng=1 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
-* ---------------- gate-line filters: MOS pseudo-resistor + MIM, bypassed while filt = 0 ----------------
-* nb lines: MIM to vss (the NMOS sources' rail); pb lines: MIM to vdd. 5.05 pF each (58 u x 58 u).
-* Pseudo-resistors: NMOS with gate at vdd (strong inversion, bounded value over corners, small gate area so their
-* own tunnelling stays < 1 nA). nb: W/L = 0.15/10 (0.3..0.6 MOhm); pb: W/L = 0.6/5 (40..60 kOhm) since the PMOS DAC
-* gates leak up to 7 nA (ff_1v32_70c). Worst DAC current shift filt 1 vs 0: 0.09 % (dacfilt, ff).
-* Bypass: NMOS, on while filt = 0 (all four lines sit at 0.29..0.64 V, so an NMOS with gate at vdd conducts at ss);
-* the pb lines add a PMOS (gate nor1 = !byn) so that they follow their replica near vdd during the supply ramp
-* (with NMOS switches only, pb floated and the pseudo-resistor's gate leakage pumped it above vdd).
-XPR1 nr1 vdd nb1 vss sg13_lv_nmos w=4e-6 l=0.5e-6 ng=1 as=0.05e-12 ad=0.05e-12 ps=0.8e-6 pd=0.8e-6
+XRC1 sc1 vss vss rppd w=0.5e-6 l=130.22e-6 b=15
+XMNC ncas ncas sc1 vss sg13_lv_nmos w=1.25e-6 l=1e-6 ng=1 as=0.4e-12 ad=0.4e-12 ps=3.1e-6 pd=3.1e-6
+* pcas = vdd - 0.36 V (0.29 uA * 1.23 MOhm) - Vsg of a diode at the DAC PMOS cascodes' 0.062 uA/um
+XMS3 pcas nb1 ss3 vss sg13_lv_nmos w=5e-6 l=20e-6 ng=1 as=1.5e-12 ad=1.5e-12 ps=10.6e-6 pd=10.6e-6
+XRS3 ss3 vss vss rppd w=0.5e-6 l=78.81e-6 b=15
+XRC2 vdd sc2 vss rppd w=0.5e-6 l=150.15e-6 b=15
+XMPC pcas pcas sc2 vdd sg13_lv_pmos w=5e-6 l=1e-6 ng=1 as=1.5e-12 ad=1.5e-12 ps=10.6e-6 pd=10.6e-6
+* ---------------- gate-line filters and decoupling ----------------
+* nb1: 5.05 pF MIM to vss on the replica node (no series element, see the header)
 XCF1 nb1 vss cap_cmim w=58e-6 l=58e-6
-XBY1 nb1 byn nr1 vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+* nb2, pb1, pb2: NMOS pseudo-resistors (gate at vdd, bounded value over corners, small gate area so their own
+* tunnelling stays < 1 nA) with a MIM to the sources' rail, bypassed while filt = 0 (an NMOS with gate at vdd
+* conducts at 0.29..0.64 V even at ss; the pb lines add a PMOS, gate nor1, so they follow their replica near vdd
+* during the supply ramp). nb2/pb2 carry DAC2, whose noise enters after the first integrator's gain (< 0.01 uV in
+* noise1). nb2: 5 pF; the line settles in ~10 us (14 us at ss_1v08_0c). With 1 pF the whole-modulator start-up deck
+* met its known solver stop at a clock edge (a pivoting failure that moves with any change of the circuit, see
+* doc/notes/timestep-too-small-at-clock-edges.md); with 5 pF it ran through without a rerun. pb2: 0.5 pF, so DAC2
+* PMOS settles within 16 us at ss_1v08_0c (2 pF: 25 us). pb1: 2 pF (its noise is common to both DAC1 PMOS).
+* nb2: W/L = 0.15/10 (0.3..0.6 MOhm)
 XPR2 nr2 vdd nb2 vss sg13_lv_nmos w=0.15e-6 l=10e-6 ng=1 as=0.05e-12 ad=0.05e-12 ps=0.8e-6 pd=0.8e-6
-XCF2 nb2 vss cap_cmim w=26e-6 l=26e-6
+XCF2 nb2 vss cap_cmim w=58e-6 l=58e-6
 XBY2 nb2 byn nr2 vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+* pb1: W/L = 0.6/5 (40..60 kOhm)
 XPR3 pr1 vdd pb1 vss sg13_lv_nmos w=0.6e-6 l=5e-6 ng=1 as=0.2e-12 ad=0.2e-12 ps=1.9e-6 pd=1.9e-6
 XCF3 vdd pb1 cap_cmim w=36.5e-6 l=36.5e-6
 XBY3 pb1 byn pr1 vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XBY3P pb1 nor1 pr1 vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+* pb2: W/L = 0.6/5 (40..60 kOhm)
 XPR4 pr2 vdd pb2 vss sg13_lv_nmos w=0.6e-6 l=5e-6 ng=1 as=0.2e-12 ad=0.2e-12 ps=1.9e-6 pd=1.9e-6
 XCF4 vdd pb2 cap_cmim w=18.3e-6 l=18.3e-6
 XBY4 pb2 byn pr2 vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XBY4P pb2 nor1 pr2 vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 * ---------------- start-up booster of the pb1 line (on only while filt = 0) ----------------
+* pb1 starts at vdd and its replica has 0.62 uA and ~0.46 MOhm of source impedance: alone, DAC1 PMOS reached 2 %
+* 43 us after the ramp. Seven more copies of the replica (W = 70 u, L = 10 u: 7 x MPR1) and of its sink (7 x MS1),
+* with seven resistor units equal to XRP1 / XRS1 (an exact ratio at every corner), join pr1 while filt = 0: 8x the
+* current (4.3 uA more, during start-up only) at the same density, so pb1 does not step when they leave
+* (dacfilt: shift <= 0.3 %; the rest is the DAC gates' leakage across the replica's impedance).
 XRP1B1 vdd spr1b vss rppd w=0.5e-6 l=98.74e-6 b=7
 XRP1B2 vdd spr1b vss rppd w=0.5e-6 l=98.74e-6 b=7
 XRP1B3 vdd spr1b vss rppd w=0.5e-6 l=98.74e-6 b=7
@@ -149,6 +184,7 @@ XRP1B5 vdd spr1b vss rppd w=0.5e-6 l=98.74e-6 b=7
 XRP1B6 vdd spr1b vss rppd w=0.5e-6 l=98.74e-6 b=7
 XRP1B7 vdd spr1b vss rppd w=0.5e-6 l=98.74e-6 b=7
 XMPR1B pr1bd pr1g spr1b vdd sg13_lv_pmos w=70e-6 l=10e-6 ng=7 as=10.5e-12 ad=10.5e-12 ps=80e-6 pd=80e-6
+* joins the booster's drain to pr1 while filt = 0 (4.3 uA, 1 u / 0.13 u: a few mV)
 XSP1B pr1bd byn pr1 vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XRS1B1 ss1b vss vss rppd w=0.5e-6 l=78.81e-6 b=7
 XRS1B2 ss1b vss vss rppd w=0.5e-6 l=78.81e-6 b=7
@@ -159,40 +195,46 @@ XRS1B6 ss1b vss vss rppd w=0.5e-6 l=78.81e-6 b=7
 XRS1B7 ss1b vss vss rppd w=0.5e-6 l=78.81e-6 b=7
 XMS1B pr1sd nr1g ss1b vss sg13_lv_nmos w=70e-6 l=20e-6 ng=7 as=10.5e-12 ad=10.5e-12 ps=80e-6 pd=80e-6
 XSS1B pr1sd byn pr1 vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+* the booster's drains would float while filt = 1 (both of their devices off): held at vdd / vss
+XPU3 pr1bd byn vdd vdd sg13_lv_pmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+XPD3 pr1sd nor1 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+* the booster gates get their own nodes: joined to pr1 / nb1 while filt = 0 (transmission gates), parked at vdd /
+* vss while filt = 1 (device off, no gate tunnelling into pr1 / nb1); nr1g also gates the ibr sink (XMI3)
 XSG1N pr1g byn pr1 vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 XSG1P pr1g nor1 pr1 vdd sg13_lv_pmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 XPU1 pr1g byn vdd vdd sg13_lv_pmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
-XSG2N nr1g byn nr1 vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
-XSG2P nr1g nor1 nr1 vdd sg13_lv_pmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+XSG2N nr1g byn nb1 vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+XSG2P nr1g nor1 nb1 vdd sg13_lv_pmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 XPD2 nr1g nor1 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
-* ---------------- vcm = vdd/2: 42 units of 28.57 kOhm (1.2 MOhm, 1 uA), tap vtap at 20/42 vdd ----------------
+* ---------------- vcm = vdd/2: 84 units of 28.57 kOhm (2.4 MOhm, 0.5 uA), tap vtap at 20/42 vdd ----------------
+* (gates only: 2.4 MOhm is enough; the former 1.2 MOhm's other 0.5 uA went to the nb1 replica)
 XMVS vt enb vdd vdd sg13_lv_pmos w=4e-6 l=0.13e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
-XRV1 vt vcm vss rppd w=0.5e-6 l=73.11e-6 b=15
-XRV2 vcm vtap vss rppd w=0.5e-6 l=27.75e-6 b=1
-XRV3 vtap vss vss rppd w=0.5e-6 l=69.59e-6 b=15
+XRV1 vt vcm vss rppd w=0.5e-6 l=73.11e-6 b=31
+XRV2 vcm vtap vss rppd w=0.5e-6 l=27.75e-6 b=3
+XRV3 vtap vss vss rppd w=0.5e-6 l=69.59e-6 b=31
 * decoupling: 2 pF to each rail so vcm follows vdd/2 at high frequency too
 XCV1 vcm vss cap_cmim w=36.5e-6 l=36.5e-6
 XCV2 vdd vcm cap_cmim w=36.5e-6 l=36.5e-6
 * ---------------- bias_ok: two two-stage comparators (5-transistor OTA + PMOS common source) ----------------
 * The second stage is a PMOS of twice the OTA load's size against a sink equal to the tail, so it trips where the
 * OTA is balanced (no systematic offset; the first cut with an inverter after the OTA tripped 70 mV early at ff).
-* Tails and sinks 0.125 uA each (W ratio 0.5/4 to the bias diode).
+* Tails and sinks ~0.12 uA each (W = 1 u: a quarter of the bias diode's width at its halved current).
 * A: mon > vref (Iref above 80 %); ka2 = 0 when true
-XKAT kat nbias vss vss sg13_lv_nmos w=0.5e-6 l=4e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+XKAT kat nbias vss vss sg13_lv_nmos w=1e-6 l=4e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XKA1 kad mon kat vss sg13_lv_nmos w=4e-6 l=2e-6 ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
 XKA2 kao vref kat vss sg13_lv_nmos w=4e-6 l=2e-6 ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
 XKA3 kad kad vdd vdd sg13_lv_pmos w=1e-6 l=2e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XKA4 kao kad vdd vdd sg13_lv_pmos w=1e-6 l=2e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XKA5 ka2 kao vdd vdd sg13_lv_pmos w=2e-6 l=2e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-XKA6 ka2 nbias vss vss sg13_lv_nmos w=0.5e-6 l=4e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+XKA6 ka2 nbias vss vss sg13_lv_nmos w=1e-6 l=4e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 * B: vtap > vref (vdd above 42/20 * vref = 1.05 V); kb2 = 0 when true
-XKBT kbt nbias vss vss sg13_lv_nmos w=0.5e-6 l=4e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+XKBT kbt nbias vss vss sg13_lv_nmos w=1e-6 l=4e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XKB1 kbd vtap kbt vss sg13_lv_nmos w=4e-6 l=2e-6 ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
 XKB2 kbo vref kbt vss sg13_lv_nmos w=4e-6 l=2e-6 ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
 XKB3 kbd kbd vdd vdd sg13_lv_pmos w=1e-6 l=2e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XKB4 kbo kbd vdd vdd sg13_lv_pmos w=1e-6 l=2e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XKB5 kb2 kbo vdd vdd sg13_lv_pmos w=2e-6 l=2e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-XKB6 kb2 nbias vss vss sg13_lv_nmos w=0.5e-6 l=4e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+XKB6 kb2 nbias vss vss sg13_lv_nmos w=1e-6 l=4e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 * second-stage outputs high while en = 0 (bias line down): NOR below then gives 0
 XKAO ka2 enl vdd vdd sg13_lv_pmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 XKBO kb2 enl vdd vdd sg13_lv_pmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6

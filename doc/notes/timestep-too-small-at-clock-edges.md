@@ -1,18 +1,28 @@
-# Whole-chip transients stopped with "timestep too small" at a clock edge
+# Whole-chip transients stop with "timestep too small" at a clock edge
 
-**Seen.** The loop, cal and startup decks (whole modulator, schematic, tt) stopped at a rising clock edge
-after 5 to 115 clocks with `Timestep too small ... timestep = 1.25e-20`, blaming a different node each time
-(vip, vref, clk, ap). The same deck failed at the same edge on every run; any change of the saved vectors or
-of the options moved it to another edge. reltol 1e-4 instead of 1e-3, method trap, rshunt = 1e12, a smoother
-clock (2 ns edges, or a sine), hysteresis on the logic's input bridges, itl4 = 100, gmin = 1e-10, minbreak and
-KLU all left it failing. With the logic replaced by fixed sources it still failed; with the comparator's clock
-held low it ran through. The failure came as the clock buffer's first inverter switched.
+**Seen.** The loop, cal and startup decks (whole modulator with the logic in d_cosim, schematic, tt) stopped
+at a rising clock edge after 5 to 115 clocks with `Timestep too small ... timestep = 1.25e-20` and a varying
+"trouble with node" (vip, vref, clk, ap, or "cause unrecorded"). A given deck stops at the same edge on every
+run (the simulation is deterministic); a change of the saved vectors, the options or the clock's delay moves
+the stop to another edge or removes it.
 
-**Cause.** Pivoting in ngspice's sparse solver: at that instant a pivot below the default pivtol (1e-13) and
-relative threshold (pivrel 1e-3) made the Newton iterations fail at every step size. The matrix joins nodes of
-very different impedance: 12 MOhm resonator arms, 400 kOhm resistors, 100 Ohm and 50 Ohm bench sources and
-the StrongARM's regenerating nodes.
+**What was run.** On copies of the cal deck (stop at 12.2094 us, about 90 s of CPU) and of the same deck with
+the logic replaced by fixed sources (stop 0.47 ns into the edge at 2.83484 us):
+- no effect, or only a move to another edge: reltol 1e-4, method trap, maxord 1, rshunt 1e12, gmin 1e-10,
+  itl4 100, minbreak, KLU, pivrel 1e-2 with pivtol 1e-15, hysteresis and input_load 0 on the logic's bridges,
+  1 ns bridge edges, a 2 ns clock edge, a sine clock, cshunt 1e-15;
+- with the comparator's clock held low the deck ran through; with the replica's search replaced by the
+  override it ran through; neither is the circuit under test.
+- With `set ngdebug` and a nodeset, the run reported `node vref is nan` before it stopped: one Newton attempt
+  returns NaN, and no smaller step at that time point recovers from it. The printed 1.25e-20 is delmin/8
+  (delmin = 1e-11 * tmax), the last try of every failed point; the node name is left over from an earlier check.
 
-**Fix.** `.options pivrel=1e-2 pivtol=1e-15` in the transient decks of the whole chip (loop, cal, startup).
-The cal deck that failed at 12.2 us then ran through its 30 us (tt, schematic), and so did the loop deck
-through its 148.4 us. No circuit was changed for it.
+**Cause.** Not found. Two forms were seen: 0.35 to 0.6 ns into a clock edge as the comparator's clock buffer
+switches (also with no XSPICE element in the deck), and exactly at a clock breakpoint one clock after the
+replica enters reset. The kit's devices are OSDI models (PSP 103, r3_cmc); which device returns the first NaN
+was not traced, and a debug build of ngspice was not tried.
+
+**What the project does.** The whole-chip decks take a 5 ns largest step (`tran 5n T 0 5n`) with method gear,
+which ran the loop at tt through 148.4 us, the cal deck through 30 us and the logic-free copy through 14 us.
+It is a reshuffle of the time steps, not a cure: any run that still stops is a run that gave no value, and
+its row stays open on the pending list with a reason starting 'tool:' and this note's name.
