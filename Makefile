@@ -38,6 +38,7 @@ sim: cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
+	@$(PYTHON) -m pytest --version > /dev/null 2>&1 || $(PYTHON) -m pip install -q --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
 # Self-checking bench of the logic around a behavioural replica (Verilator); prints failures = N.

@@ -46,8 +46,9 @@ Vh2 m2s 0 {vdd/2}
 Vdrv2 m2drv 0 sin({vdd/2} 10m {fm})
 Xm2 m2in mcm mcm m2drv m2s mcm code4 code3 code2 code1 code0 mcm vdd 0 vdd 0 sdm_int2
 
-* gear integration, 5 ns largest step; see doc/notes/timestep-too-small-at-clock-edges.md
-.options method=gear
+* gear, 5 ns largest step, tighter pivots and 1 fF on every node (a wiring estimate): the numerics with
+* which these whole-chip runs finish; see doc/notes/timestep-too-small-at-clock-edges.md
+.options method=gear pivrel=1e-2 pivtol=1e-15 cshunt=1e-15
 .control
 save v(vdd) v(ready) v(clk) i(vh1) i(vh2) v(m1drv) v(m2drv) v(m1in) v(m2in) v(mcm)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(xtop.rclk) v(xtop.cmp_cal) v(xtop.xrep.vop) v(xtop.xrep.von)

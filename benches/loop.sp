@@ -37,8 +37,9 @@ Roc0 oc0 0 1k
 Xtop vip vin clk vref en ovr oc4 oc3 oc2 oc1 oc0 q qb ready code4 code3 code2 code1 code0
 + bias_ok filt v1p v1n v2p v2n vdd 0 sdm_top
 
-* gear integration, 5 ns largest step; see doc/notes/timestep-too-small-at-clock-edges.md
-.options method=gear
+* gear, 5 ns largest step, tighter pivots and 1 fF on every node (a wiring estimate): the numerics with
+* which these whole-chip runs finish; see doc/notes/timestep-too-small-at-clock-edges.md
+.options method=gear pivrel=1e-2 pivtol=1e-15 cshunt=1e-15
 .control
 save v(vdd) v(clk) v(ready) v(q) v(ap) v(an) i(vdd) v(v1p) v(v1n) v(v2p) v(v2n) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 5n 164.0625u 0 5n

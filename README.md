@@ -22,6 +22,23 @@ the loop's RC products sit on their design values at every corner; one code serv
 
 RESULTS_TABLE
 
+## How it works
+
+- **Loop.** CIFB with NRZ current-steering DACs and a resonator: the loop filter from the comparator has the
+  zero tau_z = 1.5 Ts of the continuous-time equivalent of (1 - z^-1)^2, and Rg moves the NTF zeros to
+  +/- fB/sqrt(3) = 11.5 kHz. Every time constant is an R*C product: T1 = Rin*C1 = 1.25 us, T2 = R2*C2 = 1.25 us.
+- **Banks.** C = Cfix + code*Cu with Cfix = 0.742 Cnom and Cu = Cnom/62 (code 0..31 spans -25.8 % .. +24.2 %;
+  16 is nominal). C1: Cnom = 12.5 pF a side; C2 and the replica's Cr: 3.125 pF. Transmission gates on the
+  summing-node side; off units parked at vcm (vref/2 in the replica).
+- **Search.** After reset (released two clocks after en and bias_ok), 16 clocks of wait, then five steps MSB
+  first: set the trial bit; reset the replica and preload each Cr to -vth/2 (1 clock); integrate vref across
+  2*Rr for three clocks; hold and let the replica's StrongARM decide (1 clock). A held output above zero means
+  the RC product is still short: the bit stays. vth sits half an LSB low, so the search rounds. Then ready,
+  filt = 1 (DAC gate lines on their filters), and the replica and its bias turn off.
+- **Reference.** An amplifier holds vref (0.5 V, from the bench) across Rref = (Rin+Rs)/2 by driving the PMOS
+  mirror gates directly; DAC currents come from replica diodes of the DAC's own geometry. bias_ok needs Iref
+  above 80 % and the supply above about 1.05 V.
+
 ## Sign-off
 
 `signoff` is a tool this project needs: it is installed on the project's machines (`signoff help`) and judges
@@ -32,9 +49,13 @@ not met yet, with its measured figure, and every part of the specification not b
 
 ## On a fresh machine
 
-    bash .ci/run          # installs what the project uses, builds, tests, and runs signoff on every configuration
-    make typical          # the main job: whole modulator at typical, each bit-stream mean against its input
-    make test             # the project's own tests (pytest)
+    make typical          # the main job: builds the logic's model, runs the whole modulator at typical and
+                          # prints each bit-stream mean (bits_mean) against its input (vin_fs)
+    make test             # the project's own tests (installs pytest if it is missing)
+
+`bash .ci/run` is what CI runs: it installs what the project uses, builds from source, runs the tests and
+`signoff run` on every configuration in signoff/, and prints the pending list. The machine needs ngspice 45
+with Verilator and vlnggen, the ihp-sg13g2 kit under $PDK_ROOT, and signoff.
 
 Other targets: `make cal CORNER=ss_1v08_0c` (search on transistors with the logic in d_cosim: the final code and
 the residual RC error), `make sim BENCH=ota1_stb CORNER=tt` (one bench at one corner), `make logic_tb`,
@@ -50,7 +71,13 @@ the residual RC error), `make sim BENCH=ota1_stb CORNER=tt` (one bench at one co
 | tb/ | the logic's self-checking bench (Verilator) and reset test (Icarus) |
 | benches/ | plain ngspice decks, one a figure group, and the post scripts that read their tables |
 | sdm/ | measurement code: bit-stream mean and power (bitstream.py), residual RC error (calfit.py) |
-| flow/ | the logic through the stock OpenROAD flow for ihp-sg13g2 |
+| flow/ | the logic through the stock OpenROAD flow for ihp-sg13g2 (config.mk, sdm_cal.sdc, run.sh) |
 | signoff/ | sdm.toml (cells, benches, own rows), sdm.limits.toml (locked copy), pending |
 | doc/ | design_review.rst (review table), notes/ (design failures, cause and fix) |
 | tests/ | pytest cases; cases/ (inputs written here); faults/ (deliberate test bugs, as patches) |
+
+## Not built yet
+
+The error-and-noise model (`make model`), the model-against-transistor agreement, the drawn first integrator
+(`make layout`), the datasheet (`make datasheet`), the planted circuit and layout faults, the sinc3 decimator and
+the second channel. Each stands in `signoff/pending`.

@@ -22,7 +22,19 @@ switches (also with no XSPICE element in the deck), and exactly at a clock break
 replica enters reset. The kit's devices are OSDI models (PSP 103, r3_cmc); which device returns the first NaN
 was not traced, and a debug build of ngspice was not tried.
 
-**What the project does.** The whole-chip decks take a 5 ns largest step (`tran 5n T 0 5n`) with method gear,
-which ran the loop at tt through 148.4 us, the cal deck through 30 us and the logic-free copy through 14 us.
-It is a reshuffle of the time steps, not a cure: any run that still stops is a run that gave no value, and
-its row stays open on the pending list with a reason starting 'tool:' and this note's name.
+**What the project does.** The whole-chip decks (loop, cal, startup) run with
+`.options method=gear pivrel=1e-2 pivtol=1e-15 cshunt=1e-15` and a 5 ns largest step (`tran 5n T 0 5n`);
+cshunt puts 1 fF on every node, which is of the order of the wiring the schematic leaves out. With these,
+the loop deck at tt ran through its 164 us at vin_fs 0 and +0.5, where the same deck without them had
+stopped at 88.8 and 72.0 us, and the cal deck through 30 us. It is a reshuffle of the time steps, not a cure;
+ngspice is deterministic for a given deck, so a run that stops does so again on the same inputs. Any run
+that still stops gave no value, and its row stays open on the pending list with a reason that starts with
+'tool:' and names this note.
+
+**Bisection (logic-free copy, ideal resistors put in for rppd instances one group at a time).** With every
+rppd an ideal resistor the copy ran through; with only sdm_ref's rppd kept, or only sdm_rep's and sdm_dac's,
+it stopped; with only the integrators' rppd kept it ran through. Within sdm_ref, keeping only the degeneration
+resistors of the nb1 and nb2 replica diodes (RN1, RN2), or only those of the three OTA bias sinks (RI1 to
+RI3), was enough to stop it. This points at the kit's r3_cmc resistor model under the fast disturbance of a
+clock edge (it also prints "V(i1,c) voltage is greater than specified by vmax" during the DC solution), but
+the device that returns the first NaN was not found.
