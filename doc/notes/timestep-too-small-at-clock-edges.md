@@ -38,3 +38,8 @@ resistors of the nb1 and nb2 replica diodes (RN1, RN2), or only those of the thr
 RI3), was enough to stop it. This points at the kit's r3_cmc resistor model under the fast disturbance of a
 clock edge (it also prints "V(i1,c) voltage is greater than specified by vmax" during the DC solution), but
 the device that returns the first NaN was not found.
+
+**The whole sign-off run of 2026-12-19** (these options): 4 of the 12 loop runs gave no value, three with
+timestep too small (ff_1v32_70c vin_fs=-0.5 at 12.21 us; the tt mismatch samples 2 and 3 at 73.1 and 124.7 us)
+and one whose transient operating point did not converge (ss_1v08_0c vin_fs=0); the three tt runs of
+loop_typical finished. The cal and startup runs all finished.
