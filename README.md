@@ -2,7 +2,7 @@
 
 A second-order continuous-time sigma-delta modulator for the biopotential and PPG channels of a wearable
 health-monitoring chip, on IHP SG13G2 (sg13_lv MOS, rppd resistors, cap_cmim capacitors): 2.56 MHz clock, 1-bit
-quantizer, 20 kHz band (OSR 64), 68 dB SNDR, at most 170 uW. Its technique is a 5-bit binary capacitor bank on
+quantizer, 20 kHz band (OSR 64), specified for 68 dB SNDR at no more than 170 uW. Its technique is a 5-bit binary capacitor bank on
 each integrator, set at start-up by a successive-approximation search against a replica RC integrator, so that
 the loop's RC products sit on their design values at every corner; one code serves all three banks.
 
