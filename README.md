@@ -124,7 +124,7 @@ the residual RC error), `make sim BENCH=ota1_stb CORNER=tt` (one bench at one co
 | rtl/ | sdm_cal.sv, the calibration logic (synthesisable SystemVerilog), and its one-vector wrapper for d_cosim |
 | tb/ | the logic's self-checking bench (Verilator) and reset test (Icarus) |
 | benches/ | plain ngspice decks, one a figure group, and the post scripts that read their tables |
-| sdm/ | measurement code: bit-stream mean and power (bitstream.py), residual RC error (calfit.py) |
+| sdm/ | measurement code: bit-stream mean and power (bitstream.py), residual RC error (calfit.py), noise shares from the spectra (noise.py), settling (settle.py) |
 | flow/ | the logic through the stock OpenROAD flow for ihp-sg13g2 (config.mk, sdm_cal.sdc, run.sh) |
 | signoff/ | sdm.toml (cells, benches, own rows), sdm.limits.toml (locked copy), pending |
 | doc/ | design_review.rst (review table), notes/ (design failures, cause and fix) |
@@ -133,5 +133,5 @@ the residual RC error), `make sim BENCH=ota1_stb CORNER=tt` (one bench at one co
 ## Not built yet
 
 The error-and-noise model (`make model`), the model-against-transistor agreement, the drawn first integrator
-(`make layout`), the datasheet (`make datasheet`), the planted circuit and layout faults, the sinc3 decimator and
-the second channel. Each stands in `signoff/pending`.
+(`make layout`), the datasheet (`make datasheet`) and the planted circuit and layout faults stand in
+`signoff/pending`. The sinc3 decimator and the second channel are the specification's later work.
