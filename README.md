@@ -108,7 +108,8 @@ not met yet, with its measured figure, and every part of the specification not b
     make test             # the project's own tests (installs pytest if it is missing)
 
 `bash .ci/run` is what CI runs: it installs what the project uses, builds from source, runs the tests and
-`signoff run` on every configuration in signoff/, and prints the pending list. The machine needs ngspice 45
+`signoff run` on every configuration in signoff/, and prints the pending list. On a clean clone with an empty
+HOME, on 8 cores, it took 2,339 s (2026-12-20) and ended SIGNOFF OPEN, with exit 0. The machine needs ngspice 45
 with Verilator and vlnggen, the ihp-sg13g2 kit under $PDK_ROOT, and signoff.
 
 Other targets: `make cal CORNER=ss_1v08_0c` (search on transistors with the logic in d_cosim: the final code and
