@@ -10,20 +10,8 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from sdm.bitstream import BitstreamError, read_table, rising_crossings, value_at  # noqa: E402
+from sdm.bitstream import BitstreamError, read_meta, read_table, rising_crossings, value_at  # noqa: E402
 from sdm.calfit import T_DESIGN, CalError, capacitance, mean_over, rc_err_pct, resistance  # noqa: E402
-
-
-def read_meta(path):
-    with open(path) as f:
-        words = f.read().split()
-    if len(words) % 2:
-        raise CalError(f"{path}: odd number of words")
-    try:
-        return {k: float(v) for k, v in zip(words[::2], words[1::2])}
-    except ValueError as e:
-        raise CalError(f"{path}: {e}") from e
-
 
 
 def main():

@@ -34,7 +34,6 @@ def read_usage(path):
     return out
 
 
-
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     try:

@@ -10,20 +10,17 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from sdm.bitstream import BitstreamError, read_table, rising_crossings  # noqa: E402
+from sdm.bitstream import BitstreamError, read_meta, read_table, rising_crossings  # noqa: E402
 from sdm.settle import SettleError, box_average, settle_time  # noqa: E402
 
 CURRENTS = ("ib1", "ib2", "iref", "idac1n", "idac2n", "idac1p", "idac2p")
 COMMON_MODES = ("cm1", "cm2")
 
 
-
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        with open(os.path.join(run_dir, "startup_meta.txt")) as f:
-            words = f.read().split()
-        meta = {k: float(v) for k, v in zip(words[::2], words[1::2])}
+        meta = read_meta(os.path.join(run_dir, "startup_meta.txt"))
         tramp, period = meta["tramp"], meta["clock"]
         cols = read_table(os.path.join(run_dir, "startup_wave.txt"))
         t = cols["time"]

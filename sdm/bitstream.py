@@ -53,6 +53,21 @@ def read_table(path):
     return cols
 
 
+def read_meta(path):
+    """{name: number} from a file of name-number pairs separated by white space, as the decks echo them."""
+    try:
+        with open(path) as f:
+            words = f.read().split()
+    except OSError as e:
+        raise BitstreamError(f"can't read {path}: {e}") from e
+    if not words or len(words) % 2:
+        raise BitstreamError(f"{path}: not name-number pairs")
+    try:
+        return {k: float(v) for k, v in zip(words[::2], words[1::2])}
+    except ValueError as e:
+        raise BitstreamError(f"{path}: {e}") from e
+
+
 def rising_crossings(t, v, level):
     """Times where v crosses level upwards, linearly interpolated."""
     out = []

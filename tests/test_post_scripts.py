@@ -22,24 +22,18 @@ def test_missing_tables_fail(tmp_path, script):
     assert " = " not in r.stdout
 
 
-def test_cal_garbled_meta_fails(tmp_path):
-    (tmp_path / "cal_meta.txt").write_text("fm 1e6 t0\n")
-    (tmp_path / "cal_wave.txt").write_text(" time v(vdd)\n 0 1.2\n 1e-9 1.2\n")
-    r = run_post("cal_post.py", tmp_path)
-    assert r.returncode != 0
-    assert " = " not in r.stdout
+GARBLED = {
+    "cal_post.py": {"cal_meta.txt": "fm 1e6 t0\n", "cal_wave.txt": " time v(vdd)\n 0 1.2\n 1e-9 1.2\n"},
+    "startup_post.py": {"startup_meta.txt": "tramp 10e-6 clock 390.625e-9\n",
+                        "startup_wave.txt": " time v(vdd) ib1\n 0 1.2 x\n"},
+    "noise_post.py": {"noise_spectra.raw": "Title: t\nNo. Variables: 2\nNo. Points: 2\nVariables:\n"},
+}
 
 
-def test_startup_garbled_table_fails(tmp_path):
-    (tmp_path / "startup_meta.txt").write_text("tramp 10e-6 clock 390.625e-9\n")
-    (tmp_path / "startup_wave.txt").write_text(" time v(vdd) ib1\n 0 1.2 x\n")
-    r = run_post("startup_post.py", tmp_path)
-    assert r.returncode != 0
-    assert " = " not in r.stdout
-
-
-def test_noise_garbled_raw_fails(tmp_path):
-    (tmp_path / "noise_spectra.raw").write_text("Title: t\nNo. Variables: 2\nNo. Points: 2\nVariables:\n")
-    r = run_post("noise_post.py", tmp_path)
+@pytest.mark.parametrize("script", sorted(GARBLED))
+def test_garbled_tables_fail(tmp_path, script):
+    for name, text in GARBLED[script].items():
+        (tmp_path / name).write_text(text)
+    r = run_post(script, tmp_path)
     assert r.returncode != 0
     assert " = " not in r.stdout
