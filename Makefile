@@ -1,41 +1,52 @@
-# custom-tuned-sigma-delta: make targets of the IP.
-#   make typical           whole modulator at typical, DC inputs -0.5, 0, +0.5 FS: each bit-stream mean against its input
-#   make cal CORNER=name   start-up search on transistors with the logic in d_cosim: final code and residual RC error
-#   make test              the project's own tests (pytest)
-#   make signoff           signoff run on every configuration in signoff/
-# Corners: tt, ss_1v08_0c, ff_1v32_70c (signoff/sdm.limits.toml).
+# Corners: tt, ss_1v08_0c, ff_1v32_70c (signoff/sdm.limits.toml)
 
 SHELL   := /bin/bash
 CONFIG  := signoff/sdm.toml
 CORNER  ?= tt
 BENCH   ?= loop
+SAMPLES ?= 5
 PYTHON  ?= python3
 NGSPICE ?= ngspice
 VLNGGEN ?= $(abspath $(dir $(shell command -v $(NGSPICE)))/../share/ngspice/scripts/vlnggen)
 COSIM   := build/cosim/sdm_cal_cosim.so
 RTL     := rtl/sdm_cal_cosim.v rtl/sdm_cal.sv
 
-.PHONY: all cosim typical cal sim test signoff lint clean logic_tb logic_reset
+.PHONY: all cosim typical cal cal_mismatch sim test signoff lint clean logic_tb logic_reset
 
 all: cosim
 
-# The calibration logic as a shared library for ngspice's d_cosim (Verilator through ngspice's vlnggen script).
+# CALIBRATION LOGIC FOR D_COSIM
+# Each build runs in a folder of its own and the library is renamed into place, so that two targets started
+# together in one clone never see a half-written library.
 cosim: $(COSIM)
 $(COSIM): $(RTL)
-	rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && $(NGSPICE) -b $(VLNGGEN) $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 \
-	  || { tail -n 30 vlnggen.log; exit 1; }
-	test -f $(COSIM)
+	@mkdir -p build/cosim
+	@tmp=$$(mktemp -d build/cosim/tmp.XXXXXX) && \
+	  ( cd $$tmp && $(NGSPICE) -b $(VLNGGEN) $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1 ) \
+	  || { tail -n 30 $$tmp/vlnggen.log; rm -rf $$tmp; exit 1; }; \
+	  test -f $$tmp/sdm_cal_cosim.so && mv -f $$tmp/sdm_cal_cosim.so $(COSIM) && rm -rf $$tmp
 
+# WHOLE MODULATOR AND SEARCH, NOMINAL SAMPLE
+# The three inputs run side by side; one line each gives the input and the bit-stream mean.
 typical: cosim
-	signoff sim $(CONFIG) loop --corner tt
+	@set -o pipefail; signoff sim $(CONFIG) loop --corner tt --samples 0 -j 3 --out build/typical \
+	  | awk '/^loop tt vin_fs=/ { \
+	      vin = $$3; sub(/^vin_fs=/, "", vin); sub(/:$$/, "", vin); mean = "?"; err = "?"; \
+	      for (i = 4; i <= NF; i++) { f = $$i; sub(/,$$/, "", f); split(f, kv, "="); \
+	        if (kv[1] == "bits_mean") mean = kv[2]; if (kv[1] == "mean_err_pct") err = kv[2] } \
+	      printf "vin_fs = %5s   bits_mean = %9s   error = %s %%FS\n", vin, mean, err; n++ } \
+	    END { if (n != 3) { print "typical: " n + 0 " of 3 runs gave a value"; exit 1 } }'
 
 cal: cosim
-	signoff sim $(CONFIG) cal --corner $(CORNER)
+	signoff sim $(CONFIG) cal --corner $(CORNER) --samples 0 --out build/cal-$(CORNER)
+
+# Mismatch samples of the search at one corner: make cal_mismatch CORNER=ff_1v32_70c SAMPLES=5
+cal_mismatch: cosim
+	signoff sim $(CONFIG) cal --corner $(CORNER) --samples $(SAMPLES) -j $(SAMPLES) --out build/cal-mismatch-$(CORNER)
 
 # One bench at one corner while designing: make sim BENCH=ota1_stb CORNER=tt
 sim: cosim
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --out build/sim-$(BENCH)-$(CORNER)
 
 test:
 	@$(PYTHON) -m pytest --version > /dev/null 2>&1 || $(PYTHON) -m pip install -q --disable-pip-version-check pytest

@@ -1,8 +1,6 @@
-ota2_stb: loop gain of OTA2 in the closed second integrator by double injection (Middlebrook), comparator and int1's Rg as load
-* The integrator is built from sdm_int2's own two parts (sdm_int2_ota, sdm_int2_fb) with the loop opened at the
-* OTA outputs: series voltage sources Vxp/Vxn (voltage injection) and current sources Ixp/Ixn (current injection),
-* with zero-volt sources Vbp/Vbn measuring the current into the feedback side. Four AC runs: differential-mode
-* voltage, DM current, common-mode voltage, CM current. T = (Tv*Ti - 1)/(Tv + Ti + 2).
+ota2_stb: OTA2 loop gain in the closed second integrator, double injection, the comparator and int1's Rg as load
+* The loop is opened at the OTA outputs between sdm_int2's own two parts (sdm_int2_ota, sdm_int2_fb): Vx and Ix
+* inject, Vb measures the current into the feedback side; T = (Tv*Ti - 1)/(Tv + Ti + 2), DM and CM.
 .param code=16
 Vdd vdd 0 {vdd}
 Vm2 vdd vdd2 0
@@ -11,13 +9,11 @@ Vsp sp 0 {vdd/2}
 Rsp sp vip 1k
 Vsn sn 0 {vdd/2}
 Rsn sn vin 1k
-* vcm as sdm_ref makes it: rppd divider (about 100 kOhm) with MIM decoupling; estimate
-Vcmx vcmx 0 {vdd/2}
-Rcmx vcmx vcm 100k
-Ccmx vcm 0 10p
-* bench bias until sdm_ref is instantiated
-Ib1 ib1 0 2.5u
-Ib2 ib2 0 2.5u
+* bias and vcm from the real reference at the corner, filters closed as after calibration
+Vref vrefs 0 0.5
+Rvref vrefs vref 100
+Vfilt filt 0 {vdd}
+XREF1 vref en filt ib1 ib2 ibr nb1 pb1 nb2 pb2 ncas pcas vcm bias_ok vdd 0 sdm_ref
 Ven en 0 {vdd}
 Vc4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 Vc3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
@@ -54,8 +50,8 @@ Cs1p s1p 0 50f
 Cs1n s1n 0 50f
 * sdm_int2 itself, closed, beside the opened copy: op_match_mv compares the two operating points, which shows that
 * the opened copy is wired as the cell is. It hangs on int1's outputs too; it loads nothing that this loop sees.
-Ib2r ib2r 0 2.5u
-XREF v1p v1n ropr ronr s2pr s2nr code4 code3 code2 code1 code0 vcm ib2r en vdd 0 sdm_int2
+XREF2 vref en filt ib1r ib2r ibrr nb1r pb1r nb2r pb2r ncasr pcasr vcmr bias_okr vdd 0 sdm_ref
+XREF v1p v1n ropr ronr s2pr s2nr code4 code3 code2 code1 code0 vcmr ib2r en vdd 0 sdm_int2
 .control
 op
 let idd = i(vm2)*1e6
@@ -99,22 +95,15 @@ let td = (tvd*tid-1)/(tvd+tid+2)
 let tvc = -(ac3.v(aop)+ac3.v(aon))/(ac3.v(bp)+ac3.v(bn))
 let tic = (ac4.i(vxp)+ac4.i(vxn))/(ac4.i(vbp)+ac4.i(vbn))
 let tc = (tvc*tic-1)/(tvc+tic+2)
-let tdm = mag(td)
-let tdp = 180/pi*cph(td)
-let tcm = mag(tc)
-let tcp = 180/pi*cph(tc)
+let dm_mag = mag(td)
+let dm_ph = 180/pi*cph(td)
+let cm_mag = mag(tc)
+let cm_ph = 180/pi*cph(tc)
+set wr_singlescale
+set wr_vecnames
+wrdata stb_gain.txt dm_mag dm_ph cm_mag cm_ph
 let aol = mag((ac1.v(aop)-ac1.v(aon))/(ac1.v(s2p)-ac1.v(s2n)))
-meas ac fu when tdm=1 fall=last
-meas ac phu find tdp at=fu
-meas ac fc when tcm=1 fall=last
-meas ac phc find tcp at=fc
-let pm = 180+phu - 360*floor((180+phu+180)/360)
-let cpm = 180+phc - 360*floor((180+phc+180)/360)
-let ugf = fu/1e6
 let a0 = 20*log10(aol[0])
-echo "pm_deg = $&pm"
-echo "cm_pm_deg = $&cpm"
-echo "ugf_mhz = $&ugf"
 echo "dc_gain_db = $&a0"
 echo "idd_ua = $idd_v"
 echo "op_match_mv = $opm_v"

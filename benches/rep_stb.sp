@@ -1,16 +1,7 @@
-rep_stb: OTAr loop gain in the closed replica integrator, double injection (Tian), DM and CM
-* The replica is built from its own parts (sdm_rep_ctl, sdm_rep_ota, sdm_rep_net, sdm_rep_cmp, as in sdm_rep) with
-* the loop opened at the two OTA outputs: a voltage source (a -> b) and a current source into b on each side.
-* Run 1: voltage injection, run 2: current injection; T = (Tv*Ti - 1)/(Tv + Ti + 2) (Middlebrook/Tian), with
-* Tv = -v(a)/v(b) and Ti = -i(a->b)/(i(a->b) + Ii). DM: the two sides driven in antiphase, CM: in phase.
-* Configuration: the hold phase of a search step (rst = int = 0: Rr parked, gates on the summing nodes), the Cr
-* bank at .param code, the comparator (reset, its state between decisions) as load. The operating point comes
-* from bench-only DC feedback: a 1e12 H inductor from each summing node to its opposite output less (vdd/2 - 0.25 V),
-* so the summing nodes sit at vref/2 as in a search step; it is open above a few mHz (the integrator has no DC
-* path of its own) and the sweep starts at 100 Hz. In the window Rr (400 kOhm) also loads each summing node; at the
-* loop's unity gain it is three decades above the impedance of Cr, so the hold phase stands for both.
-* Figures: pm_deg, ugf_mhz (DM), dc_gain_db (DM loop gain at 100 Hz: OTA gain times the capacitive feedback
-* factor), cm_pm_deg, cm_ugf_mhz.
+rep_stb: OTAr loop gain in the closed replica integrator, double injection, DM and CM
+* The replica is built from its own parts with the loop opened at the two OTA outputs, in the hold phase of a
+* search step with the comparator as load. The 1e12 H inductors are bench-only DC feedback: they put the summing
+* nodes at vref/2 as in a search step and are open above a few mHz; the sweep starts at 100 Hz.
 .param code = 0
 .param dv = 1
 .param di = 0
@@ -18,13 +9,9 @@ rep_stb: OTAr loop gain in the closed replica integrator, double injection (Tian
 Vdd vdd 0 {vdd}
 Vref vref0 0 0.5
 Rrefs vref0 vref 10
-* bench bias until sdm_ref is instantiated: vcm and a 2.5 uA NMOS mirror sink on ibr
-Vcm0 vcm0 0 {vdd/2}
-Rcm0 vcm0 vcm 50k
-Ccm0 vcm 0 10p
-Ibb vdd nsk 2.5u
-XSK1 nsk nsk 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XSK2 ibr nsk 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* bias and vcm from the real reference at the corner, filters bypassed as during the search (ibr sink on)
+Vfilt filt 0 0
+XREF vref en filt ib1 ib2 ibr nb1 pb1 nb2 pb2 ncas pcas vcm bias_ok vdd 0 sdm_ref
 Vc4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 Vc3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 Vc2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -99,23 +86,15 @@ let iabc = -(ac4.i(Vip) + ac4.i(Vin))/2
 let tic = -iabc/(iabc + 1)
 let tc = (ac3.tvc*tic - 1)/(ac3.tvc + tic + 2)
 setplot ac4
-let tdm = db(ac2.td)
-let tcm = db(tc)
-let ph_d = 180/pi*cph(ac2.td)
-let ph_c = 180/pi*cph(tc)
-meas ac ugf when tdm = 0 fall = 1
-meas ac phu find ph_d when tdm = 0 fall = 1
-meas ac g0 find tdm at = 100
-meas ac ugfc when tcm = 0 fall = 1
-meas ac phuc find ph_c when tcm = 0 fall = 1
-let pm_deg = 180 + phu
-let cm_pm_deg = 180 + phuc
-let ugf_mhz = ugf/1e6
-let ugfc_mhz = ugfc/1e6
-echo "pm_deg = $&pm_deg"
-echo "cm_pm_deg = $&cm_pm_deg"
-echo "ugf_mhz = $&ugf_mhz"
-echo "cm_ugf_mhz = $&ugfc_mhz"
-echo "dc_gain_db = $&g0"
+let dm_mag = mag(ac2.td)
+let dm_ph = 180/pi*cph(ac2.td)
+let cm_mag = mag(tc)
+let cm_ph = 180/pi*cph(tc)
+set wr_singlescale
+set wr_vecnames
+wrdata stb_gain.txt dm_mag dm_ph cm_mag cm_ph
+meas ac g0 find dm_mag at = 100
+let g0_db = 20*log10(g0)
+echo "dc_gain_db = $&g0_db"
 .endc
 .end

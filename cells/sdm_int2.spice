@@ -71,24 +71,95 @@ XBN s2n vop vcm c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd vss sdm_int2_bank
 * (equal Ron*C); an off unit's top plate is parked at vcm by a weak NMOS (its high Ron keeps the off units from
 * loading the output at the OTA's unity-gain frequency). The layout draws every weight as unit caps.
 .subckt sdm_int2_bank s out vcm c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd vss
-XCF s out cap_cmim w=5.74u l=5.74u m=46                                                   ; Cfix = 46 Cu
-XC4 t4 out cap_cmim w=5.74u l=5.74u m=16                                                   ; weight 16 Cu
+XCF_1 s out cap_cmim w=5.74u l=5.74u                         ; Cfix = 46 Cu, one instance a unit so that each has its own mismatch
+XCF_2 s out cap_cmim w=5.74u l=5.74u
+XCF_3 s out cap_cmim w=5.74u l=5.74u
+XCF_4 s out cap_cmim w=5.74u l=5.74u
+XCF_5 s out cap_cmim w=5.74u l=5.74u
+XCF_6 s out cap_cmim w=5.74u l=5.74u
+XCF_7 s out cap_cmim w=5.74u l=5.74u
+XCF_8 s out cap_cmim w=5.74u l=5.74u
+XCF_9 s out cap_cmim w=5.74u l=5.74u
+XCF_10 s out cap_cmim w=5.74u l=5.74u
+XCF_11 s out cap_cmim w=5.74u l=5.74u
+XCF_12 s out cap_cmim w=5.74u l=5.74u
+XCF_13 s out cap_cmim w=5.74u l=5.74u
+XCF_14 s out cap_cmim w=5.74u l=5.74u
+XCF_15 s out cap_cmim w=5.74u l=5.74u
+XCF_16 s out cap_cmim w=5.74u l=5.74u
+XCF_17 s out cap_cmim w=5.74u l=5.74u
+XCF_18 s out cap_cmim w=5.74u l=5.74u
+XCF_19 s out cap_cmim w=5.74u l=5.74u
+XCF_20 s out cap_cmim w=5.74u l=5.74u
+XCF_21 s out cap_cmim w=5.74u l=5.74u
+XCF_22 s out cap_cmim w=5.74u l=5.74u
+XCF_23 s out cap_cmim w=5.74u l=5.74u
+XCF_24 s out cap_cmim w=5.74u l=5.74u
+XCF_25 s out cap_cmim w=5.74u l=5.74u
+XCF_26 s out cap_cmim w=5.74u l=5.74u
+XCF_27 s out cap_cmim w=5.74u l=5.74u
+XCF_28 s out cap_cmim w=5.74u l=5.74u
+XCF_29 s out cap_cmim w=5.74u l=5.74u
+XCF_30 s out cap_cmim w=5.74u l=5.74u
+XCF_31 s out cap_cmim w=5.74u l=5.74u
+XCF_32 s out cap_cmim w=5.74u l=5.74u
+XCF_33 s out cap_cmim w=5.74u l=5.74u
+XCF_34 s out cap_cmim w=5.74u l=5.74u
+XCF_35 s out cap_cmim w=5.74u l=5.74u
+XCF_36 s out cap_cmim w=5.74u l=5.74u
+XCF_37 s out cap_cmim w=5.74u l=5.74u
+XCF_38 s out cap_cmim w=5.74u l=5.74u
+XCF_39 s out cap_cmim w=5.74u l=5.74u
+XCF_40 s out cap_cmim w=5.74u l=5.74u
+XCF_41 s out cap_cmim w=5.74u l=5.74u
+XCF_42 s out cap_cmim w=5.74u l=5.74u
+XCF_43 s out cap_cmim w=5.74u l=5.74u
+XCF_44 s out cap_cmim w=5.74u l=5.74u
+XCF_45 s out cap_cmim w=5.74u l=5.74u
+XCF_46 s out cap_cmim w=5.74u l=5.74u
+XC4_1 t4 out cap_cmim w=5.74u l=5.74u                        ; weight 16 Cu, one instance a unit so that each has its own mismatch
+XC4_2 t4 out cap_cmim w=5.74u l=5.74u
+XC4_3 t4 out cap_cmim w=5.74u l=5.74u
+XC4_4 t4 out cap_cmim w=5.74u l=5.74u
+XC4_5 t4 out cap_cmim w=5.74u l=5.74u
+XC4_6 t4 out cap_cmim w=5.74u l=5.74u
+XC4_7 t4 out cap_cmim w=5.74u l=5.74u
+XC4_8 t4 out cap_cmim w=5.74u l=5.74u
+XC4_9 t4 out cap_cmim w=5.74u l=5.74u
+XC4_10 t4 out cap_cmim w=5.74u l=5.74u
+XC4_11 t4 out cap_cmim w=5.74u l=5.74u
+XC4_12 t4 out cap_cmim w=5.74u l=5.74u
+XC4_13 t4 out cap_cmim w=5.74u l=5.74u
+XC4_14 t4 out cap_cmim w=5.74u l=5.74u
+XC4_15 t4 out cap_cmim w=5.74u l=5.74u
+XC4_16 t4 out cap_cmim w=5.74u l=5.74u
 XMN4 s c4l t4 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.68p ad=2.28p ps=6.68u pd=2.28u                                  ; TG NMOS, scaled with the weight: Ron*16Cu <= Ts/100 at ss_1v08_0c with the +10 % cap corner
 XMP4 s c4b t4 vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=4.96p ad=4.56p ps=8.96u pd=4.56u                                 ; TG PMOS, twice the NMOS width for the weaker hole mobility
 XMK4 t4 c4b vcm vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u                            ; parking switch to vcm, about 1 MOhm on purpose: off units neither load the output nor couple the output CM into vcm
-XC3 t3 out cap_cmim w=5.74u l=5.74u m=8                                                   ; weight 8 Cu
+XC3_1 t3 out cap_cmim w=5.74u l=5.74u                        ; weight 8 Cu, one instance a unit so that each has its own mismatch
+XC3_2 t3 out cap_cmim w=5.74u l=5.74u
+XC3_3 t3 out cap_cmim w=5.74u l=5.74u
+XC3_4 t3 out cap_cmim w=5.74u l=5.74u
+XC3_5 t3 out cap_cmim w=5.74u l=5.74u
+XC3_6 t3 out cap_cmim w=5.74u l=5.74u
+XC3_7 t3 out cap_cmim w=5.74u l=5.74u
+XC3_8 t3 out cap_cmim w=5.74u l=5.74u
 XMN3 s c3l t3 vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.34p ad=1.34p ps=3.34u pd=3.34u                                   ; TG NMOS, 8/16 of bit 4
 XMP3 s c3b t3 vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.68p ad=2.28p ps=6.68u pd=2.28u                                  ; TG PMOS, twice the NMOS width for the weaker hole mobility
 XMK3 t3 c3b vcm vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u                            ; parking switch to vcm, about 1 MOhm on purpose: off units neither load the output nor couple the output CM into vcm
-XC2 t2 out cap_cmim w=5.74u l=5.74u m=4                                                   ; weight 4 Cu
+XC2_1 t2 out cap_cmim w=5.74u l=5.74u                        ; weight 4 Cu, one instance a unit so that each has its own mismatch
+XC2_2 t2 out cap_cmim w=5.74u l=5.74u
+XC2_3 t2 out cap_cmim w=5.74u l=5.74u
+XC2_4 t2 out cap_cmim w=5.74u l=5.74u
 XMN2 s c2l t2 vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.87p ad=0.57p ps=4.16u pd=0.76u                                   ; TG NMOS, 4/16 of bit 4
 XMP2 s c2b t2 vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.34p ad=1.34p ps=3.34u pd=3.34u                                   ; TG PMOS, twice the NMOS width for the weaker hole mobility
 XMK2 t2 c2b vcm vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u                            ; parking switch to vcm, about 1 MOhm on purpose: off units neither load the output nor couple the output CM into vcm
-XC1 t1 out cap_cmim w=5.74u l=5.74u m=2                                                   ; weight 2 Cu
+XC1_1 t1 out cap_cmim w=5.74u l=5.74u                        ; weight 2 Cu, one instance a unit so that each has its own mismatch
+XC1_2 t1 out cap_cmim w=5.74u l=5.74u
 XMN1 s c1l t1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u                               ; TG NMOS, 2/16 of bit 4
 XMP1 s c1b t1 vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=0.87p ad=0.57p ps=4.16u pd=0.76u                                   ; TG PMOS, twice the NMOS width for the weaker hole mobility
 XMK1 t1 c1b vcm vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u                            ; parking switch to vcm, about 1 MOhm on purpose: off units neither load the output nor couple the output CM into vcm
-XC0 t0 out cap_cmim w=5.74u l=5.74u m=1                                                   ; weight 1 Cu
+XC0_1 t0 out cap_cmim w=5.74u l=5.74u                        ; weight 1 Cu
 XMN0 s c0l t0 vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.2175p ad=0.2175p ps=2.08u pd=2.08u                            ; TG NMOS, 1/16 of bit 4
 XMP0 s c0b t0 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u                               ; TG PMOS, twice the NMOS width for the weaker hole mobility
 XMK0 t0 c0b vcm vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u                            ; parking switch to vcm, about 1 MOhm on purpose: off units neither load the output nor couple the output CM into vcm

@@ -23,7 +23,7 @@ class BitstreamError(ValueError):
     """The table can't give the figure: missing, garbled or too short."""
 
 
-def read_table(path):
+def read_table(path, scale="time"):
     """Read a wrdata table with a header line of vector names; return {name: list of floats}."""
     try:
         with open(path) as f:
@@ -45,11 +45,11 @@ def read_table(path):
             raise BitstreamError(f"{path}:{i}: not finite")
         for n, v in zip(names, vals):
             cols[n].append(v)
-    t = cols.get("time")
+    t = cols.get(scale)
     if t is None:
-        raise BitstreamError(f"{path}: no time column")
+        raise BitstreamError(f"{path}: no {scale} column")
     if any(b <= a for a, b in zip(t, t[1:])):
-        raise BitstreamError(f"{path}: time does not increase")
+        raise BitstreamError(f"{path}: {scale} does not increase")
     return cols
 
 
