@@ -11,7 +11,7 @@ VLNGGEN ?= $(abspath $(dir $(shell command -v $(NGSPICE)))/../share/ngspice/scri
 COSIM   := build/cosim/sdm_cal_cosim.so
 RTL     := rtl/sdm_cal_cosim.v rtl/sdm_cal.sv
 
-.PHONY: all cosim typical cal cal_mismatch sim test signoff lint clean logic_tb logic_reset
+.PHONY: all cosim typical cal cal_mismatch crossed rep_sweep sim test signoff lint clean logic_tb logic_reset
 
 all: cosim
 
@@ -43,6 +43,19 @@ cal: cosim
 # Mismatch samples of the search at one corner: make cal_mismatch CORNER=ff_1v32_70c SAMPLES=5
 cal_mismatch: cosim
 	signoff sim $(CONFIG) cal --corner $(CORNER) --samples $(SAMPLES) -j $(SAMPLES) --out build/cal-mismatch-$(CORNER)
+
+# RUNS OUTSIDE CI, RECORDED IN DOC/NOTES
+# Each block's shortest bench at the crossed corners, and the replica comparator's trip sweep at the search's
+# corners with five mismatch samples (about 5 minutes of CPU a run).
+SWEEPS  := sweeps/sdm_sweeps.toml
+CROSSED := sf,fs,ss_1v32_70c,ff_1v08_0c,ss_1v08_0c_rc_bcs,ff_1v32_70c_rc_wcs
+JOBS    ?= 4
+crossed: cosim
+	signoff sim $(SWEEPS) ota1_stb ota2_stb rep_stb ref_stb eld dacfilt --corner $(CROSSED) --samples 0 -j $(JOBS) \
+	  --out build/crossed
+
+rep_sweep:
+	signoff sim $(SWEEPS) rep_sweep --corner tt,ss_1v08_0c,ff_1v32_70c --samples 5 -j $(JOBS) --out build/rep-sweep
 
 # One bench at one corner while designing: make sim BENCH=ota1_stb CORNER=tt
 sim: cosim

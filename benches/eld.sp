@@ -1,76 +1,91 @@
-* eld: excess loop delay, clock edge (50 % of clk) to DAC1 output current crossing half its step.
-* Real sdm_cmp drives the real sdm_dac biased by the real sdm_ref. Summing nodes held near vdd/2 by the integrator's
-* impedance (estimate: bank capacitance to a vdd/2 source through Rin). The comparator input alternates sign every
-* clock so that q toggles; overdrives 200, 50, 10, 1 mV, each once up and once down.
-* Prints delay_pct (worse 1 mV edge / 390.625 ns * 100), delay_ns_<od>_rise/fall and spread_ns.
+eld: clock edge to DAC1 output current crossing half its step, against the overdrive at the comparator
+* The real sdm_int2 drives the comparator. Its input is the bench's own source standing in for int1's outputs: a
+* piecewise-constant v1 = T2 dv2/dt that walks v2 through -20 (setup), +50, -50, +10, -10, +1 and -1 mV at the
+* seven rising edges, so that q toggles at every decision; each edge's real overdrive is printed beside its delay
+* (it scales with R2*C2 at the corner). sdm_ref biases int2 and the DACs; the DACs drive estimates of the summing
+* nodes, whose resistors give the DC path that an integrator's own summing node lacks.
 .param tclk = 390.625n
 .param tr0 = {tclk/2}
+.param t2 = 1.25u
 Vdd vdd 0 {vdd}
 * clock: from a logic driver, 100 ps edges, 100 Ohm output resistance; first rising edge at tclk/2
 Vclk clks 0 PULSE(0 {vdd} {tr0} 100p 100p {tclk/2-100p} {tclk})
 Rclk clks clk 100
-* comparator inputs: int2 outputs, estimated as 1 kOhm source resistance and 1 pF (C2 bank, wiring)
-* wire/load estimate. Differential input changes a quarter period after each falling clock edge.
-* decisions at rising edges k = 0..8: -200 (setup), +200, -200, +50, -50, +10, -10, +1, -1 mV
-Vd dif 0 PWL(0 -0.2 {1.25*tclk} -0.2 {1.25*tclk+1n} 0.2 {2.25*tclk} 0.2 {2.25*tclk+1n} -0.2
-+ {3.25*tclk} -0.2 {3.25*tclk+1n} 0.05 {4.25*tclk} 0.05 {4.25*tclk+1n} -0.05 {5.25*tclk} -0.05 {5.25*tclk+1n} 0.01
-+ {6.25*tclk} 0.01 {6.25*tclk+1n} -0.01 {7.25*tclk} -0.01 {7.25*tclk+1n} 0.001 {8.25*tclk} 0.001
-+ {8.25*tclk+1n} -0.001)
-Bp inps 0 V = {vdd/2} + 0.5*v(dif)
-Bn inns 0 V = {vdd/2} - 0.5*v(dif)
-Rinp inps inp 1k
-Rinn inns inn 1k
-Cinp inp 0 1p
-Cinn inn 0 1p
-Xcmp inp inn clk q qb vdd 0 sdm_cmp
-* q/qb wiring to the DAC switch gates * wire/load estimate
-Cq q 0 20f
-Cqb qb 0 20f
-Xdac q qb s1p s1n s2p s2n nb1 pb1 nb2 pb2 ncas pcas vdd 0 sdm_dac
-* reference: bench vref through 1 kOhm, filters in (filt = 1), OTA bias inputs as 0.4 V below vdd (estimate)
 Vref vrefs 0 0.5
-Rvref vrefs vref 1k
-Cvref vref 0 10p
+Rvref vrefs vref 100
 Ven en 0 {vdd}
 Vf filt 0 {vdd}
-Vib1 vdd ib1 0.4
-Vib2 vdd ib2 0.4
-Vibr vdd ibr 0.4
+Vc4 code4 0 {vdd}
+Vc3 code3 0 0
+Vc2 code2 0 0
+Vc1 code1 0 0
+Vc0 code0 0 0
+
+* int1's outputs as seen by int2: slopes in V per clock, one segment a clock
+.param s0 = {-0.020/0.5}
+.param s1 = {(0.050 + 0.020)}
+.param s2 = {(-0.050 - 0.050)}
+.param s3 = {(0.010 + 0.050)}
+.param s4 = {(-0.010 - 0.010)}
+.param s5 = {(0.001 + 0.010)}
+.param s6 = {(-0.001 - 0.001)}
+.param k = {t2/tclk}
+Vd1 v1d 0 PWL(0 0 1n {k*s0} {tr0} {k*s0} {tr0+1p} {k*s1} {tr0+tclk} {k*s1} {tr0+tclk+1p} {k*s2}
++ {tr0+2*tclk} {k*s2} {tr0+2*tclk+1p} {k*s3} {tr0+3*tclk} {k*s3} {tr0+3*tclk+1p} {k*s4}
++ {tr0+4*tclk} {k*s4} {tr0+4*tclk+1p} {k*s5} {tr0+5*tclk} {k*s5} {tr0+5*tclk+1p} {k*s6}
++ {tr0+6*tclk} {k*s6} {tr0+6*tclk+1p} 0)
+Bv1p v1p 0 V = v(vcm) + 0.5*v(v1d)
+Bv1n v1n 0 V = v(vcm) - 0.5*v(v1d)
+
 Xref vref en filt ib1 ib2 ibr nb1 pb1 nb2 pb2 ncas pcas vcm bias_ok vdd 0 sdm_ref
-* gate-line wiring between sdm_ref and sdm_dac * wire/load estimate
+Xint2 v1p v1n v2p v2n s2p s2n code4 code3 code2 code1 code0 vcm ib2 en vdd 0 sdm_int2
+Xcmp v2p v2n clk q qb vdd 0 sdm_cmp
+Xdac q qb s1p s1n d2p d2n nb1 pb1 nb2 pb2 ncas pcas vdd 0 sdm_dac
+
+* load estimates: the summing nodes as C1 (12.5 pF) with Rin and C2 (3.125 pF) with R2 to vcm; 0 V sources read
+* DAC1's output current. OTA1's bias master as 0.4 V below vdd.
+Vm1p s1p c1p 0
+Vm1n s1n c1n 0
+C1p c1p 0 12.5p
+C1n c1n 0 12.5p
+R1p c1p vcm 100k
+R1n c1n vcm 100k
+C2p d2p 0 3.125p
+C2n d2n 0 3.125p
+R2p d2p vcm 400k
+R2n d2n vcm 400k
+Vib1 vdd ib1 0.4
+
+* wire/load estimates: q/qb to the DAC switch gates, gate lines between sdm_ref and sdm_dac, summing nodes
+Cq q 0 20f
+Cqb qb 0 20f
 Cw1 nb1 0 50f
 Cw2 pb1 0 50f
 Cw3 nb2 0 50f
 Cw4 pb2 0 50f
 Cw5 ncas 0 50f
 Cw6 pcas 0 50f
-* summing nodes: int1 C1 bank (12.5 pF) and Rin (100 kOhm) to vdd/2; int2 C2 (3.125 pF) and R2 (400 kOhm);
-* 0 V sources read the DAC output currents * load estimate
-Vcm cm 0 {vdd/2}
-Vm1p s1p c1p 0
-Vm1n s1n c1n 0
-C1p c1p 0 12.5p
-C1n c1n 0 12.5p
-R1p c1p cm 100k
-R1n c1n cm 100k
-C2p s2p 0 3.125p
-C2n s2n 0 3.125p
-R2p s2p cm 400k
-R2n s2n cm 400k
+Cs2p s2p 0 30f
+Cs2n s2n 0 30f
+Cv2p v2p 0 30f
+Cv2n v2n 0 30f
+
 .ic v(xcmp.la)=0 v(xcmp.lb)={vdd}
 .options method=gear reltol=1e-4
 .control
-save v(clk) i(vm1p) v(q) v(qb) v(s1p) v(vdd)
-tran 0.2n 3.6u
+save v(clk) i(vm1p) v(q) v(v2p) v(v2n) v(vdd)
+tran 0.2n 2.9u
 let vh = mean(v(vdd))/2
 let tc = 390.625e-9
-* event k (k = 1..8): rising clock edge at tc/2 + k*tc
-foreach k 1 2 3 4 5 6 7 8
+let v2d = v(v2p) - v(v2n)
+* event k (k = 1..6): rising clock edge at tc/2 + k*tc
+foreach k 1 2 3 4 5 6
   let te = tc/2 + $k*tc
   let t1 = te - 20e-9
   let t2 = te - 0.5e-9
   let t3 = te + 40e-9
   meas tran tck$k when v(clk)=$&vh rise=1 from=$&t1
+  meas tran od$k find v2d at=$&t2
   meas tran ib$k find i(vm1p) at=$&t2
   meas tran ia$k find i(vm1p) at=$&t3
   let mid = (ib$k + ia$k)/2
@@ -79,21 +94,26 @@ foreach k 1 2 3 4 5 6 7 8
   meas tran tx$k when i(vm1p)=$&mid cross=1 from=$&t2
   let ok = abs(ia$k - ib$k) gt 1e-6
   let d$k = 1e9*(ok*(tx$k - tck$k) + (1 - ok)*tc)
+  let od$k = 1e3*od$k
 end
-echo "delay_ns_200mv_rise = $&d1"
-echo "delay_ns_200mv_fall = $&d2"
-echo "delay_ns_50mv_rise = $&d3"
-echo "delay_ns_50mv_fall = $&d4"
-echo "delay_ns_10mv_rise = $&d5"
-echo "delay_ns_10mv_fall = $&d6"
-echo "delay_ns_1mv_rise = $&d7"
-echo "delay_ns_1mv_fall = $&d8"
-let dw = (d7 + d8 + abs(d7 - d8))/2
+echo "delay_ns_50mv_rise = $&d1"
+echo "delay_ns_50mv_fall = $&d2"
+echo "delay_ns_10mv_rise = $&d3"
+echo "delay_ns_10mv_fall = $&d4"
+echo "delay_ns_1mv_rise = $&d5"
+echo "delay_ns_1mv_fall = $&d6"
+echo "od_mv_50mv_rise = $&od1"
+echo "od_mv_50mv_fall = $&od2"
+echo "od_mv_10mv_rise = $&od3"
+echo "od_mv_10mv_fall = $&od4"
+echo "od_mv_1mv_rise = $&od5"
+echo "od_mv_1mv_fall = $&od6"
+let dw = (d5 + d6 + abs(d5 - d6))/2
 let dpct = 100*dw*1e-9/tc
 echo "delay_pct = $&dpct"
 let mx = d1
 let mn = d1
-foreach k 2 3 4 5 6 7 8
+foreach k 2 3 4 5 6
   let mx = (mx + d$k + abs(mx - d$k))/2
   let mn = (mn + d$k - abs(mn - d$k))/2
 end

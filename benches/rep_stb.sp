@@ -48,8 +48,12 @@ Lfp efp2 sp 1e12
 Efn efn 0 vop 0 1
 Vsn efn efn2 {vdd/2-0.25}
 Lfn efn2 sn 1e12
+* 1 pA/V from every node to ground: with the whole reference in the deck, gmin and source stepping fail at
+* ss_1v08_0c without it and the run falls back to a transient operating point, which the 1e12 H inductors leave
+* unsettled
+.options rshunt=1e12
 .control
-save v(vop) v(von) v(oap) v(oan) i(Vip) i(Vin) v(sp) v(sn)
+save v(vop) v(von) v(oap) v(oan) i(Vip) i(Vin) v(sp) v(sn) v(efp2)
 op
 let vop0 = v(vop)
 let von0 = v(von)
@@ -57,6 +61,13 @@ let vsp0 = v(sp)
 echo "op_vop = $&vop0"
 echo "op_von = $&von0"
 echo "op_sp = $&vsp0"
+* the summing nodes must sit where the DC feedback puts them, or the operating point is not this circuit's
+let op_err_mv = 1000*abs(v(sp) - v(efp2))
+echo "op_err_mv = $&op_err_mv"
+set op_ok = 0
+if op_err_mv < 1
+  set op_ok = 1
+end
 * DM: voltage injection, then current injection
 alterparam dv = 1
 alterparam di = 0
@@ -92,7 +103,9 @@ let cm_mag = mag(tc)
 let cm_ph = 180/pi*cph(tc)
 set wr_singlescale
 set wr_vecnames
-wrdata stb_gain.txt dm_mag dm_ph cm_mag cm_ph
+if $op_ok > 0
+  wrdata stb_gain.txt dm_mag dm_ph cm_mag cm_ph
+end
 meas ac g0 find dm_mag at = 100
 let g0_db = 20*log10(g0)
 echo "dc_gain_db = $&g0_db"
