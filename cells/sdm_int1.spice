@@ -75,30 +75,105 @@ XBP s1p von vcm c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd vss sdm_int1_bank
 XBN s1n vop vcm c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd vss sdm_int1_bank
 .ends sdm_int1_fb
 
-* sdm_int1_bank: one side of the bank between summing node s (top plates) and output out (bottom plates).
-* C = Cfix + code*Cu, Cu = 201.6 fF (11.54 um square cap_cmim unit: 1.5 fF/um2 plus 0.04 fF/um perimeter),
-* Cfix = 46 Cu = 0.742 Cnom. Switched units: transmission gate on the summing-node side, sized with the weight
-* (equal Ron*C); an off unit's top plate is parked at vcm by a weak NMOS (its high Ron keeps the off units from
-* loading the output at the OTA's unity-gain frequency). The layout draws every weight as unit caps.
+* sdm_int1_bank: one side of the C1 bank, top plates on the summing node s, bottom plates on the output.
+* Cu = 201.6 fF (11.54 um square), Cfix = 46 Cu, weights 16 to 1 Cu. Every unit is its own instance so that
+* each draws its own mismatch. Off units are parked at vcm through a weak NMOS.
 .subckt sdm_int1_bank s out vcm c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd vss
-XCF s out cap_cmim w=11.54u l=11.54u m=46                                                   ; Cfix = 46 Cu
-XC4 t4 out cap_cmim w=11.54u l=11.54u m=16                                                   ; weight 16 Cu
+* Cfix
+XCF_1 s out cap_cmim w=11.54u l=11.54u
+XCF_2 s out cap_cmim w=11.54u l=11.54u
+XCF_3 s out cap_cmim w=11.54u l=11.54u
+XCF_4 s out cap_cmim w=11.54u l=11.54u
+XCF_5 s out cap_cmim w=11.54u l=11.54u
+XCF_6 s out cap_cmim w=11.54u l=11.54u
+XCF_7 s out cap_cmim w=11.54u l=11.54u
+XCF_8 s out cap_cmim w=11.54u l=11.54u
+XCF_9 s out cap_cmim w=11.54u l=11.54u
+XCF_10 s out cap_cmim w=11.54u l=11.54u
+XCF_11 s out cap_cmim w=11.54u l=11.54u
+XCF_12 s out cap_cmim w=11.54u l=11.54u
+XCF_13 s out cap_cmim w=11.54u l=11.54u
+XCF_14 s out cap_cmim w=11.54u l=11.54u
+XCF_15 s out cap_cmim w=11.54u l=11.54u
+XCF_16 s out cap_cmim w=11.54u l=11.54u
+XCF_17 s out cap_cmim w=11.54u l=11.54u
+XCF_18 s out cap_cmim w=11.54u l=11.54u
+XCF_19 s out cap_cmim w=11.54u l=11.54u
+XCF_20 s out cap_cmim w=11.54u l=11.54u
+XCF_21 s out cap_cmim w=11.54u l=11.54u
+XCF_22 s out cap_cmim w=11.54u l=11.54u
+XCF_23 s out cap_cmim w=11.54u l=11.54u
+XCF_24 s out cap_cmim w=11.54u l=11.54u
+XCF_25 s out cap_cmim w=11.54u l=11.54u
+XCF_26 s out cap_cmim w=11.54u l=11.54u
+XCF_27 s out cap_cmim w=11.54u l=11.54u
+XCF_28 s out cap_cmim w=11.54u l=11.54u
+XCF_29 s out cap_cmim w=11.54u l=11.54u
+XCF_30 s out cap_cmim w=11.54u l=11.54u
+XCF_31 s out cap_cmim w=11.54u l=11.54u
+XCF_32 s out cap_cmim w=11.54u l=11.54u
+XCF_33 s out cap_cmim w=11.54u l=11.54u
+XCF_34 s out cap_cmim w=11.54u l=11.54u
+XCF_35 s out cap_cmim w=11.54u l=11.54u
+XCF_36 s out cap_cmim w=11.54u l=11.54u
+XCF_37 s out cap_cmim w=11.54u l=11.54u
+XCF_38 s out cap_cmim w=11.54u l=11.54u
+XCF_39 s out cap_cmim w=11.54u l=11.54u
+XCF_40 s out cap_cmim w=11.54u l=11.54u
+XCF_41 s out cap_cmim w=11.54u l=11.54u
+XCF_42 s out cap_cmim w=11.54u l=11.54u
+XCF_43 s out cap_cmim w=11.54u l=11.54u
+XCF_44 s out cap_cmim w=11.54u l=11.54u
+XCF_45 s out cap_cmim w=11.54u l=11.54u
+XCF_46 s out cap_cmim w=11.54u l=11.54u
+* weight 16
+XC4_1 t4 out cap_cmim w=11.54u l=11.54u
+XC4_2 t4 out cap_cmim w=11.54u l=11.54u
+XC4_3 t4 out cap_cmim w=11.54u l=11.54u
+XC4_4 t4 out cap_cmim w=11.54u l=11.54u
+XC4_5 t4 out cap_cmim w=11.54u l=11.54u
+XC4_6 t4 out cap_cmim w=11.54u l=11.54u
+XC4_7 t4 out cap_cmim w=11.54u l=11.54u
+XC4_8 t4 out cap_cmim w=11.54u l=11.54u
+XC4_9 t4 out cap_cmim w=11.54u l=11.54u
+XC4_10 t4 out cap_cmim w=11.54u l=11.54u
+XC4_11 t4 out cap_cmim w=11.54u l=11.54u
+XC4_12 t4 out cap_cmim w=11.54u l=11.54u
+XC4_13 t4 out cap_cmim w=11.54u l=11.54u
+XC4_14 t4 out cap_cmim w=11.54u l=11.54u
+XC4_15 t4 out cap_cmim w=11.54u l=11.54u
+XC4_16 t4 out cap_cmim w=11.54u l=11.54u
 XMN4 s c4l t4 vss sg13_lv_nmos w=48u l=0.13u ng=24 as=9.52p ad=9.12p ps=13.52u pd=9.12u                                ; TG NMOS, scaled with the weight: Ron*16Cu <= Ts/100 at ss_1v08_0c with the +10 % cap corner
 XMP4 s c4b t4 vdd sg13_lv_pmos w=96u l=0.13u ng=48 as=18.64p ad=18.24p ps=22.64u pd=18.24u                             ; TG PMOS, twice the NMOS width for the weaker hole mobility
 XMK4 t4 c4b vcm vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u                            ; parking switch to vcm, about 1 MOhm on purpose: off units neither load the output nor couple the output CM into vcm
-XC3 t3 out cap_cmim w=11.54u l=11.54u m=8                                                   ; weight 8 Cu
+* weight 8
+XC3_1 t3 out cap_cmim w=11.54u l=11.54u
+XC3_2 t3 out cap_cmim w=11.54u l=11.54u
+XC3_3 t3 out cap_cmim w=11.54u l=11.54u
+XC3_4 t3 out cap_cmim w=11.54u l=11.54u
+XC3_5 t3 out cap_cmim w=11.54u l=11.54u
+XC3_6 t3 out cap_cmim w=11.54u l=11.54u
+XC3_7 t3 out cap_cmim w=11.54u l=11.54u
+XC3_8 t3 out cap_cmim w=11.54u l=11.54u
 XMN3 s c3l t3 vss sg13_lv_nmos w=24u l=0.13u ng=12 as=4.96p ad=4.56p ps=8.96u pd=4.56u                                 ; TG NMOS, 8/16 of bit 4
 XMP3 s c3b t3 vdd sg13_lv_pmos w=48u l=0.13u ng=24 as=9.52p ad=9.12p ps=13.52u pd=9.12u                                ; TG PMOS, twice the NMOS width for the weaker hole mobility
 XMK3 t3 c3b vcm vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u                            ; parking switch to vcm, about 1 MOhm on purpose: off units neither load the output nor couple the output CM into vcm
-XC2 t2 out cap_cmim w=11.54u l=11.54u m=4                                                   ; weight 4 Cu
+* weight 4
+XC2_1 t2 out cap_cmim w=11.54u l=11.54u
+XC2_2 t2 out cap_cmim w=11.54u l=11.54u
+XC2_3 t2 out cap_cmim w=11.54u l=11.54u
+XC2_4 t2 out cap_cmim w=11.54u l=11.54u
 XMN2 s c2l t2 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.68p ad=2.28p ps=6.68u pd=2.28u                                  ; TG NMOS, 4/16 of bit 4
 XMP2 s c2b t2 vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=4.96p ad=4.56p ps=8.96u pd=4.56u                                 ; TG PMOS, twice the NMOS width for the weaker hole mobility
 XMK2 t2 c2b vcm vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u                            ; parking switch to vcm, about 1 MOhm on purpose: off units neither load the output nor couple the output CM into vcm
-XC1 t1 out cap_cmim w=11.54u l=11.54u m=2                                                   ; weight 2 Cu
+* weight 2
+XC1_1 t1 out cap_cmim w=11.54u l=11.54u
+XC1_2 t1 out cap_cmim w=11.54u l=11.54u
 XMN1 s c1l t1 vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.34p ad=1.34p ps=3.34u pd=3.34u                                   ; TG NMOS, 2/16 of bit 4
 XMP1 s c1b t1 vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.68p ad=2.28p ps=6.68u pd=2.28u                                  ; TG PMOS, twice the NMOS width for the weaker hole mobility
 XMK1 t1 c1b vcm vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u                            ; parking switch to vcm, about 1 MOhm on purpose: off units neither load the output nor couple the output CM into vcm
-XC0 t0 out cap_cmim w=11.54u l=11.54u m=1                                                   ; weight 1 Cu
+* weight 1
+XC0_1 t0 out cap_cmim w=11.54u l=11.54u
 XMN0 s c0l t0 vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.87p ad=0.57p ps=4.16u pd=0.76u                                   ; TG NMOS, 1/16 of bit 4
 XMP0 s c0b t0 vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.34p ad=1.34p ps=3.34u pd=3.34u                                   ; TG PMOS, twice the NMOS width for the weaker hole mobility
 XMK0 t0 c0b vcm vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u                            ; parking switch to vcm, about 1 MOhm on purpose: off units neither load the output nor couple the output CM into vcm
