@@ -66,3 +66,24 @@ signoff: cosim
 
 clean:
 	rm -rf build
+
+# Drawn first integrator: Magic draws it in batch from the kit's generators, then signoff runs DRC, LVS,
+# extraction and the benches on the extracted netlist. `make gds` only draws.
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_GDS := build/layout/sdm_int1.gds
+
+.PHONY: gds layout layout_png
+
+gds: $(LAYOUT_GDS)
+$(LAYOUT_GDS): layout/sdm_int1.tcl layout/extblock.py
+	rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sdm_int1.tcl > build/layout/magic.log 2>&1 </dev/null
+	@if grep -q "^Error" build/layout/magic.log || ! test -f $@; then tail -n 30 build/layout/magic.log; rm -f $@; exit 1; fi
+	@grep "unrouted pins\|cell box" build/layout/magic.log
+	klayout -zz -rd gds=$@ -r layout/extblock.py
+
+layout: gds
+	signoff run signoff/sdm_int1.toml
+
+layout_png: gds
+	klayout -zz -rd gds=$(LAYOUT_GDS) -rd png=doc/sdm_int1_layout.png -r layout/picture.py

@@ -48,17 +48,17 @@ XMOD cd2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.1
 * sdm_int1_fb: the integrator's passive network and bank control: input resistors, the resonator's T network, output common-mode
 * sense resistors, code inverters and the two bank sides.
 .subckt sdm_int1_fb vip vin vop von s1p s1n rgp rgn code4 code3 code2 code1 code0 vcms vcm vdd vss
-XRIP vip s1p vss rppd w=1u l=37.76u b=9                                               ; Rin 100 kOhm: 10 unit segments of 37.76 um x 1 um (noise budget)
-XRIN vin s1n vss rppd w=1u l=37.76u b=9                                               ; matched to XRIP
+XRIP vip s1p vss rppd w=1u l=389u b=0                                                 ; Rin 100 kOhm for the noise budget; drawn as 10 straight 38.9 um segments, interleaved with XRIN
+XRIN vin s1n vss rppd w=1u l=389u b=0                                                 ; matched to XRIP
 * Resonator Rg = 12.2 MOhm a side as a T network: arms Ra = 1 MOhm, shunt 196.1 kOhm between the two midpoints
 * (differential virtual ground at its centre, so 98 kOhm a side): Rg = 2 Ra + Ra^2/98k, one sixth of the area.
-XRGP1 rgp gmp vss rppd w=0.5u l=97.76u b=19                                           ; Ra 1 MOhm, rgp -> s1n path
-XRGP2 gmp s1n vss rppd w=0.5u l=97.76u b=19                                           ; Ra 1 MOhm
-XRGN1 rgn gmn vss rppd w=0.5u l=97.76u b=19                                           ; Ra 1 MOhm, rgn -> s1p path
-XRGN2 gmn s1p vss rppd w=0.5u l=97.76u b=19                                           ; Ra 1 MOhm
-XRGS gmp gmn vss rppd w=0.5u l=95.95u b=3                                             ; shunt 196.1 kOhm = 2 Ra^2/(Rg - 2 Ra)
-XRCP vop vcms vss rppd w=0.5u l=97.76u b=19                                                     ; CM sense 1 MOhm: light load next to the 400 kOhm R2 load
-XRCN von vcms vss rppd w=0.5u l=97.76u b=19                                                     ; matched to XRCP
+XRGP1 rgp gmp vss rppd w=0.5u l=1969u b=0                                             ; Ra 1 MOhm, rgp -> s1n path; 20 segments of 98.45 um, interleaved with XRGN1
+XRGP2 gmp s1n vss rppd w=0.5u l=1969u b=0                                             ; Ra 1 MOhm
+XRGN1 rgn gmn vss rppd w=0.5u l=1969u b=0                                             ; Ra 1 MOhm, rgn -> s1p path
+XRGN2 gmn s1p vss rppd w=0.5u l=1969u b=0                                             ; Ra 1 MOhm
+XRGS gmp gmn vss rppd w=0.5u l=386u b=0                                               ; shunt 196.1 kOhm = 2 Ra^2/(Rg - 2 Ra); 4 segments of 96.5 um
+XRCP vop vcms vss rppd w=0.5u l=1969u b=0                                             ; CM sense 1 MOhm: light load next to the 400 kOhm R2 load; 20 segments
+XRCN von vcms vss rppd w=0.5u l=1969u b=0                                             ; matched to XRCP
 XCLP vop vcms cap_cmim w=7.25u l=7.25u                                                         ; lead C 80 fF across the sense R: keeps the CMFB pair's gate pole out of the CM loop
 XCLN von vcms cap_cmim w=7.25u l=7.25u                                                         ; matched to XCLP
 X_IC4A code4 c4b vdd vss sdm_int1_inv                                         ; code4 complement: TG PMOS gates and parking switches

@@ -1,0 +1,601 @@
+set outdir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $outdir
+drc off
+crashbackups stop
+
+# GEOMETRY HELPERS
+
+proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+proc sq {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc hwire {layer y x1 x2 w} {
+    set h [expr {$w / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 w} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+# Cuts are painted as Magic contact areas; the pads give the end-of-line enclosures.
+proc via {n x y} {
+    switch $n {
+        1 { sq m1 $x $y 0.4; sq m2 $x $y 0.4; sq via1 $x $y 0.26 }
+        2 { sq m2 $x $y 0.4; sq m3 $x $y 0.4; sq via2 $x $y 0.26 }
+        3 { sq m3 $x $y 0.4; sq m4 $x $y 0.4; sq via3 $x $y 0.26 }
+        4 { sq m4 $x $y 0.4; sq m5 $x $y 0.4; sq via4 $x $y 0.26 }
+        5 { sq m5 $x $y 1.0; sq m6 $x $y 1.7; sq via5 $x $y 0.9 }
+        6 { sq m6 $x $y 2.4; sq m7 $x $y 2.4; sq via6 $x $y 2.0 }
+    }
+}
+
+proc via2on {x y} { sq m3 $x $y 0.4; sq via2 $x $y 0.26 }
+proc via2head {x y} { sq m2 $x $y 0.5; sq m3 $x $y 0.4; sq via2 $x $y 0.26 }
+
+# DEVICE CELLS
+
+array set cellport {}
+array set cellbox {}
+array set cellcache {}
+
+proc devcell {gen args} {
+    global cellport cellbox cellcache
+    set key "$gen $args"
+    if {[info exists cellcache($key)]} { return $cellcache($key) }
+    set name [magic::gencell_makecell sg13g2::$gen {*}$args]
+    load $name
+    select top cell
+    set cellbox($name) [box values]
+    set p [port first]
+    while {$p != -1} {
+        set label [port $p name]
+        findlabel $label
+        lassign [box values] x y
+        set cellport($name,$label) [list $x $y]
+        set p [port $p next]
+    }
+    set cellcache($key) $name
+    load sdm_int1
+    return $name
+}
+
+array set inst {}
+
+# Places a cell with its lower-left corner at (x, y); returns the instance's absolute box.
+proc place {name cell x y} {
+    global inst cellbox
+    lassign $cellbox($cell) bx1 by1 bx2 by2
+    set ox [expr {$x - $bx1}]
+    set oy [expr {$y - $by1}]
+    box 0um 0um 0um 0um
+    getcell $cell child 0 0 parent [g $ox]um [g $oy]um
+    identify $name
+    set inst($name) [list $cell $ox $oy]
+    return [list $x $y [expr {$x + $bx2 - $bx1}] [expr {$y + $by2 - $by1}]]
+}
+
+proc pinxy {name label} {
+    global inst cellport
+    lassign $inst($name) cell ox oy
+    lassign $cellport($cell,$label) x y
+    return [list [expr {$ox + $x}] [expr {$oy + $y}]]
+}
+
+proc width_of {cell} {
+    global cellbox
+    lassign $cellbox($cell) x1 y1 x2 y2
+    return [expr {$x2 - $x1}]
+}
+
+proc height_of {cell} {
+    global cellbox
+    lassign $cellbox($cell) x1 y1 x2 y2
+    return [expr {$y2 - $y1}]
+}
+
+# PINS AND DROPS
+# Every connection leaves its device as a Metal4 drop to its net's Metal5 track in the channel.
+# A pin is a Metal3 stretch (x1 x2 at y) along which the drop may start.
+
+set pins {}
+set drops {}
+
+proc addpin {net x1 x2 y dir {layer m3}} {
+    global pins
+    lappend pins [list $net $x1 $x2 $y $dir $layer]
+}
+
+proc mos {name gen w l nf nets x y} {
+    lassign $nets nd ng ns nb
+    set args [list w $w l $l nf $nf guard 1]
+    if {$nf > 1} { lappend args conn_gates 1 }
+    set cell [devcell $gen {*}$args]
+    set bb [place $name $cell $x $y]
+    lassign $bb bx1 by1 bx2 by2
+    set dir $::rowdir
+
+    # source and drain: Metal3 bars across the device, drain below source
+    if {$nf == 1 && $w < 2} {
+        lassign [pinxy $name D] xd yd
+        lassign [pinxy $name S] xs ys
+        # contacts of a narrow device are too small for the area rules: pads grow outwards
+        rect m1 [expr {$xd - 0.3}] [expr {$yd - 0.13}] [expr {$xd + 0.08}] [expr {$yd + 0.13}]
+        rect m1 [expr {$xs - 0.08}] [expr {$ys - 0.13}] [expr {$xs + 0.3}] [expr {$ys + 0.13}]
+        rect m2 [expr {$xd - 0.35}] [expr {$yd - 0.17}] [expr {$xd + 0.1}] [expr {$yd + 0.17}]
+        rect m2 [expr {$xs - 0.1}] [expr {$ys - 0.17}] [expr {$xs + 0.35}] [expr {$ys + 0.17}]
+        sq via2 $xd $yd 0.26
+        sq via2 $xs $ys 0.26
+        hwire m3 $yd [expr {$xd - 1.7}] [expr {$xd + 0.14}] 0.3
+        hwire m3 $ys [expr {$xs - 0.14}] [expr {$xs + 1.7}] 0.3
+        addpin $nd [expr {$xd - 1.6}] [expr {$xd - 0.75}] $yd $dir
+        addpin $ns [expr {$xs + 0.75}] [expr {$xs + 1.6}] $ys $dir
+    } else {
+        if {$nf == 1} {
+            lassign [pinxy $name D] x0 yc
+            lassign [pinxy $name S] x1
+        } else {
+            lassign [pinxy $name D0] x0 yc
+            lassign [pinxy $name S1] x1
+        }
+        set pitch [expr {$x1 - $x0}]
+        set q [expr {$w / 4.0}]
+        foreach net [list $nd $ns] yb [list [expr {$yc - $q}] [expr {$yc + $q}]] parity {0 1} {
+            for {set k $parity} {$k <= $nf} {incr k 2} {
+                sq via2 [expr {$x0 + $k * $pitch}] $yb 0.26
+            }
+            hwire m3 $yb [expr {$bx1 + 0.3}] [expr {$bx2 - 0.3}] 0.3
+            addpin $net [expr {$bx1 + 0.5}] [expr {$bx2 - 0.5}] $yb $dir
+        }
+    }
+
+    # gate along the top, bulk along the guard ring
+    lassign [pinxy $name G] xg yg
+    via2on $xg $yg
+    if {$nf == 1 && $w < 2} {
+        # small devices: the gate bar is lifted clear of the drain and source pads
+        vwire m3 $xg $yg [expr {$yg + 0.7}] 0.3
+        set yg [expr {$yg + 0.7}]
+    }
+    hwire m3 $yg [expr {$bx1 + 0.3}] [expr {$bx2 + 1.1}] 0.3
+    addpin $ng [expr {$bx1 + 0.5}] [expr {$bx2 + 1.0}] $yg $dir
+    lassign [pinxy $name B] xb yb
+    via 1 $xb $yb
+    via2on $xb $yb
+    hwire m3 $yb [expr {$bx1 - 1.1}] [expr {$bx2 - 0.3}] 0.3
+    addpin $nb [expr {$bx1 - 1.0}] [expr {$bx2 - 0.5}] $yb $dir
+    return $bb
+}
+
+# MIM capacitor: bottom plate reached on Metal5, top plate on TopMetal1 brought out beside the plate.
+proc mim {name w top bottom x y side} {
+    set cell [devcell cap_cmim w $w l $w]
+    set bb [place $name $cell $x $y]
+    lassign $bb bx1 by1 bx2 by2
+    set xc [expr {($bx1 + $bx2) / 2.0}]
+    set yc [expr {($by1 + $by2) / 2.0}]
+    if {$side eq "down"} {
+        rect m6 [expr {$xc - 0.85}] $yc [expr {$xc + 0.85}] [expr {$by1 - 2.0}]
+        via 5 $xc [expr {$by1 - 1.2}]
+        via 4 $xc [expr {$by1 - 1.2}]
+        addpin $top $xc $xc [expr {$by1 - 1.2}] down m4
+        set yb [expr {$by1 + 0.5}]
+    } else {
+        rect m6 [expr {$xc - 0.85}] $yc [expr {$xc + 0.85}] [expr {$by2 + 2.0}]
+        via 5 $xc [expr {$by2 + 1.2}]
+        via 4 $xc [expr {$by2 + 1.2}]
+        addpin $top $xc $xc [expr {$by2 + 1.2}] up m4
+        set yb [expr {$by2 - 0.5}]
+    }
+    sq via4 [expr {$bx1 + 1.0}] $yb 0.26
+    sq m4 [expr {$bx1 + 1.0}] $yb 0.4
+    addpin $bottom [expr {$bx1 + 1.0}] [expr {$bx1 + 1.0}] $yb $side m4
+    return $bb
+}
+
+# Resistor chains: straight rppd segments joined by Metal2 stubs and Metal3 jumpers.
+# Chains given together are interleaved segment by segment; both ends of a chain are at the bottom.
+proc chains {prefix w l pitch x y chainlist} {
+    set cell [devcell rppd w $w l $l bar 0 guard 0]
+    set nch [llength $chainlist]
+    set order {}
+    set maxn 0
+    foreach c $chainlist { set maxn [expr {max($maxn, [lindex $c 0])}] }
+    for {set k 0} {$k < $maxn} {incr k} {
+        for {set c 0} {$c < $nch} {incr c} {
+            if {$k < [lindex $chainlist $c 0]} { lappend order [list $c $k] }
+        }
+    }
+    set i 0
+    foreach ck $order {
+        lassign $ck c k
+        set name "${prefix}_${c}_$k"
+        place $name $cell [expr {$x + $i * $pitch}] $y
+        set seg($c,$k) $name
+        incr i
+    }
+    for {set c 0} {$c < $nch} {incr c} {
+        lassign [lindex $chainlist $c] n first last
+        set off [expr {0.8 + 0.8 * $c}]
+        for {set k 0} {$k < $n - 1} {incr k} {
+            set end [expr {$k % 2 == 0 ? "R1" : "R2"}]
+            lassign [pinxy $seg($c,$k) $end] xa ya
+            lassign [pinxy $seg($c,[expr {$k + 1}]) $end] xb yb
+            set yj [expr {$end eq "R1" ? $ya + $off : $ya - $off}]
+            vwire m2 $xa $ya $yj 0.3
+            vwire m2 $xb $yb $yj 0.3
+            via2head $xa $yj
+            via2head $xb $yj
+            hwire m3 $yj $xa $xb 0.3
+        }
+        lassign [pinxy $seg($c,0) R2] xa ya
+        via2head $xa $ya
+        hwire m3 $ya [expr {$xa - 1.0}] $xa 0.3
+        addpin $first [expr {$xa - 0.9}] $xa $ya down
+        lassign [pinxy $seg($c,[expr {$n - 1}]) [expr {$n % 2 == 0 ? "R2" : "R1"}]] xb yb
+        via2head $xb $yb
+        if {$n == 1} {
+            hwire m3 $yb $xb [expr {$xb + 1.3}] 0.3
+            addpin $last [expr {$xb + 0.8}] [expr {$xb + 1.2}] $yb down
+        } else {
+            addpin $last $xb $xb $yb down
+        }
+    }
+    return [expr {$x + $i * $pitch}]
+}
+
+# FLOORPLAN
+# Banks at the bottom, bank switches and code inverters above them (row A), the channel,
+# then the OTA, Rin and the capacitors (row B), and the Rg and CM sense chains on top (row C).
+
+set pitch 14.0
+set unit 11.54
+set bankw [expr {10 * $pitch + 12.74}]
+set bankp_x 3.0
+set bankn_x [expr {$bankp_x + $bankw + 12.0}]
+set bank_y 3.0
+set rowa_y [expr {$bank_y + $bankw + 6.0}]
+set rowa_h 8.0
+set channel_bottom [expr {$rowa_y + $rowa_h + 2.0}]
+set channel_top [expr {$channel_bottom + 70.0}]
+set rowdir up
+
+load sdm_int1
+box 0um 0um 0um 0um
+
+# BANK ARRAYS
+# 9 x 9 units inside a ring of dummies; the assignment is symmetric about the centre (point reflection),
+# so every weight has its centroid on the array's centre. Columns hold at most three parts of one net
+# each: F Cfix, A weight 16, B 8, C 4, D 2, E 1, X dummy.
+set bankcols {
+    {F 7 X 2}
+    {F 9}
+    {F 7 C 2}
+    {A 8 D 1}
+    {B 4 E 1 B 4}
+    {D 1 A 8}
+    {C 2 F 7}
+    {F 9}
+    {X 2 F 7}
+}
+set exits {}
+
+proc bank {side x0 y0 snet outnet} {
+    global pitch bankcols exits
+    set cell [devcell cap_cmim w 11.54 l 11.54]
+    set wnet [dict create F $snet A ${side}_t4 B ${side}_t3 C ${side}_t2 D ${side}_t1 E ${side}_t0 X $outnet]
+    set span [expr {10 * $pitch + 12.74}]
+    rect m5 [expr {$x0 - 2.2}] [expr {$y0 - 2.2}] [expr {$x0 + $span + 2.2}] [expr {$y0 + $span + 2.2}]
+    for {set i 0} {$i <= 10} {incr i} {
+        for {set j 0} {$j <= 10} {incr j} {
+            set xc($i,$j) [expr {$x0 + $i * $pitch + 6.37}]
+            set yc($i,$j) [expr {$y0 + $j * $pitch + 6.37}]
+        }
+    }
+
+    # inner units, part by part
+    for {set c 0} {$c < 9} {incr c} {
+        set parts [lindex $bankcols $c]
+        set r 0
+        set nparts [expr {[llength $parts] / 2}]
+        set offsets [expr {$nparts == 3 ? {4.5 0 -4.5} : {2.5 -2.5}}]
+        set p 0
+        foreach {wt n} $parts {
+            set net [dict get $wnet $wt]
+            set rows {}
+            for {set k 0} {$k < $n} {incr k} {
+                set i [expr {$c + 1}]
+                set j [expr {$r + 1}]
+                set name "XB${side}_${wt}_${c}_$r"
+                place $name $cell [expr {$x0 + $i * $pitch}] [expr {$y0 + $j * $pitch}]
+                if {$k > 0} {
+                    rect m6 [expr {$xc($i,$j) - 5.57}] [expr {$yc($i,$j) - $pitch + 5.5}] [expr {$xc($i,$j) + 5.57}] [expr {$yc($i,$j) - 5.5}]
+                }
+                lappend rows $j
+                incr r
+            }
+            set i [expr {$c + 1}]
+            set jt [lindex $rows end]
+            if {$wt eq "X"} {
+                # dummies join the ring dummy beside them
+                set ir [expr {$c == 0 ? 0 : 10}]
+                foreach j $rows {
+                    rect m6 [expr {min($xc($i,$j), $xc($ir,$j)) }] [expr {$yc($i,$j) - 2.0}] [expr {max($xc($i,$j), $xc($ir,$j))}] [expr {$yc($i,$j) + 2.0}]
+                }
+            } else {
+                set xe [expr {$xc($i,$jt) + [lindex $offsets $p]}]
+                via 6 $xe $yc($i,$jt)
+                lappend exits [list $net $xe $yc($i,$jt)]
+            }
+            incr p
+        }
+    }
+
+    # ring of dummies, shorted to the bottom-plate sheet beyond the array's edge
+    for {set i 0} {$i <= 10} {incr i} {
+        for {set j 0} {$j <= 10} {incr j} {
+            if {$i > 0 && $i < 10 && $j > 0 && $j < 10} continue
+            set name "XB${side}_dummy_${i}_$j"
+            place $name $cell [expr {$x0 + $i * $pitch}] [expr {$y0 + $j * $pitch}]
+            if {$i == 0} {
+                rect m6 [expr {$x0 - 2.0}] [expr {$yc($i,$j) - 1.5}] $xc($i,$j) [expr {$yc($i,$j) + 1.5}]
+                via 5 [expr {$x0 - 1.2}] $yc($i,$j)
+            } elseif {$i == 10} {
+                rect m6 $xc($i,$j) [expr {$yc($i,$j) - 1.5}] [expr {$x0 + $span + 2.0}] [expr {$yc($i,$j) + 1.5}]
+                via 5 [expr {$x0 + $span + 1.2}] $yc($i,$j)
+            } elseif {$j == 0} {
+                rect m6 [expr {$xc($i,$j) - 1.5}] [expr {$y0 - 2.0}] [expr {$xc($i,$j) + 1.5}] $yc($i,$j)
+                via 5 $xc($i,$j) [expr {$y0 - 1.2}]
+            } else {
+                rect m6 [expr {$xc($i,$j) - 1.5}] $yc($i,$j) [expr {$xc($i,$j) + 1.5}] [expr {$y0 + $span + 2.0}]
+                via 5 $xc($i,$j) [expr {$y0 + $span + 1.2}]
+            }
+        }
+    }
+
+    # the output leaves from the top-left corner dummy
+    via 6 $xc(0,10) $yc(0,10)
+    lappend exits [list $outnet $xc(0,10) $yc(0,10)]
+}
+
+bank bp $bankp_x $bank_y s1p von
+bank bn $bankn_x $bank_y s1n vop
+
+# ROW A: BANK SWITCHES AND CODE INVERTERS
+set x [expr {$bankp_x + 2.0}]
+foreach side {bp bn} snet {s1p s1n} {
+    foreach b {4 3 2 1 0} nf {24 12 6 3 2} pf {48 24 12 6 3} {
+        set wn [expr {$b == 0 ? 1.5 : 2.0}]
+        set bb [mos X${side}_MN$b sg13_lv_nmos $wn 0.13 $nf [list $snet c${b}l ${side}_t$b vss] $x $rowa_y]
+        set x [expr {[lindex $bb 2] + 2.6}]
+        set bb [mos X${side}_MP$b sg13_lv_pmos 2.0 0.13 $pf [list $snet c${b}b ${side}_t$b vdd] $x $rowa_y]
+        set x [expr {[lindex $bb 2] + 2.6}]
+        set bb [mos X${side}_MK$b sg13_lv_nmos 0.15 10 1 [list ${side}_t$b c${b}b vcm vss] $x $rowa_y]
+        set x [expr {[lindex $bb 2] + 2.6}]
+    }
+    if {$side eq "bp"} {
+        foreach b {4 3 2 1 0} {
+            set bb [mos X_IC${b}A_MN sg13_lv_nmos 0.5 0.13 1 [list c${b}b code$b vss vss] $x $rowa_y]
+            set x [expr {[lindex $bb 2] + 2.6}]
+            set bb [mos X_IC${b}A_MP sg13_lv_pmos 1.0 0.13 1 [list c${b}b code$b vdd vdd] $x $rowa_y]
+            set x [expr {[lindex $bb 2] + 2.6}]
+            set bb [mos X_IC${b}B_MN sg13_lv_nmos 0.5 0.13 1 [list c${b}l c${b}b vss vss] $x $rowa_y]
+            set x [expr {[lindex $bb 2] + 2.6}]
+            set bb [mos X_IC${b}B_MP sg13_lv_pmos 1.0 0.13 1 [list c${b}l c${b}b vdd vdd] $x $rowa_y]
+            set x [expr {[lindex $bb 2] + 2.6}]
+        }
+        set bb [mos X_IE1_MN sg13_lv_nmos 0.5 0.13 1 {enb en vss vss} $x $rowa_y]
+        set x [expr {[lindex $bb 2] + 2.6}]
+        set bb [mos X_IE1_MP sg13_lv_pmos 1.0 0.13 1 {enb en vdd vdd} $x $rowa_y]
+        set x [expr {[lindex $bb 2] + 2.6}]
+        set bb [mos X_IE2_MN sg13_lv_nmos 0.5 0.13 1 {enl enb vss vss} $x $rowa_y]
+        set x [expr {[lindex $bb 2] + 2.6}]
+        set bb [mos X_IE2_MP sg13_lv_pmos 1.0 0.13 1 {enl enb vdd vdd} $x $rowa_y]
+        set x [expr {max([lindex $bb 2] + 1.2, $bankn_x + 2.0)}]
+    }
+}
+set rowa_right $x
+puts "row A ends at $rowa_right"
+
+# ROW B: RIN, INPUT PAIR, OTA AND ITS CAPACITORS
+set rowdir down
+set rowb_y [expr {$channel_top + 3.0}]
+set x [expr {$bankp_x + 2.0}]
+set x [chains XRI 1.0 38.9 2.5 $x $rowb_y {{10 vip s1p} {10 vin s1n}}]
+set x [expr {$x + 2.0}]
+
+# Input pair: single-finger devices in two rows, ABAB over BABA, a dummy at each end of each row.
+set pair_x $x
+foreach rowname {0 1} pattern {{D A B A B A B A B A B D} {D B A B A B A B A B A D}} {
+    set x [expr {$pair_x + $rowname * 4.3}]
+    set k 0
+    foreach f $pattern {
+        switch $f {
+            A { set nets {x1p s1p tail tail} }
+            B { set nets {x1n s1n tail tail} }
+            D { set nets {tail tail tail tail} }
+        }
+        set bb [mos XP_${rowname}_$k sg13_lv_pmos 15 2 1 $nets $x [expr {$rowb_y + $rowname * 21.0}]]
+        set x [expr {[lindex $bb 2] + 4.0}]
+        incr k
+    }
+}
+set x [expr {$x + 2.0}]
+
+set bb [mos XM3 sg13_lv_nmos 4 4 1 {x1p vcmc vss vss} $x $rowb_y]
+set x [expr {[lindex $bb 2] + 2.6}]
+set bb [mos XM4 sg13_lv_nmos 4 4 1 {x1n vcmc vss vss} $x $rowb_y]
+# room above XM3 and XM4 for the large half of the split first-stage load
+set x [expr {[lindex $bb 2] + 2.6}]
+set bb [mos XM5 sg13_lv_nmos 5 0.5 2 {vop x1p vss vss} $x $rowb_y]
+set x [expr {[lindex $bb 2] + 2.6}]
+set bb [mos XM6 sg13_lv_nmos 5 0.5 2 {von x1n vss vss} $x $rowb_y]
+set x [expr {[lindex $bb 2] + 2.6}]
+set bb [mos XM7 sg13_lv_pmos 4 1 16 {vop ib1 vdd vdd} $x $rowb_y]
+set x [expr {[lindex $bb 2] + 2.6}]
+set bb [mos XM8 sg13_lv_pmos 4 1 16 {von ib1 vdd vdd} $x $rowb_y]
+set x [expr {[lindex $bb 2] + 2.6}]
+set bb [mos XMB sg13_lv_pmos 4 1 2 {ib1 ib1 vdd vdd} $x $rowb_y]
+set x [expr {[lindex $bb 2] + 2.6}]
+set bb [mos XMT sg13_lv_pmos 4 1 8 {tail ib1 vdd vdd} $x $rowb_y]
+set x [expr {[lindex $bb 2] + 2.6}]
+set bb [mos XMCT sg13_lv_pmos 4 1 4 {ctail ib1 vdd vdd} $x $rowb_y]
+set x [expr {[lindex $bb 2] + 2.6}]
+set bb [mos XMC1 sg13_lv_pmos 10 1 1 {vcmc vcms ctail ctail} $x $rowb_y]
+set x [expr {[lindex $bb 2] + 2.6}]
+set bb [mos XMC2 sg13_lv_pmos 10 1 1 {cd2 vcm ctail ctail} $x $rowb_y]
+set x [expr {[lindex $bb 2] + 2.6}]
+set bb [mos XMC3 sg13_lv_nmos 2 4 1 {vcmc vcmc vss vss} $x $rowb_y]
+set x [expr {[lindex $bb 2] + 2.6}]
+set bb [mos XMC4 sg13_lv_nmos 2 4 1 {cd2 cd2 vss vss} $x $rowb_y]
+set x [expr {[lindex $bb 2] + 2.6}]
+set bb [mos XMOB sg13_lv_pmos 1 0.13 1 {ib1 enl vdd vdd} $x $rowb_y]
+set x [expr {[lindex $bb 2] + 2.6}]
+foreach name {XMOC XMOP XMON XMOD} d {vcmc x1p x1n cd2} {
+    set bb [mos $name sg13_lv_nmos 0.3 0.13 1 [list $d enb vss vss] $x $rowb_y]
+    set x [expr {[lindex $bb 2] + 2.6}]
+}
+set x [chains XRZ 1.0 50 2.5 $x [expr {$rowb_y + 2.5}] {{1 x1p zp} {1 x1n zn}}]
+set x [expr {$x + 2.0}]
+set bb [mim XCCP 21.5 zp vop $x [expr {$rowb_y + 3.0}] down]
+set x [expr {[lindex $bb 2] + 4.0}]
+set bb [mim XCCN 21.5 zn von $x [expr {$rowb_y + 3.0}] down]
+set x [expr {[lindex $bb 2] + 4.0}]
+set bb [mim XCLP 7.25 vop vcms $x [expr {$rowb_y + 3.0}] down]
+set x [expr {[lindex $bb 2] + 4.0}]
+set bb [mim XCLN 7.25 von vcms $x [expr {$rowb_y + 3.0}] down]
+set x [expr {[lindex $bb 2] + 4.0}]
+
+# RESONATOR T NETWORK AND CM SENSE RESISTORS
+# Beside row B rather than above it, so that their drops cross no other device.
+set rowc_y $rowb_y
+set x [chains XRG1 0.5 98.45 2.0 $x $rowc_y {{20 rgp gmp} {20 rgn gmn}}]
+set x [chains XRG2 0.5 98.45 2.0 [expr {$x + 2.0}] $rowc_y {{20 gmp s1n} {20 gmn s1p}}]
+set x [chains XRGS 0.5 96.5 2.0 [expr {$x + 2.0}] $rowc_y {{4 gmp gmn}}]
+set x [chains XRC 0.5 98.45 2.0 [expr {$x + 2.0}] $rowc_y {{20 vop vcms} {20 von vcms}}]
+
+# CHANNEL
+# One Metal5 track a net, ordered by where its pins sit; supplies are wider.
+set netsy [dict create]
+foreach p $pins {
+    lassign $p net x1 x2 y
+    dict lappend netsy $net $y
+}
+foreach e $exits {
+    lassign $e net x y
+    dict lappend netsy $net $y
+}
+set order {}
+dict for {net ys} $netsy {
+    set sum 0.0
+    foreach y $ys { set sum [expr {$sum + $y}] }
+    lappend order [list $net [expr {$sum / [llength $ys]}]]
+}
+set order [lsort -real -index 1 $order]
+set y [expr {$channel_bottom + 1.0}]
+foreach item $order {
+    set net [lindex $item 0]
+    set wide [expr {$net eq "vdd" || $net eq "vss"}]
+    set w [expr {$wide ? 3.0 : 0.7}]
+    set y [expr {$y + $w / 2.0}]
+    dict set track $net $y
+    dict set trackw $net $w
+    set y [expr {$y + $w / 2.0 + 0.5}]
+}
+if {$y > $channel_top - 1.0} { error "channel too small: tracks end at $y, channel top $channel_top" }
+
+# DROPS
+# Pins with the least freedom choose first. Drops may share an x only where their spans are apart.
+proc conflict {x y1 y2} {
+    global drops
+    foreach d $drops {
+        lassign $d dx dy1 dy2
+        if {abs($dx - $x) < 0.75 && $y1 < $dy2 + 0.6 && $y2 > $dy1 - 0.6} { return 1 }
+    }
+    return 0
+}
+
+set keyed {}
+foreach p $pins { lappend keyed [list [expr {[lindex $p 2] - [lindex $p 1]}] $p] }
+set pins {}
+foreach kp [lsort -real -index 0 $keyed] { lappend pins [lindex $kp 1] }
+set unrouted 0
+set xmin [dict create]
+set xmax [dict create]
+foreach p $pins {
+    lassign $p net x1 x2 y dir layer
+    set ty [dict get $track $net]
+    set y1 [expr {min($y, $ty)}]
+    set y2 [expr {max($y, $ty)}]
+    set found ""
+    set mid [expr {($x1 + $x2) / 2.0}]
+    set n [expr {int(($x2 - $x1) / 0.05)}]
+    for {set k 0} {$k <= $n} {incr k} {
+        foreach sgn {1 -1} {
+            set xt [expr {$mid + $sgn * $k * 0.025}]
+            if {$xt < $x1 - 0.001 || $xt > $x2 + 0.001} continue
+            if {![conflict $xt $y1 $y2]} { set found $xt; break }
+        }
+        if {$found ne ""} break
+    }
+    if {$found eq ""} {
+        puts "unrouted: $net pin at ($x1..$x2, $y)"
+        incr unrouted
+        continue
+    }
+    set x [g $found]
+    lappend drops [list $x $y1 $y2]
+    if {$layer eq "m3"} { via 3 $x $y }
+    vwire m4 $x $y $ty 0.3
+    via 4 $x $ty
+    if {![dict exists $xmin $net] || $x < [dict get $xmin $net]} { dict set xmin $net $x }
+    if {![dict exists $xmax $net] || $x > [dict get $xmax $net]} { dict set xmax $net $x }
+}
+
+# bank exits on TopMetal2, down to their track
+foreach e $exits {
+    lassign $e net x y
+    set ty [dict get $track $net]
+    vwire m7 $x $y $ty 2.0
+    via 6 $x $ty
+    via 5 $x $ty
+    if {![dict exists $xmin $net] || $x - 0.5 < [dict get $xmin $net]} { dict set xmin $net [expr {$x - 0.5}] }
+    if {![dict exists $xmax $net] || $x + 0.5 > [dict get $xmax $net]} { dict set xmax $net [expr {$x + 0.5}] }
+}
+
+dict for {net ty} $track {
+    set w [dict get $trackw $net]
+    set xa [expr {[dict get $xmin $net] - 0.5}]
+    set xb [expr {[dict get $xmax $net] + 0.5}]
+    if {$xb - $xa < 2.0} { set xb [expr {$xa + 2.0}] }
+    hwire m5 $ty $xa $xb $w
+}
+
+# PORTS
+set portlist {vip vin vop von s1p s1n rgp rgn code4 code3 code2 code1 code0 vcm ib1 en vdd vss}
+set k 1
+foreach net $portlist {
+    set ty [dict get $track $net]
+    set xa [expr {[dict get $xmin $net] - 0.5}]
+    box [g $xa]um [g [expr {$ty - 0.3}]]um [g [expr {$xa + 0.6}]]um [g [expr {$ty + 0.3}]]um
+    label $net c metal5
+    port make $k
+    incr k
+}
+
+puts "unrouted pins: $unrouted"
+select top cell
+puts "cell box: [box values]"
+gds write $outdir/sdm_int1.gds
+quit -noprompt
