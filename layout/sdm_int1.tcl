@@ -170,11 +170,13 @@ proc mos {name gen w l nf nets x y} {
     }
     hwire m3 $yg [expr {$bx1 + 0.3}] [expr {$bx2 + 1.1}] 0.3
     addpin $ng [expr {$bx1 + 0.5}] [expr {$bx2 + 1.0}] $yg $dir
+    # the ring is tapped at its corner, clear of the bottom gate contact
     lassign [pinxy $name B] xb yb
+    set xb [expr {$bx1 + 0.45}]
     via 1 $xb $yb
     via2on $xb $yb
-    hwire m3 $yb [expr {$bx1 - 1.1}] [expr {$bx2 - 0.3}] 0.3
-    addpin $nb [expr {$bx1 - 1.0}] [expr {$bx2 - 0.5}] $yb $dir
+    hwire m3 $yb [expr {$bx1 - 1.6}] [expr {$bx2 - 0.3}] 0.3
+    addpin $nb [expr {$bx1 - 1.5}] [expr {$bx2 - 0.5}] $yb $dir
     return $bb
 }
 
@@ -402,7 +404,9 @@ foreach side {bp bn} snet {s1p s1n} {
         set bb [mos X_IE2_MN sg13_lv_nmos 0.5 0.13 1 {enl enb vss vss} $x $rowa_y]
         set x [expr {[lindex $bb 2] + 2.6}]
         set bb [mos X_IE2_MP sg13_lv_pmos 1.0 0.13 1 {enl enb vdd vdd} $x $rowa_y]
-        set x [expr {max([lindex $bb 2] + 1.2, $bankn_x + 2.0)}]
+        set x [expr {[lindex $bb 2] + 2.6}]
+        set bb [mos XMOB sg13_lv_pmos 1 0.13 1 {ib1 enl vdd vdd} $x $rowa_y]
+        set x [expr {max([lindex $bb 2] + 2.6, $bankn_x + 2.0)}]
     }
 }
 set rowa_right $x
@@ -460,8 +464,7 @@ set bb [mos XMC3 sg13_lv_nmos 2 4 1 {vcmc vcmc vss vss} $x $rowb_y]
 set x [expr {[lindex $bb 2] + 2.6}]
 set bb [mos XMC4 sg13_lv_nmos 2 4 1 {cd2 cd2 vss vss} $x $rowb_y]
 set x [expr {[lindex $bb 2] + 2.6}]
-set bb [mos XMOB sg13_lv_pmos 1 0.13 1 {ib1 enl vdd vdd} $x $rowb_y]
-set x [expr {[lindex $bb 2] + 2.6}]
+set x [expr {$x + 2.0}]
 foreach name {XMOC XMOP XMON XMOD} d {vcmc x1p x1n cd2} {
     set bb [mos $name sg13_lv_nmos 0.3 0.13 1 [list $d enb vss vss] $x $rowb_y]
     set x [expr {[lindex $bb 2] + 2.6}]
