@@ -118,6 +118,7 @@ proc addpin {net x1 x2 y dir {layer m3}} {
 }
 
 proc mos {name gen w l nf nets x y} {
+    if {$nf == 1 && $w < 2} { return [smallmos $name $gen $w $l $nets $x $y] }
     lassign $nets nd ng ns nb
     set args [list w $w l $l nf $nf guard 1]
     if {$nf > 1} { lappend args conn_gates 1 }
@@ -127,47 +128,27 @@ proc mos {name gen w l nf nets x y} {
     set dir $::rowdir
 
     # source and drain: Metal3 bars across the device, drain below source
-    if {$nf == 1 && $w < 2} {
-        lassign [pinxy $name D] xd yd
-        lassign [pinxy $name S] xs ys
-        # contacts of a narrow device are too small for the area rules: pads grow outwards
-        rect m1 [expr {$xd - 0.3}] [expr {$yd - 0.13}] [expr {$xd + 0.08}] [expr {$yd + 0.13}]
-        rect m1 [expr {$xs - 0.08}] [expr {$ys - 0.13}] [expr {$xs + 0.3}] [expr {$ys + 0.13}]
-        rect m2 [expr {$xd - 0.35}] [expr {$yd - 0.17}] [expr {$xd + 0.1}] [expr {$yd + 0.17}]
-        rect m2 [expr {$xs - 0.1}] [expr {$ys - 0.17}] [expr {$xs + 0.35}] [expr {$ys + 0.17}]
-        sq via2 $xd $yd 0.26
-        sq via2 $xs $ys 0.26
-        hwire m3 $yd [expr {$xd - 1.7}] [expr {$xd + 0.14}] 0.3
-        hwire m3 $ys [expr {$xs - 0.14}] [expr {$xs + 1.7}] 0.3
-        addpin $nd [expr {$xd - 1.6}] [expr {$xd - 0.75}] $yd $dir
-        addpin $ns [expr {$xs + 0.75}] [expr {$xs + 1.6}] $ys $dir
+    if {$nf == 1} {
+        lassign [pinxy $name D] x0 yc
+        lassign [pinxy $name S] x1
     } else {
-        if {$nf == 1} {
-            lassign [pinxy $name D] x0 yc
-            lassign [pinxy $name S] x1
-        } else {
-            lassign [pinxy $name D0] x0 yc
-            lassign [pinxy $name S1] x1
+        lassign [pinxy $name D0] x0 yc
+        lassign [pinxy $name S1] x1
+    }
+    set pitch [expr {$x1 - $x0}]
+    set q [expr {$w / 4.0}]
+    foreach net [list $nd $ns] yb [list [expr {$yc - $q}] [expr {$yc + $q}]] parity {0 1} {
+        for {set k $parity} {$k <= $nf} {incr k 2} {
+            set xv [expr {$x0 + $k * $pitch}]
+            rect via2 [expr {$xv - 0.1}] [expr {$yb - 0.13}] [expr {$xv + 0.1}] [expr {$yb + 0.13}]
         }
-        set pitch [expr {$x1 - $x0}]
-        set q [expr {$w / 4.0}]
-        foreach net [list $nd $ns] yb [list [expr {$yc - $q}] [expr {$yc + $q}]] parity {0 1} {
-            for {set k $parity} {$k <= $nf} {incr k 2} {
-                sq via2 [expr {$x0 + $k * $pitch}] $yb 0.26
-            }
-            hwire m3 $yb [expr {$bx1 + 0.3}] [expr {$bx2 - 0.3}] 0.3
-            addpin $net [expr {$bx1 + 0.5}] [expr {$bx2 - 0.5}] $yb $dir
-        }
+        hwire m3 $yb [expr {$bx1 + 0.3}] [expr {$bx2 - 0.3}] 0.3
+        addpin $net [expr {$bx1 + 0.5}] [expr {$bx2 - 0.5}] $yb $dir
     }
 
     # gate along the top, bulk along the guard ring
     lassign [pinxy $name G] xg yg
     via2on $xg $yg
-    if {$nf == 1 && $w < 2} {
-        # small devices: the gate bar is lifted clear of the drain and source pads
-        vwire m3 $xg $yg [expr {$yg + 0.7}] 0.3
-        set yg [expr {$yg + 0.7}]
-    }
     hwire m3 $yg [expr {$bx1 + 0.3}] [expr {$bx2 + 1.1}] 0.3
     addpin $ng [expr {$bx1 + 0.5}] [expr {$bx2 + 1.0}] $yg $dir
     # the ring is tapped at its corner, clear of the bottom gate contact
@@ -178,6 +159,60 @@ proc mos {name gen w l nf nets x y} {
     hwire m3 $yb [expr {$bx1 - 1.6}] [expr {$bx2 - 0.3}] 0.3
     addpin $nb [expr {$bx1 - 1.5}] [expr {$bx2 - 0.5}] $yb $dir
     return $bb
+}
+
+# Narrow single-finger devices: the kit's guard ring and contact vias leave no room for the metal
+# area and via spacing rules, so the device is drawn bare and its contacts are brought out on
+# Metal1 to vias beside it; a tap of its own sits below it.
+proc smallmos {name gen w l nets x y} {
+    lassign $nets nd ng ns nb
+    set cell [devcell $gen w $w l $l nf 1 guard 0 viasrc 0 viadrn 0 viagate 0]
+    set bb [place $name $cell [expr {$x + 2.4}] [expr {$y + 1.8}]]
+    lassign $bb bx1 by1 bx2 by2
+    set dir $::rowdir
+    lassign [pinxy $name D] xd yc
+    lassign [pinxy $name S] xs
+    lassign [pinxy $name G] xg yg
+    set ygb [expr {2 * $yc - $yg}]
+
+    # drain to the left, source to the right
+    foreach net [list $nd $ns] xc [list $xd $xs] sgn {-1 1} {
+        set xv [expr {$xc + $sgn * 0.9}]
+        rect m1 $xc [expr {$yc - 0.08}] $xv [expr {$yc + 0.08}]
+        rect m1 [expr {$xv - 0.25}] [expr {$yc - 0.2}] [expr {$xv + 0.25}] [expr {$yc + 0.2}]
+        via 1 $xv $yc
+        via2on $xv $yc
+        hwire m3 $yc $xv [expr {$xv + $sgn * 1.5}] 0.3
+        addpin $net [expr {min($xv, $xv + $sgn * 1.4)}] [expr {max($xv, $xv + $sgn * 1.4)}] $yc $dir
+    }
+
+    # gate contacts: the top one carries the via, the bottom one is only grown to its minimum area
+    rect m1 [expr {$xg - 0.13}] $yg [expr {$xg + 0.13}] [expr {$yg + 0.5}]
+    rect m1 [expr {$xg - 0.2}] [expr {$yg + 0.3}] [expr {$xg + 0.2}] [expr {$yg + 0.7}]
+    rect m1 [expr {$xg - 0.13}] [expr {$ygb - 0.45}] [expr {$xg + 0.13}] $ygb
+    set yv [expr {$yg + 0.5}]
+    via 1 $xg $yv
+    via2on $xg $yv
+    vwire m3 $xg $yv [expr {$yv + 0.7}] 0.3
+    set ybar [expr {$yv + 0.7}]
+    hwire m3 $ybar [expr {$bx1 - 1.0}] [expr {$bx2 + 1.0}] 0.3
+    addpin $ng [expr {$bx1 - 0.9}] [expr {$bx2 + 0.9}] $ybar $dir
+
+    # tap below the device
+    set yt [expr {$by1 - 1.0}]
+    if {$gen eq "sg13_lv_pmos"} {
+        rect nwell [expr {$bx1 - 0.3}] [expr {$yt - 0.7}] [expr {$bx2 + 0.3}] $by2
+        rect nsd [expr {$xg - 0.3}] [expr {$yt - 0.3}] [expr {$xg + 0.3}] [expr {$yt + 0.3}]
+        sq nsc $xg $yt 0.2
+    } else {
+        rect psd [expr {$xg - 0.3}] [expr {$yt - 0.3}] [expr {$xg + 0.3}] [expr {$yt + 0.3}]
+        sq psc $xg $yt 0.2
+    }
+    via 1 $xg $yt
+    via2on $xg $yt
+    hwire m3 $yt [expr {$bx1 - 1.0}] [expr {$bx2 + 1.0}] 0.3
+    addpin $nb [expr {$bx1 - 0.9}] [expr {$bx2 + 0.9}] $yt $dir
+    return [list $x $y [expr {$bx2 + 2.4}] $by2]
 }
 
 # MIM capacitor: bottom plate reached on Metal5, top plate on TopMetal1 brought out beside the plate.
