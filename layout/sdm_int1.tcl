@@ -33,16 +33,16 @@ proc vwire {layer x y1 y2 w} {
 proc via {n x y} {
     switch $n {
         1 { sq m1 $x $y 0.4; sq m2 $x $y 0.4; sq via1 $x $y 0.26 }
-        2 { sq m2 $x $y 0.4; sq m3 $x $y 0.4; sq via2 $x $y 0.26 }
-        3 { sq m3 $x $y 0.4; sq m4 $x $y 0.4; sq via3 $x $y 0.26 }
-        4 { sq m4 $x $y 0.4; sq m5 $x $y 0.4; sq via4 $x $y 0.26 }
+        2 { sq m2 $x $y 0.4; sq m3 $x $y 0.3; sq via2 $x $y 0.26 }
+        3 { sq m3 $x $y 0.3; sq m4 $x $y 0.3; sq via3 $x $y 0.26 }
+        4 { sq m4 $x $y 0.3; sq m5 $x $y 0.4; sq via4 $x $y 0.26 }
         5 { sq m5 $x $y 1.0; sq m6 $x $y 1.7; sq via5 $x $y 0.9 }
         6 { sq m6 $x $y 2.4; sq m7 $x $y 2.4; sq via6 $x $y 2.0 }
     }
 }
 
-proc via2on {x y} { sq m3 $x $y 0.4; sq via2 $x $y 0.26 }
-proc via2head {x y} { sq m2 $x $y 0.5; sq m3 $x $y 0.4; sq via2 $x $y 0.26 }
+proc via2on {x y} { sq m3 $x $y 0.3; sq via2 $x $y 0.26 }
+proc via2head {x y} { sq m2 $x $y 0.5; sq m3 $x $y 0.3; sq via2 $x $y 0.26 }
 
 # DEVICE CELLS
 
@@ -122,6 +122,9 @@ proc mos {name gen w l nf nets x y} {
     lassign $nets nd ng ns nb
     set args [list w $w l $l nf $nf guard 1]
     if {$nf > 1} { lappend args conn_gates 1 }
+    # long fingers: the kit's Metal2 over the gate bar comes too close to the strips
+    set ownvia [expr {$nf > 1 && $l >= 0.5}]
+    if {$ownvia} { lappend args viagate 0 }
     set cell [devcell $gen {*}$args]
     set bb [place $name $cell $x $y]
     lassign $bb bx1 by1 bx2 by2
@@ -148,6 +151,13 @@ proc mos {name gen w l nf nets x y} {
 
     # gate along the top, bulk along the guard ring
     lassign [pinxy $name G] xg yg
+    if {$ownvia} {
+        set xg [expr {($x0 + $x1) / 2.0}]
+        rect m1 [expr {$xg - 0.15}] [expr {$yg - 0.11}] [expr {$xg + 0.15}] [expr {$yg + 0.11}]
+        rect via1 [expr {$xg - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.1}] [expr {$yg + 0.1}]
+        rect m2 [expr {$xg - 0.1}] [expr {$yg - 0.145}] [expr {$xg + 0.1}] [expr {$yg + 0.6}]
+        set yg [expr {$yg + 0.45}]
+    }
     via2on $xg $yg
     hwire m3 $yg [expr {$bx1 + 0.3}] [expr {$bx2 + 1.1}] 0.3
     addpin $ng [expr {$bx1 + 0.5}] [expr {$bx2 + 1.0}] $yg $dir
@@ -286,6 +296,7 @@ proc chains {prefix w l pitch x y chainlist} {
             hwire m3 $yb $xb [expr {$xb + 1.3}] 0.3
             addpin $last [expr {$xb + 0.8}] [expr {$xb + 1.2}] $yb down
         } else {
+            hwire m3 $yb [expr {$xb - 0.25}] [expr {$xb + 0.25}] 0.3
             addpin $last $xb $xb $yb down
         }
     }
