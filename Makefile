@@ -79,7 +79,7 @@ $(LAYOUT_GDS): layout/sdm_int1.tcl layout/extblock.py
 	rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sdm_int1.tcl > build/layout/magic.log 2>&1 </dev/null
 	@if grep -q "^Error" build/layout/magic.log || ! test -f $@; then tail -n 30 build/layout/magic.log; rm -f $@; exit 1; fi
-	@grep "unrouted pins\|cell box" build/layout/magic.log
+	@grep "^unrouted pins\|^cell box" build/layout/magic.log
 	klayout -zz -rd gds=$@ -r layout/extblock.py
 
 layout: gds

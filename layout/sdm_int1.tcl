@@ -112,9 +112,10 @@ proc height_of {cell} {
 set pins {}
 set drops {}
 
-proc addpin {net x1 x2 y dir {layer m3}} {
+# A pin may name how far its Metal3 may be stretched on either side when no drop fits on it.
+proc addpin {net x1 x2 y dir {layer m3} {stretch {0 0}}} {
     global pins
-    lappend pins [list $net $x1 $x2 $y $dir $layer]
+    lappend pins [list $net $x1 $x2 $y $dir $layer $stretch]
 }
 
 proc mos {name gen w l nf nets x y} {
@@ -167,7 +168,7 @@ proc mos {name gen w l nf nets x y} {
     via 1 $xb $yb
     via2on $xb $yb
     hwire m3 $yb [expr {$bx1 - 1.6}] [expr {$bx2 - 0.3}] 0.3
-    addpin $nb [expr {$bx1 - 1.5}] [expr {$bx2 - 0.5}] $yb $dir
+    addpin $nb [expr {$bx1 - 1.5}] [expr {$bx2 - 0.5}] $yb $dir m3 {0.5 1.0}
     return $bb
 }
 
@@ -221,7 +222,7 @@ proc smallmos {name gen w l nets x y} {
     via 1 $xg $yt
     via2on $xg $yt
     hwire m3 $yt [expr {$bx1 - 1.0}] [expr {$bx2 + 1.0}] 0.3
-    addpin $nb [expr {$bx1 - 0.9}] [expr {$bx2 + 0.9}] $yt $dir
+    addpin $nb [expr {$bx1 - 0.9}] [expr {$bx2 + 0.9}] $yt $dir m3 {1.0 1.0}
     return [list $x $y [expr {$bx2 + 2.4}] $by2]
 }
 
@@ -252,8 +253,9 @@ proc mim {name w top bottom x y side} {
 }
 
 # Resistor chains: straight rppd segments joined by Metal2 stubs and Metal3 jumpers.
-# Chains given together are interleaved segment by segment; both ends of a chain are at the bottom.
-proc chains {prefix w l pitch x y chainlist} {
+# Chains given together are interleaved segment by segment; both ends of a chain are on one side,
+# the bottom (drops down) or the top (drops up).
+proc chains {prefix w l pitch x y chainlist {ends bottom}} {
     set cell [devcell rppd w $w l $l bar 0 guard 0]
     set nch [llength $chainlist]
     set order {}
@@ -272,11 +274,16 @@ proc chains {prefix w l pitch x y chainlist} {
         set seg($c,$k) $name
         incr i
     }
+    if {$ends eq "bottom"} {
+        lassign {R1 R2 down} far near dir
+    } else {
+        lassign {R2 R1 up} far near dir
+    }
     for {set c 0} {$c < $nch} {incr c} {
         lassign [lindex $chainlist $c] n first last
         set off [expr {0.8 + 0.8 * $c}]
         for {set k 0} {$k < $n - 1} {incr k} {
-            set end [expr {$k % 2 == 0 ? "R1" : "R2"}]
+            set end [expr {$k % 2 == 0 ? $far : $near}]
             lassign [pinxy $seg($c,$k) $end] xa ya
             lassign [pinxy $seg($c,[expr {$k + 1}]) $end] xb yb
             set yj [expr {$end eq "R1" ? $ya + $off : $ya - $off}]
@@ -286,18 +293,32 @@ proc chains {prefix w l pitch x y chainlist} {
             via2head $xb $yj
             hwire m3 $yj $xa $xb 0.3
         }
-        lassign [pinxy $seg($c,0) R2] xa ya
+        if {$dir eq "up"} {
+            # ends above the jumpers on Metal3 runs of their own, so that their drops can find room in row A
+            foreach k [list 0 [expr {$n - 1}]] net [list $first $last] j [list [expr {2 * $c}] [expr {2 * $c + 1}]] {
+                lassign [pinxy $seg($c,$k) $near] xa ya
+                set yr [expr {$ya + 2.6 + 0.6 * $j}]
+                vwire m2 $xa $ya $yr 0.3
+                via2head $xa $yr
+                set lo [expr {max($x, $xa - 6.0)}]
+                set hi [expr {min($x + ($i - 1) * $pitch, $xa + 6.0)}]
+                hwire m3 $yr [expr {$lo - 0.15}] [expr {$hi + 0.15}] 0.3
+                addpin $net $lo $hi $yr $dir
+            }
+            continue
+        }
+        lassign [pinxy $seg($c,0) $near] xa ya
         via2head $xa $ya
         hwire m3 $ya [expr {$xa - 1.0}] $xa 0.3
-        addpin $first [expr {$xa - 0.9}] $xa $ya down
-        lassign [pinxy $seg($c,[expr {$n - 1}]) [expr {$n % 2 == 0 ? "R2" : "R1"}]] xb yb
+        addpin $first [expr {$xa - 0.9}] $xa $ya $dir
+        lassign [pinxy $seg($c,[expr {$n - 1}]) [expr {$n % 2 == 0 ? $near : $far}]] xb yb
         via2head $xb $yb
         if {$n == 1} {
             hwire m3 $yb $xb [expr {$xb + 1.3}] 0.3
-            addpin $last [expr {$xb + 0.8}] [expr {$xb + 1.2}] $yb down
+            addpin $last [expr {$xb + 0.8}] [expr {$xb + 1.2}] $yb $dir
         } else {
             hwire m3 $yb [expr {$xb - 0.25}] [expr {$xb + 0.25}] 0.3
-            addpin $last $xb $xb $yb down
+            addpin $last $xb $xb $yb $dir
         }
     }
     return [expr {$x + $i * $pitch}]
@@ -316,7 +337,7 @@ set bank_y 3.0
 set rowa_y [expr {$bank_y + $bankw + 6.0}]
 set rowa_h 8.0
 set channel_bottom [expr {$rowa_y + $rowa_h + 2.0}]
-set channel_top [expr {$channel_bottom + 70.0}]
+set channel_top [expr {$channel_bottom + 76.0}]
 set rowdir up
 
 load sdm_int1
@@ -458,6 +479,15 @@ foreach side {bp bn} snet {s1p s1n} {
 set rowa_right $x
 puts "row A ends at $rowa_right"
 
+# RESONATOR T NETWORK AND CM SENSE RESISTORS
+# Beside the n-side bank, under the right end of row A, their ends at the top.
+set rowdir up
+set x [expr {$bankn_x + $bankw + 9.0}]
+set x [chains XRG1 0.5 98.45 2.0 $x $bank_y {{20 rgp gmp} {20 rgn gmn}} top]
+set x [chains XRG2 0.5 98.45 2.0 [expr {$x + 2.0}] $bank_y {{20 gmp s1n} {20 gmn s1p}} top]
+set x [chains XRGS 0.5 96.5 2.0 [expr {$x + 2.0}] $bank_y {{4 gmp gmn}} top]
+set x [chains XRC 0.5 98.45 2.0 [expr {$x + 2.0}] $bank_y {{20 vop vcms} {20 von vcms}} top]
+
 # ROW B: RIN, INPUT PAIR, OTA AND ITS CAPACITORS
 set rowdir down
 set rowb_y [expr {$channel_top + 3.0}]
@@ -526,16 +556,19 @@ set x [expr {[lindex $bb 2] + 4.0}]
 set bb [mim XCLN 7.25 von vcms $x [expr {$rowb_y + 3.0}] down]
 set x [expr {[lindex $bb 2] + 4.0}]
 
-# RESONATOR T NETWORK AND CM SENSE RESISTORS
-# Beside row B rather than above it, so that their drops cross no other device.
-set rowc_y $rowb_y
-set x [chains XRG1 0.5 98.45 2.0 $x $rowc_y {{20 rgp gmp} {20 rgn gmn}}]
-set x [chains XRG2 0.5 98.45 2.0 [expr {$x + 2.0}] $rowc_y {{20 gmp s1n} {20 gmn s1p}}]
-set x [chains XRGS 0.5 96.5 2.0 [expr {$x + 2.0}] $rowc_y {{4 gmp gmn}}]
-set x [chains XRC 0.5 98.45 2.0 [expr {$x + 2.0}] $rowc_y {{20 vop vcms} {20 von vcms}}]
+
 
 # CHANNEL
-# One Metal5 track a net, ordered by where its pins sit; supplies are wider.
+# One Metal5 track a net, ordered by where its pins sit. Each supply has a wide track at either edge
+# of the channel, one for the rows below and one for the rows above, joined at the left end.
+set supplies {vdd vss}
+set split {}
+foreach p $pins {
+    lassign $p net x1 x2 y dir layer stretch
+    if {$net in $supplies} { set net "$net.$dir" }
+    lappend split [list $net $x1 $x2 $y $dir $layer $stretch]
+}
+set pins $split
 set netsy [dict create]
 foreach p $pins {
     lassign $p net x1 x2 y
@@ -552,10 +585,11 @@ dict for {net ys} $netsy {
     lappend order [list $net [expr {$sum / [llength $ys]}]]
 }
 set order [lsort -real -index 1 $order]
+set order [concat {{vss.up 0} {vdd.up 0}} [lsearch -all -inline -not -regexp $order {^v(dd|ss)\.}] {{vdd.down 0} {vss.down 0}}]
 set y [expr {$channel_bottom + 1.0}]
 foreach item $order {
     set net [lindex $item 0]
-    set wide [expr {$net eq "vdd" || $net eq "vss"}]
+    set wide [regexp {^v(dd|ss)\.} $net]
     set w [expr {$wide ? 3.0 : 0.7}]
     set y [expr {$y + $w / 2.0}]
     dict set track $net $y
@@ -582,21 +616,29 @@ foreach kp [lsort -real -index 0 $keyed] { lappend pins [lindex $kp 1] }
 set unrouted 0
 set xmin [dict create]
 set xmax [dict create]
-foreach p $pins {
-    lassign $p net x1 x2 y dir layer
-    set ty [dict get $track $net]
-    set y1 [expr {min($y, $ty)}]
-    set y2 [expr {max($y, $ty)}]
-    set found ""
+proc findx {x1 x2 y1 y2} {
     set mid [expr {($x1 + $x2) / 2.0}]
     set n [expr {int(($x2 - $x1) / 0.05)}]
     for {set k 0} {$k <= $n} {incr k} {
         foreach sgn {1 -1} {
             set xt [expr {$mid + $sgn * $k * 0.025}]
             if {$xt < $x1 - 0.001 || $xt > $x2 + 0.001} continue
-            if {![conflict $xt $y1 $y2]} { set found $xt; break }
+            if {![conflict $xt $y1 $y2]} { return $xt }
         }
-        if {$found ne ""} break
+    }
+    return ""
+}
+
+foreach p $pins {
+    lassign $p net x1 x2 y dir layer stretch
+    set ty [dict get $track $net]
+    set y1 [expr {min($y, $ty)}]
+    set y2 [expr {max($y, $ty)}]
+    set found [findx $x1 $x2 $y1 $y2]
+    if {$found eq "" && $stretch ne {0 0}} {
+        lassign $stretch sl sr
+        set found [findx [expr {$x1 - $sl}] [expr {$x2 + $sr}] $y1 $y2]
+        if {$found ne ""} { hwire m3 $y [expr {min($found, $x1) - 0.15}] [expr {max($found, $x2) + 0.15}] 0.3 }
     }
     if {$found eq ""} {
         puts "unrouted: $net pin at ($x1..$x2, $y)"
@@ -630,6 +672,20 @@ dict for {net ty} $track {
     if {$xb - $xa < 2.0} { set xb [expr {$xa + 2.0}] }
     hwire m5 $ty $xa $xb $w
 }
+
+set xleft [expr {min([dict get $xmin vdd.up], [dict get $xmin vdd.down], [dict get $xmin vss.up], [dict get $xmin vss.down])}]
+foreach supply $supplies xs [list [expr {$xleft - 2.5}] [expr {$xleft - 1.5}]] {
+    foreach half {up down} {
+        set ty [dict get $track $supply.$half]
+        hwire m5 $ty $xs [dict get $xmin $supply.$half] [dict get $trackw $supply.$half]
+        via 4 $xs $ty
+    }
+    vwire m4 $xs [dict get $track $supply.up] [dict get $track $supply.down] 0.6
+}
+dict set track vdd [dict get $track vdd.up]
+dict set track vss [dict get $track vss.up]
+dict set xmin vdd [expr {$xleft - 1.5}]
+dict set xmin vss [expr {$xleft - 1.0}]
 
 # PORTS
 set portlist {vip vin vop von s1p s1n rgp rgn code4 code3 code2 code1 code0 vcm ib1 en vdd vss}
