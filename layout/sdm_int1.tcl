@@ -365,7 +365,16 @@ proc bank {side x0 y0 snet outnet} {
     set cell [devcell cap_cmim w 11.54 l 11.54]
     set wnet [dict create F $snet A ${side}_t4 B ${side}_t3 C ${side}_t2 D ${side}_t1 E ${side}_t0 X $outnet]
     set span [expr {10 * $pitch + 12.74}]
-    rect m5 [expr {$x0 - 2.2}] [expr {$y0 - 2.2}] [expr {$x0 + $span + 2.2}] [expr {$y0 + $span + 2.2}]
+
+    # bottom plates: Metal5 along each row and round the edge, none under the top-plate bridges,
+    # which would otherwise add about 1 % of fixed capacitance between summing node and output
+    rect m5 [expr {$x0 - 2.2}] [expr {$y0 - 2.2}] [expr {$x0 + $span + 2.2}] $y0
+    rect m5 [expr {$x0 - 2.2}] [expr {$y0 + $span}] [expr {$x0 + $span + 2.2}] [expr {$y0 + $span + 2.2}]
+    rect m5 [expr {$x0 - 2.2}] [expr {$y0 - 2.2}] $x0 [expr {$y0 + $span + 2.2}]
+    rect m5 [expr {$x0 + $span}] [expr {$y0 - 2.2}] [expr {$x0 + $span + 2.2}] [expr {$y0 + $span + 2.2}]
+    for {set j 0} {$j <= 10} {incr j} {
+        rect m5 $x0 [expr {$y0 + $j * $pitch}] [expr {$x0 + $span}] [expr {$y0 + $j * $pitch + 12.74}]
+    }
     for {set i 0} {$i <= 10} {incr i} {
         for {set j 0} {$j <= 10} {incr j} {
             set xc($i,$j) [expr {$x0 + $i * $pitch + 6.37}]
@@ -389,7 +398,7 @@ proc bank {side x0 y0 snet outnet} {
                 set name "XB${side}_${wt}_${c}_$r"
                 place $name $cell [expr {$x0 + $i * $pitch}] [expr {$y0 + $j * $pitch}]
                 if {$k > 0} {
-                    rect m6 [expr {$xc($i,$j) - 5.57}] [expr {$yc($i,$j) - $pitch + 5.5}] [expr {$xc($i,$j) + 5.57}] [expr {$yc($i,$j) - 5.5}]
+                    rect m6 [expr {$xc($i,$j) - 1.5}] [expr {$yc($i,$j) - $pitch + 5.5}] [expr {$xc($i,$j) + 1.5}] [expr {$yc($i,$j) - 5.5}]
                 }
                 lappend rows $j
                 incr r
