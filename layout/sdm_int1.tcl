@@ -1,4 +1,4 @@
-set outdir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set outdir build/layout
 file mkdir $outdir
 drc off
 crashbackups stop
@@ -91,18 +91,6 @@ proc pinxy {name label} {
     lassign $inst($name) cell ox oy
     lassign $cellport($cell,$label) x y
     return [list [expr {$ox + $x}] [expr {$oy + $y}]]
-}
-
-proc width_of {cell} {
-    global cellbox
-    lassign $cellbox($cell) x1 y1 x2 y2
-    return [expr {$x2 - $x1}]
-}
-
-proc height_of {cell} {
-    global cellbox
-    lassign $cellbox($cell) x1 y1 x2 y2
-    return [expr {$y2 - $y1}]
 }
 
 # PINS AND DROPS
@@ -325,11 +313,10 @@ proc chains {prefix w l pitch x y chainlist {ends bottom}} {
 }
 
 # FLOORPLAN
-# Banks at the bottom, bank switches and code inverters above them (row A), the channel,
-# then the OTA, Rin and the capacitors (row B), and the Rg and CM sense chains on top (row C).
+# Banks at the bottom left and the resistor chains beside them, the bank switches and code inverters
+# above (row A), the channel, then Rin, the input pair, the OTA and its capacitors (row B).
 
 set pitch 14.0
-set unit 11.54
 set bankw [expr {10 * $pitch + 12.74}]
 set bankp_x 3.0
 set bankn_x [expr {$bankp_x + $bankw + 12.0}]
@@ -485,8 +472,6 @@ foreach side {bp bn} snet {s1p s1n} {
         set x [expr {max([lindex $bb 2] + 2.6, $bankn_x + 2.0)}]
     }
 }
-set rowa_right $x
-puts "row A ends at $rowa_right"
 
 # RESONATOR T NETWORK AND CM SENSE RESISTORS
 # Beside the n-side bank, under the right end of row A, their ends at the top.
@@ -525,7 +510,7 @@ set x [expr {$x + 2.0}]
 set bb [mos XM3 sg13_lv_nmos 4 4 1 {x1p vcmc vss vss} $x $rowb_y]
 set x [expr {[lindex $bb 2] + 2.6}]
 set bb [mos XM4 sg13_lv_nmos 4 4 1 {x1n vcmc vss vss} $x $rowb_y]
-# room above XM3 and XM4 for the large half of the split first-stage load
+# the area above XM3 and XM4 is kept free for the large half of the split first-stage load
 set x [expr {[lindex $bb 2] + 2.6}]
 set bb [mos XM5 sg13_lv_nmos 5 0.5 2 {vop x1p vss vss} $x $rowb_y]
 set x [expr {[lindex $bb 2] + 2.6}]
@@ -562,10 +547,7 @@ set bb [mim XCCN 21.5 zn von $x [expr {$rowb_y + 3.0}] down]
 set x [expr {[lindex $bb 2] + 4.0}]
 set bb [mim XCLP 7.25 vop vcms $x [expr {$rowb_y + 3.0}] down]
 set x [expr {[lindex $bb 2] + 4.0}]
-set bb [mim XCLN 7.25 von vcms $x [expr {$rowb_y + 3.0}] down]
-set x [expr {[lindex $bb 2] + 4.0}]
-
-
+mim XCLN 7.25 von vcms $x [expr {$rowb_y + 3.0}] down
 
 # CHANNEL
 # One Metal5 track a net, ordered by where its pins sit. Each supply has a wide track at either edge
