@@ -45,19 +45,18 @@ XMON x1n enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.1
 XMOD cd2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                            ; off: CMFB diode to vss
 .ends sdm_int1_ota
 
-* sdm_int1_fb: the integrator's passive network and bank control: input resistors, the resonator's T network, output common-mode
-* sense resistors, code inverters and the two bank sides.
+* sdm_int1_fb: passive network and bank control of the first integrator
 .subckt sdm_int1_fb vip vin vop von s1p s1n rgp rgn code4 code3 code2 code1 code0 vcms vcm vdd vss
-XRIP vip s1p vss rppd w=1u l=389u b=0                                                 ; Rin 100 kOhm for the noise budget; drawn as 10 straight 38.9 um segments, interleaved with XRIN
+XRIP vip s1p vss rppd w=1u l=389u b=0                                                 ; Rin 100 kOhm for the noise budget; drawn as 10 straight 38.655 um segments interleaved with XRIN, whose extra ends make up the length
 XRIN vin s1n vss rppd w=1u l=389u b=0                                                 ; matched to XRIP
 * Resonator Rg = 12.2 MOhm a side as a T network: arms Ra = 1 MOhm, shunt 196.1 kOhm between the two midpoints
 * (differential virtual ground at its centre, so 98 kOhm a side): Rg = 2 Ra + Ra^2/98k, one sixth of the area.
-XRGP1 rgp gmp vss rppd w=0.5u l=1969u b=0                                             ; Ra 1 MOhm, rgp -> s1n path; 20 segments of 98.45 um, interleaved with XRGN1
+XRGP1 rgp gmp vss rppd w=0.5u l=1969u b=0                                             ; Ra 1 MOhm, rgp -> s1n path; drawn as 20 segments of 98.19 um interleaved with XRGN1
 XRGP2 gmp s1n vss rppd w=0.5u l=1969u b=0                                             ; Ra 1 MOhm
 XRGN1 rgn gmn vss rppd w=0.5u l=1969u b=0                                             ; Ra 1 MOhm, rgn -> s1p path
 XRGN2 gmn s1p vss rppd w=0.5u l=1969u b=0                                             ; Ra 1 MOhm
-XRGS gmp gmn vss rppd w=0.5u l=386u b=0                                               ; shunt 196.1 kOhm = 2 Ra^2/(Rg - 2 Ra); 4 segments of 96.5 um
-XRCP vop vcms vss rppd w=0.5u l=1969u b=0                                             ; CM sense 1 MOhm: light load next to the 400 kOhm R2 load; 20 segments
+XRGS gmp gmn vss rppd w=0.5u l=386u b=0                                               ; shunt 196.1 kOhm = 2 Ra^2/(Rg - 2 Ra); drawn as 4 segments of 96.295 um
+XRCP vop vcms vss rppd w=0.5u l=1969u b=0                                             ; CM sense 1 MOhm: light load next to the 400 kOhm R2 load; drawn like XRGP1
 XRCN von vcms vss rppd w=0.5u l=1969u b=0                                             ; matched to XRCP
 XCLP vop vcms cap_cmim w=7.25u l=7.25u                                                         ; lead C 80 fF across the sense R: keeps the CMFB pair's gate pole out of the CM loop
 XCLN von vcms cap_cmim w=7.25u l=7.25u                                                         ; matched to XCLP

@@ -474,19 +474,21 @@ foreach side {bp bn} snet {s1p s1n} {
 }
 
 # RESONATOR T NETWORK AND CM SENSE RESISTORS
-# Beside the n-side bank, under the right end of row A, their ends at the top.
+# Beside the n-side bank, under the right end of row A, their ends at the top. Every chain is drawn
+# short of its schematic length by what the extra segment ends add (0.26 %, Rin 0.63 %), so that
+# the drawn resistance is the schematic's.
 set rowdir up
 set x [expr {$bankn_x + $bankw + 9.0}]
-set x [chains XRG1 0.5 98.45 2.0 $x $bank_y {{20 rgp gmp} {20 rgn gmn}} top]
-set x [chains XRG2 0.5 98.45 2.0 [expr {$x + 2.0}] $bank_y {{20 gmp s1n} {20 gmn s1p}} top]
-set x [chains XRGS 0.5 96.5 2.0 [expr {$x + 2.0}] $bank_y {{4 gmp gmn}} top]
-set x [chains XRC 0.5 98.45 2.0 [expr {$x + 2.0}] $bank_y {{20 vop vcms} {20 von vcms}} top]
+set x [chains XRG1 0.5 98.19 2.0 $x $bank_y {{20 rgp gmp} {20 rgn gmn}} top]
+set x [chains XRG2 0.5 98.19 2.0 [expr {$x + 2.0}] $bank_y {{20 gmp s1n} {20 gmn s1p}} top]
+set x [chains XRGS 0.5 96.295 2.0 [expr {$x + 2.0}] $bank_y {{4 gmp gmn}} top]
+set x [chains XRC 0.5 98.19 2.0 [expr {$x + 2.0}] $bank_y {{20 vop vcms} {20 von vcms}} top]
 
 # ROW B: RIN, INPUT PAIR, OTA AND ITS CAPACITORS
 set rowdir down
 set rowb_y [expr {$channel_top + 3.0}]
 set x [expr {$bankp_x + 2.0}]
-set x [chains XRI 1.0 38.9 2.5 $x $rowb_y {{10 vip s1p} {10 vin s1n}}]
+set x [chains XRI 1.0 38.655 2.5 $x $rowb_y {{10 vip s1p} {10 vin s1n}}]
 set x [expr {$x + 2.0}]
 
 # Input pair: single-finger devices in two rows, ABAB over BABA, a dummy at each end of each row.
