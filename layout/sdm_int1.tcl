@@ -243,9 +243,14 @@ proc mim {name w top bottom x y side} {
 # Resistor chains: straight rppd segments joined by Metal2 stubs and Metal3 jumpers.
 # Chains given together are interleaved segment by segment; both ends of a chain are on one side,
 # the bottom (drops down) or the top (drops up).
-proc chains {prefix w l pitch x y chainlist {ends bottom}} {
+proc chains {prefix w l pitch x y chainlist {ends bottom} {dummy ""}} {
     set cell [devcell rppd w $w l $l bar 0 guard 0]
     set nch [llength $chainlist]
+    if {$dummy ne ""} {
+        # a segment with both heads on the dummy net at the outer side of the group
+        place ${prefix}_dummy_left $cell $x $y
+        set x [expr {$x + $pitch}]
+    }
     set order {}
     set maxn 0
     foreach c $chainlist { set maxn [expr {max($maxn, [lindex $c 0])}] }
@@ -309,7 +314,23 @@ proc chains {prefix w l pitch x y chainlist {ends bottom}} {
             addpin $last $xb $xb $yb $dir
         }
     }
-    return [expr {$x + $i * $pitch}]
+    set xend [expr {$x + $i * $pitch}]
+    if {$dummy ne ""} {
+        place ${prefix}_dummy_right $cell $xend $y
+        foreach side {left right} sgn {-1 1} {
+            lassign [pinxy ${prefix}_dummy_$side R1] xt yt
+            lassign [pinxy ${prefix}_dummy_$side R2] xd yd
+            set xo [expr {$xt + $sgn * 1.0}]
+            hwire m2 $yt $xt $xo 0.3
+            hwire m2 $yd $xd $xo 0.3
+            vwire m2 $xo $yd $yt 0.3
+            via2head $xd $yd
+            hwire m3 $yd [expr {$xd - 0.25}] [expr {$xd + 0.25}] 0.3
+            addpin $dummy $xd $xd $yd $dir
+        }
+        set xend [expr {$xend + $pitch}]
+    }
+    return $xend
 }
 
 # FLOORPLAN
@@ -488,7 +509,7 @@ set x [chains XRC 0.5 98.19 2.0 [expr {$x + 2.0}] $bank_y {{20 vop vcms} {20 von
 set rowdir down
 set rowb_y [expr {$channel_top + 3.0}]
 set x [expr {$bankp_x + 2.0}]
-set x [chains XRI 1.0 38.655 2.5 $x $rowb_y {{10 vip s1p} {10 vin s1n}}]
+set x [chains XRI 1.0 38.655 2.5 [expr {$x + 1.0}] $rowb_y {{10 vip s1p} {10 vin s1n}} bottom vss]
 set x [expr {$x + 2.0}]
 
 # Input pair: single-finger devices in two rows, ABAB over BABA, a dummy at each end of each row.
