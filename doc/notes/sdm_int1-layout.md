@@ -56,6 +56,11 @@ split first-stage load. Drops from there can cross XM3 and XM4 on Metal4.
   (+0.63 %). These values come from ngspice op runs of the kit's rppd at typical. LVS takes the
   0.63 % shorter body within its 1 %.
 
+The unit split costs simulation time. It adds 142 circuit equations to the whole modulator (2162 to 2304).
+We ran the first 20 us of the loop deck at tt (a copy of benches/loop.sp cut at 20 us, schematic). It took
+299.6 s of analysis time against 280.1 s before (+6.9 %), with the same number of accepted timepoints
+(about 10,000). The two runs were side by side on the loaded machine.
+
 ota1_stb at tt, schematic (`signoff sim signoff/sdm.toml ota1_stb --corner tt --samples 0`), before and
 after both changes:
 
