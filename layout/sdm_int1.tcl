@@ -211,7 +211,7 @@ proc smallmos {name gen w l nets x y} {
     via2on $xg $yt
     hwire m3 $yt [expr {$bx1 - 1.0}] [expr {$bx2 + 1.0}] 0.3
     addpin $nb [expr {$bx1 - 0.9}] [expr {$bx2 + 0.9}] $yt $dir m3 {1.0 1.0}
-    return [list $x $y [expr {$bx2 + 2.4}] $by2]
+    return [list $x $y [expr {$bx2 + 0.6}] $by2]
 }
 
 # MIM capacitor: bottom plate reached on Metal5, top plate on TopMetal1 brought out beside the plate.
@@ -345,7 +345,7 @@ set bank_y 3.0
 set rowa_y [expr {$bank_y + $bankw + 6.0}]
 set rowa_h 8.0
 set channel_bottom [expr {$rowa_y + $rowa_h + 2.0}]
-set channel_top [expr {$channel_bottom + 76.0}]
+set channel_top [expr {$channel_bottom + 66.0}]
 set rowdir up
 
 load sdm_int1
@@ -604,7 +604,7 @@ set y [expr {$channel_bottom + 1.0}]
 foreach item $order {
     set net [lindex $item 0]
     set wide [regexp {^v(dd|ss)\.} $net]
-    set w [expr {$wide ? 3.0 : 0.7}]
+    set w [expr {$wide ? 3.0 : 0.5}]
     set y [expr {$y + $w / 2.0}]
     dict set track $net $y
     dict set trackw $net $w

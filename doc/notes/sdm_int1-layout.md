@@ -1,7 +1,7 @@
 # sdm_int1 drawn: first cut
 
 The first integrator is drawn by `layout/sdm_int1.tcl`, a Magic script on the kit's device generators
-(mos, rppd, cap_cmim). `make gds` draws it in batch into build/layout/sdm_int1.gds (11 s), and `make layout`
+(mos, rppd, cap_cmim). `make gds` draws it in batch into build/layout/sdm_int1.gds (9 to 11 s), and `make layout`
 draws it and runs `signoff run signoff/sdm_int1.toml` on it. The picture is doc/sdm_int1_layout.png
 (`make layout_png`).
 
@@ -9,11 +9,11 @@ draws it and runs `signoff run signoff/sdm_int1.toml` on it. The picture is doc/
 
 ## Floorplan
 
-The cell is 629.8 x 303.5 um (191,120 um2, signoff's sdm_int1.area_um2).
+The cell is 581.4 x 293.5 um (170,620 um2, signoff's sdm_int1.area_um2).
 
 - The two bank sides sit at the bottom left, the resonator and CM sense chains beside them.
 - Above them runs one row of bank switches, parking switches, code and enable inverters (row A).
-- Then comes the channel, one Metal5 track a net (76 um high).
+- Then comes the channel, one Metal5 track a net (66 um high).
 - On top are Rin, the input pair, the OTA devices, Rz, Cc and the CM lead capacitors (row B).
 
 Every device pin is brought onto a Metal3 bar, and from there a Metal4 drop runs to its net's track. The
@@ -21,7 +21,7 @@ drops are placed by the script so that no two share an x where their spans overl
 a wide track at both edges of the channel (one for row A, one for row B), joined at the left end. The ports
 are labelled on their Metal5 tracks with the schematic's names.
 
-The area above XM3 and XM4 (about 19 x 47 um, x = 167 to 186 um) is left empty for the large half of the
+The area above XM3 and XM4 (about 19 x 47 um, x = 167 to 186 um, y = 247 um to the top) is left empty for the large half of the
 split first-stage load. Drops from there can cross XM3 and XM4 on Metal4.
 
 ## Matching
@@ -73,15 +73,15 @@ after both changes:
 
 ## Results
 
-From `make layout` on 2026-12-20 (44 s wall on a loaded 8-core machine, extracted):
+From `make layout` on 2026-12-20 (39 s wall on a loaded 8-core machine, extracted):
 
 | check | result | time |
 |---|---|---|
-| drc (kit KLayout deck) | 0 errors; density and antenna rules not run | 20 s |
-| lvs (Magic, netgen) | match | 9 s |
-| pex (capacitance only) | 5.77 pF of wiring (sdm_int1.wiring_fF) | 8 s |
-| faults | bank_unit_wrong_side caught by lvs | 14 s |
-| spec ota1_pm | not measured: 6 of 6 runs stop with "unknown subckt ... sdm_int1_ota" | 11 s |
+| drc (kit KLayout deck) | 0 errors; density and antenna rules not run | 16 s |
+| lvs (Magic, netgen) | match | 6 s |
+| pex (capacitance only) | 5.58 pF of wiring (sdm_int1.wiring_fF) | 6 s |
+| faults | bank_unit_wrong_side caught by lvs | 15 s |
+| spec ota1_pm | not measured: 6 of 6 runs stop with "unknown subckt ... sdm_int1_ota" | 7 s |
 
 `signoff extract signoff/sdm_int1.toml` alone takes 6 to 7 s. ota1_stb builds the integrator from
 sdm_int1_ota and sdm_int1_fb to open the loop at the OTA outputs, and the flat extracted netlist has neither.
@@ -91,11 +91,11 @@ Extracted wiring capacitance on the sensitive nets (sum over all neighbours, and
 
 | net | total, fF | largest parts, fF |
 |---|---|---|
-| s1p | 584 | von 107, vss 91, bp_t4 58, s1n 54 |
-| s1n | 630 | vop 103, vss 83, bn_t4 58 |
-| vop | 501 | vss 239, s1n 103, von 46 |
-| von | 522 | vss 245, s1p 107 |
-| x1p / x1n | 183 / 194 | |
+| s1p | 594 | von 109, vss 81, s1n 59, bp_t4 57 |
+| s1n | 605 | vop 103, vss 75, s1p 59, bn_t4 57 |
+| vop | 512 | vss 236, s1n 103, von 45 |
+| von | 504 | vss 245, s1p 109 |
+| x1p / x1n | 176 / 189 | |
 | tail | 357 | |
 
 ota1_stb's wiring estimates are 50 fF on each summing node and 150 fF on each output. The extracted loads
@@ -104,15 +104,15 @@ are larger.
 ## Open points
 
 - ota1_pm on the extracted netlist is not measured (see above).
-- s1p to von and s1n to vop carry 107 and 103 fF, 0.86 % of C1 at code 16. This sits in parallel with the
+- s1p to von and s1n to vop carry 109 and 103 fF, about 0.85 % of C1 at code 16. This sits in parallel with the
   bank and is not in the replica. About 1.1 fF of it per unit is what Magic extracts between the two plates
   of a lone cap_cmim unit, next to the device itself. A single-unit extraction gave 1.12 fF. We have not
   checked whether the kit's cap_cmim model already holds this edge capacitance. Narrow top-plate bridges
-  and no Metal5 under them took the coupling from 137 to 107 fF.
+  and no Metal5 under them had taken the coupling from 137 to 107 fF on an earlier floorplan.
 - The replica (sdm_rep) and Rref (sdm_ref) are not drawn. To keep Rr/Rin, Cr/C1 and Rref/Rin, they must
   be drawn the same way (straight segments of the same width and length, units of the same size).
 - No density fill. Antenna rules are not run.
-- The area is not worked on yet: row B is shorter than row A, and the channel height is a fixed 76 um.
+- The area has had one pass only. Row B is shorter than row A, and the channel height is a fixed 66 um.
 
 ## Traps met on the way to a clean run
 
