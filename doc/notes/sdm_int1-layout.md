@@ -1,9 +1,9 @@
 # sdm_int1 drawn: first cut
 
 The first integrator is drawn by `layout/sdm_int1.tcl`, a Magic script on the kit's device generators
-(mos, rppd, cap_cmim). `make gds` draws it in batch into build/layout/sdm_int1.gds (9 to 11 s), and `make layout`
-draws it and runs `signoff run signoff/sdm_int1.toml` on it. The picture is doc/sdm_int1_layout.png
-(`make layout_png`).
+(mos, rppd, cap_cmim). `make gds` draws it in batch into build/layout/sdm_int1.gds (9 to 11 s), and
+`make layout` draws it and runs `signoff run signoff/sdm_int1.toml` on it. The picture is
+doc/sdm_int1_layout.png (`make layout_png`).
 
 ![sdm_int1](../sdm_int1_layout.png)
 
@@ -21,8 +21,8 @@ drops are placed by the script so that no two share an x where their spans overl
 a wide track at both edges of the channel (one for row A, one for row B), joined at the left end. The ports
 are labelled on their Metal5 tracks with the schematic's names.
 
-The area above XM3 and XM4 (about 19 x 47 um, x = 167 to 186 um, y = 247 um to the top) is left empty for the large half of the
-split first-stage load. Drops from there can cross XM3 and XM4 on Metal4.
+The area above XM3 and XM4 (about 19 x 47 um, x = 167 to 186 um, y = 247 um to the top) is left empty
+for the large half of the split first-stage load. Drops from there can cross XM3 and XM4 on Metal4.
 
 ## Matching
 
@@ -104,8 +104,8 @@ are larger.
 ## Open points
 
 - ota1_pm on the extracted netlist is not measured (see above).
-- s1p to von and s1n to vop carry 109 and 103 fF, about 0.85 % of C1 at code 16. This sits in parallel with the
-  bank and is not in the replica. About 1.1 fF of it per unit is what Magic extracts between the two plates
+- s1p to von and s1n to vop carry 109 and 103 fF, about 0.85 % of C1 at code 16. This sits in parallel
+  with the bank and is not in the replica. About 1.1 fF of it per unit is what Magic extracts between the two plates
   of a lone cap_cmim unit, next to the device itself. A single-unit extraction gave 1.12 fF. We have not
   checked whether the kit's cap_cmim model already holds this edge capacitance. Narrow top-plate bridges
   and no Metal5 under them had taken the coupling from 137 to 107 fF on an earlier floorplan.
@@ -119,8 +119,8 @@ are larger.
 - A via on a guard ring's label sits on the bottom gate contact of a single-finger device. Magic's own
   extraction of the hierarchical GDS showed no short, but signoff's flattened GDS shorted every such gate to
   its bulk. Rings are now tapped at a corner.
-- The kit's single-finger devices under 2 um (0.15, 0.3, 0.5 and 1 um wide) break M1.b, M1.d, M2.b, M2.d or V1.b
-  as generated with guard ring and contact vias. They are drawn bare, with Metal1 pads, their own
+- The kit's single-finger devices under 2 um (0.15, 0.3, 0.5 and 1 um wide) break M1.b, M1.d, M2.b, M2.d
+  or V1.b as generated with guard ring and contact vias. They are drawn bare, with Metal1 pads, their own
   vias beside the device, and a tap below.
 - botc 0 on multi-finger devices broke pSD.i and pSD.j at the guard ring. With both gate contacts, the
   kit's Metal2 over the gate bar of fingers 0.5 um and longer breaks M2.b. Those devices use viagate 0
