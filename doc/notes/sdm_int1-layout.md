@@ -105,10 +105,11 @@ are larger.
 
 - ota1_pm on the extracted netlist is not measured (see above).
 - s1p to von and s1n to vop carry 109 and 103 fF, about 0.85 % of C1 at code 16. This sits in parallel
-  with the bank and is not in the replica. About 1.1 fF of it per unit is what Magic extracts between the two plates
-  of a lone cap_cmim unit, next to the device itself. A single-unit extraction gave 1.12 fF. We have not
-  checked whether the kit's cap_cmim model already holds this edge capacitance. Narrow top-plate bridges
-  and no Metal5 under them had taken the coupling from 137 to 107 fF on an earlier floorplan.
+  with the bank and is not in the replica. About 1.1 fF of it per unit is what Magic extracts between
+  the two plates of a lone cap_cmim unit, next to the device itself. A single-unit extraction gave
+  1.12 fF. We have not checked whether the kit's cap_cmim model already holds this edge capacitance.
+  Narrow top-plate bridges and no Metal5 under them had taken the coupling from 137 to 107 fF on an
+  earlier floorplan.
 - The replica (sdm_rep) and Rref (sdm_ref) are not drawn. To keep Rr/Rin, Cr/C1 and Rref/Rin, they must
   be drawn the same way (straight segments of the same width and length, units of the same size).
 - No density fill. Antenna rules are not run.
