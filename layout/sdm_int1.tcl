@@ -600,6 +600,14 @@ dict for {net ys} $netsy {
 }
 set order [lsort -real -index 1 $order]
 set order [concat {{vss.up 0} {vdd.up 0}} [lsearch -all -inline -not -regexp $order {^v(dd|ss)\.}] {{vdd.down 0} {vss.down 0}}]
+
+# Summing nodes and outputs go in one fixed group, each beside quiet tracks only: a summing node next to
+# the opposite output would subtract from the bank, on one side only.
+set group {s1p vcm s1n enb ib1 vop vcms von}
+set at [lsearch -index 0 $order s1p]
+set rest {}
+foreach item $order { if {[lindex $item 0] ni $group} { lappend rest $item } }
+set order [concat [lrange $rest 0 [expr {$at - 1}]] [lmap net $group { list $net 0 }] [lrange $rest $at end]]
 set y [expr {$channel_bottom + 1.0}]
 foreach item $order {
     set net [lindex $item 0]

@@ -18,8 +18,10 @@ The cell is 581.4 x 293.5 um (170,620 um2, signoff's sdm_int1.area_um2).
 
 Every device pin is brought onto a Metal3 bar, and from there a Metal4 drop runs to its net's track. The
 drops are placed by the script so that no two share an x where their spans overlap. vdd and vss each have
-a wide track at both edges of the channel (one for row A, one for row B), joined at the left end. The ports
-are labelled on their Metal5 tracks with the schematic's names.
+a wide track at both edges of the channel (one for row A, one for row B), joined at the left end. The
+summing nodes and outputs sit in one fixed group of tracks (s1p vcm s1n enb ib1 vop vcms von), so that no
+summing node runs beside an output. The ports are labelled on their Metal5 tracks with the schematic's
+names.
 
 The area above XM3 and XM4 (about 19 x 47 um, x = 167 to 186 um, y = 247 um to the top) is left empty
 for the large half of the split first-stage load. Drops from there can cross XM3 and XM4 on Metal4.
@@ -73,15 +75,15 @@ after both changes:
 
 ## Results
 
-From `make layout` on 2026-12-20 (39 s wall on a loaded 8-core machine, extracted):
+From `make layout` on 2026-12-20 (53 s wall on a loaded 8-core machine, 39 s in an earlier run; extracted):
 
 | check | result | time |
 |---|---|---|
-| drc (kit KLayout deck) | 0 errors; density and antenna rules not run | 16 s |
-| lvs (Magic, netgen) | match | 6 s |
-| pex (capacitance only) | 5.58 pF of wiring (sdm_int1.wiring_fF) | 6 s |
-| faults | bank_unit_wrong_side caught by lvs | 15 s |
-| spec ota1_pm | not measured: 6 of 6 runs stop with "unknown subckt ... sdm_int1_ota" | 7 s |
+| drc (kit KLayout deck) | 0 errors; density and antenna rules not run | 25 s |
+| lvs (Magic, netgen) | match | 10 s |
+| pex (capacitance only) | 5.59 pF of wiring (sdm_int1.wiring_fF) | 9 s |
+| faults | bank_unit_wrong_side caught by lvs | 19 s |
+| spec ota1_pm | not measured: 6 of 6 runs stop with "unknown subckt ... sdm_int1_ota" | 12 s |
 
 `signoff extract signoff/sdm_int1.toml` alone takes 6 to 7 s. ota1_stb builds the integrator from
 sdm_int1_ota and sdm_int1_fb to open the loop at the OTA outputs, and the flat extracted netlist has neither.
@@ -91,20 +93,22 @@ Extracted wiring capacitance on the sensitive nets (sum over all neighbours, and
 
 | net | total, fF | largest parts, fF |
 |---|---|---|
-| s1p | 594 | von 109, vss 81, s1n 59, bp_t4 57 |
-| s1n | 605 | vop 103, vss 75, s1p 59, bn_t4 57 |
-| vop | 512 | vss 236, s1n 103, von 45 |
-| von | 504 | vss 245, s1p 109 |
-| x1p / x1n | 176 / 189 | |
+| s1p | 569 | von 104, vss 91, bp_t4 57, s1n 13 |
+| s1n | 590 | vop 106, vss 77, bn_t4 57, s1p 13 |
+| vop | 491 | vss 237, s1n 106, von 15 |
+| von | 501 | vss 244, s1p 104 |
+| x1p / x1n | 177 / 189 | |
 | tail | 357 | |
 
 ota1_stb's wiring estimates are 50 fF on each summing node and 150 fF on each output. The extracted loads
-are larger.
+are larger. Before the fixed track group, s1p ran beside vop: s1p to vop was 32 fF against 1 fF for s1n
+to von, which takes from one side of the bank only, and s1p to s1n was 59 fF. The group brought these to
+0.1, 2.3 and 12.5 fF.
 
 ## Open points
 
 - ota1_pm on the extracted netlist is not measured (see above).
-- s1p to von and s1n to vop carry 109 and 103 fF, about 0.85 % of C1 at code 16. This sits in parallel
+- s1p to von and s1n to vop carry 104 and 106 fF, about 0.85 % of C1 at code 16. This sits in parallel
   with the bank and is not in the replica. About 1.1 fF of it per unit is what Magic extracts between
   the two plates of a lone cap_cmim unit, next to the device itself. A single-unit extraction gave
   1.12 fF. We have not checked whether the kit's cap_cmim model already holds this edge capacitance.
