@@ -23,22 +23,28 @@ XMB ib ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.32p ad=1.52p ps=9.16u pd=0.76
 XMT tail ib vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=6.88p ad=6.08p ps=11.44u pd=3.04u                                  ; tail 10 uA = 4 x master (same finger), same L for matching
 XM1 x1p inp tail tail sg13_lv_pmos w=150u l=2u ng=10 as=31.5p ad=28.5p ps=34.2u pd=3.8u                                ; input pair, 300 um2 gate for 1/f; W/L 75 keeps it in weak inversion (gm/Id about 25, Vsg about 0.34 V)
 XM2 x1n inn tail tail sg13_lv_pmos w=150u l=2u ng=10 as=31.5p ad=28.5p ps=34.2u pd=3.8u                                ; matched to M1
-XM3 x1p vcmc vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u                                   ; first-stage load, 2 x MC3 (5 uA); L 4 um for gain and 1/f, short enough that the vcmc pole stays above the CM loop's crossover
-XM4 x1n vcmc vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u                                   ; matched to M3
+XM3A x1p lb vss vss sg13_lv_nmos w=12u l=12u ng=2 as=1.74p ad=1.74p ps=14.6u pd=14.6u                                ; fixed load, 4 uA (80 %): 384 um2 at low W/L for 1/f; its gate line is the quiet lb, not vcmc
+XM4A x1n lb vss vss sg13_lv_nmos w=12u l=12u ng=2 as=1.74p ad=1.74p ps=14.6u pd=14.6u                                ; matched to M3A
+XM3B x1p vcmc vss vss sg13_lv_nmos w=1.6u l=4u ng=1 as=0.46p ad=0.46p ps=3.78u pd=3.78u                               ; CMFB-controlled load, 1 uA (0.4 x MC3): covers the tail-to-load mismatch and keeps vcmc light
+XM4B x1n vcmc vss vss sg13_lv_nmos w=1.6u l=4u ng=1 as=0.46p ad=0.46p ps=3.78u pd=3.78u                               ; matched to M3B
+XMLP lb ib vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u                                   ; 1.25 uA = master / 2 into the lb diode
+XMLD lb lb vss vss sg13_lv_nmos w=5u l=12u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u                                 ; lb diode at M3A's density (M3A = 3.2 x MLD), so the fixed loads track the tail over corners
+XCLB lb vss cap_cmim w=36.5u l=36.5u                                                            ; 2 pF on lb: its noise and disturbances are common to both loads
 XM5 outp x1p vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.9p ps=11.16u pd=0.76u                                 ; second stage, 20 uA in moderate inversion (gm/Id about 17); short L keeps the first-stage node light
 XM6 outn x1n vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.9p ps=11.16u pd=0.76u                                 ; matched to M5
 XM7 outp ib vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=12.96p ad=12.16p ps=14.48u pd=6.08u                               ; second-stage current source, 20 uA = 8 x master
 XM8 outn ib vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=12.96p ad=12.16p ps=14.48u pd=6.08u                               ; matched to M7
 XRZP x1p zp vss rppd w=1u l=50u b=0                                                             ; nulling R about 12.9 kOhm: puts the Miller zero in the left half plane near the output pole (swept at tt, ss, ff)
 XRZN x1n zn vss rppd w=1u l=50u b=0                                                             ; matched to XRZP
-XCCP zp outp cap_cmim w=21.5u l=21.5u                                                           ; Cc 0.7 pF: GBW = gm1/(2 pi Cc); bottom plate on the output
-XCCN zn outn cap_cmim w=21.5u l=21.5u                                                           ; matched to XCCP
+XCCP zp outp cap_cmim w=23.5u l=23.5u                                                           ; Cc 0.83 pF: 0.7 pF left 54.7 deg at ff_1v32_70c, code 31, once the split loads came in; bottom plate on the output
+XCCN zn outn cap_cmim w=23.5u l=23.5u                                                           ; matched to XCCP
 XMCT ctail ib vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=3.84p ad=3.04p ps=9.92u pd=1.52u                                 ; CMFB tail 5 uA = 2 x master
 XMC1 vcmc vcms ctail ctail sg13_lv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u                            ; CMFB pair, sense side: output CM up lowers vcmc
 XMC2 cd2 vcm ctail ctail sg13_lv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u                              ; CMFB pair, reference side
 XMC3 vcmc vcmc vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u                                 ; CMFB diode, master of M3/M4
 XMC4 cd2 cd2 vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u                                   ; CMFB diode, balances MC3
 XMOB ib enl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u                                 ; off: PMOS mirror gates to vdd
+XMOL lb enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                             ; off: fixed load line to vss
 XMOC vcmc enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                           ; off: load mirror gate to vss
 XMOP x1p enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                            ; off: second-stage gate to vss
 XMON x1n enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                            ; off: second-stage gate to vss

@@ -48,29 +48,28 @@ XMB0 nbias nbias vss vss sg13_lv_nmos w=4e-6 l=4e-6 ng=1 as=1.2e-12 ad=1.2e-12 p
 XMBO nbias enb vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 * ---------------- V-to-I amplifier: two stages, Miller-compensated ----------------
 * Two stages because the lv NMOS has an intrinsic gain of only ~30-50 in weak inversion (halo DITS), so a one-stage
-* NMOS-pair amplifier gave 38 dB of loop gain; two stages give 63-67 dB with the 0.35 V mirror degeneration. No room
-* for cascodes at ss_1v08_0c. Its input noise reaches the modulator input 1:1 (15 uV of noise1 at tt 70 C).
-* stage-1 tail 1.3 uA at tt (set by simulation: W = 7.1 u gives 2.3x the bias diode's current at L = 4 u): twice
-* the former 0.6 uA, for sqrt(2) less thermal noise of the pair and loads
-XMAT at nbias vss vss sg13_lv_nmos w=7.1e-6 l=4e-6 ng=1 as=2.1e-12 ad=2.1e-12 ps=14.8e-6 pd=14.8e-6
-* input pair: 200 um2 each (low 1/f; larger adds gate-current shot noise and x-node capacitance), W/L = 0.5 so Vgs
-* ~0.3 V keeps the tail node near 0.2 V; its gate cap (1.4 pF on x) sets the x pole with Rref near 2 MHz
-XMA1 o1 x at vss sg13_lv_nmos w=10e-6 l=20e-6 ng=1 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
-XMA2 da vref at vss sg13_lv_nmos w=10e-6 l=20e-6 ng=1 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
-* PMOS mirror load (diode on the vref side), 100 um2 each, L = 10 u; L = 20 u at W/L = 0.25 cut their noise by a
-* quarter but left MA5 (density-matched) in moderate inversion and the loop at 24-27 deg of phase margin
-XMA3 da da vdd vdd sg13_lv_pmos w=10e-6 l=10e-6 ng=1 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
-XMA4 o1 da vdd vdd sg13_lv_pmos w=10e-6 l=10e-6 ng=1 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
-* stage 2: PMOS common source at 1.1 uA, 1.65 x MA3 for the same density as MA3 at 0.65 uA (no systematic offset)
-XMA5 pg o1 vdd vdd sg13_lv_pmos w=16.5e-6 l=10e-6 ng=2 as=2.5e-12 ad=2.5e-12 ps=20e-6 pd=20e-6
-* stage-2 load: 1.1 uA sink from the bias diode (W = 6 u, set by simulation)
-XMA6 pg nbias vss vss sg13_lv_nmos w=6e-6 l=4e-6 ng=1 as=1.8e-12 ad=1.8e-12 ps=13.2e-6 pd=13.2e-6
-* Miller capacitor 6 pF with a 99 kOhm nulling rppd (zero in the left half plane): phase margin 59-65 deg over the
-* corners (ref_stb) with the larger (L = 4 u) mirror gates on pg; 8 pF gave 71-75 deg but Iref 1 us later at
-* start-up, 5 pF 50 deg at ff_1v32_70c; the margin is steep in Rz (at 6 pF and the 0.25 V mirror: 40 kOhm 13 deg,
-* 160 kOhm 11 deg), so Rz stays near 100 kOhm
-XCM o1 cz cap_cmim w=63.2e-6 l=63.2e-6
-XRZ cz pg vss rppd w=0.5e-6 l=48.51e-6 b=3
+* NMOS-pair amplifier gave 38 dB of loop gain; two stages give 57-60 dB. No room for cascodes at ss_1v08_0c.
+* Its input noise reaches the modulator input 1:1 (7.0 uV of noise1 at tt 70 C, 15 uV with the former 200 um2
+* pair at 1.3 uA and W/L = 1 loads).
+* stage-1 tail 2.6 uA at tt (2 x 7.1 u gave 1.3 uA): the pair's gm sets the thermal floor
+XMAT at nbias vss vss sg13_lv_nmos w=14.2e-6 l=4e-6 ng=2 as=2.1e-12 ad=2.1e-12 ps=14.8e-6 pd=14.8e-6
+* input pair: 320 um2 each for 1/f, W/L = 5 (weak inversion, high gm/Id); L = 8 u rather than 20 u because the
+* induced gate noise grows with L
+XMA1 o1 x at vss sg13_lv_nmos w=40e-6 l=8e-6 ng=4 as=6e-12 ad=6e-12 ps=45e-6 pd=45e-6
+XMA2 da vref at vss sg13_lv_nmos w=40e-6 l=8e-6 ng=4 as=6e-12 ad=6e-12 ps=45e-6 pd=45e-6
+* PMOS mirror load (diode on the vref side), W/L = 0.8 in strong inversion: a quarter of the pair's gm, so their
+* thermal and 1/f noise referred to the input stay below the pair's; Vsg ~0.65 V still leaves the pair 0.1 V at ss
+XMA3 da da vdd vdd sg13_lv_pmos w=12e-6 l=15e-6 ng=1 as=3.6e-12 ad=3.6e-12 ps=24.6e-6 pd=24.6e-6
+XMA4 o1 da vdd vdd sg13_lv_pmos w=12e-6 l=15e-6 ng=1 as=3.6e-12 ad=3.6e-12 ps=24.6e-6 pd=24.6e-6
+* stage 2: PMOS common source at 2.6 uA, 2 x MA3 at its density (no systematic offset)
+XMA5 pg o1 vdd vdd sg13_lv_pmos w=24e-6 l=15e-6 ng=2 as=3.6e-12 ad=3.6e-12 ps=27e-6 pd=27e-6
+* stage-2 load: 2.6 uA sink, a copy of the tail
+XMA6 pg nbias vss vss sg13_lv_nmos w=14.2e-6 l=4e-6 ng=2 as=2.1e-12 ad=2.1e-12 ps=14.8e-6 pd=14.8e-6
+* Miller capacitor 21.6 pF with a 65 kOhm nulling rppd: ref_stb 67-81 deg over the corners with the larger pair
+* and the 2 x Iref nb1 mirror on pg. The margin is steep in Rz: at 15 pF, 51 kOhm gave 64.6 deg and 101 kOhm
+* -11 deg at tt; 18 pF gave 56 deg at ff_1v32_70c.
+XCM o1 cz cap_cmim w=120e-6 l=120e-6
+XRZ cz pg vss rppd w=0.5e-6 l=62e-6 b=1
 * o1 to vdd while en = 0 (stage 2 off)
 XMO1 o1 enl vdd vdd sg13_lv_pmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 * pg to vdd while en = 0 (all PMOS branches off)
@@ -85,25 +84,31 @@ XR0 vdd sp0 vss rppd w=1e-6 l=67.77e-6 b=1
 XMP0 x pg sp0 vdd sg13_lv_pmos w=128e-6 l=4e-6 ng=16 as=19e-12 ad=19e-12 ps=146e-6 pd=146e-6
 * Rref = 50.5 kOhm = (Rin + Rs)/2
 XRREF x vss vss rppd w=1e-6 l=97.46e-6 b=1
-* MP1: 3.71 uA (3/8 Iref) to the nb1 replica; 94.3 kOhm. 3x the former 1.24 uA: the nb1 chain's thermal noise
-* falls as 1/sqrt(I)
-XR1 vdd sp1 vss rppd w=1e-6 l=90.35e-6 b=3
-XMP1 nb1 pg sp1 vdd sg13_lv_pmos w=48e-6 l=4e-6 ng=6 as=7.2e-12 ad=7.2e-12 ps=55e-6 pd=55e-6
+* MP1: 19.8 uA (2 x MP0, two R0 units) to the nb1 replica. Each degenerated stage adds 4kT/(V_R*I) to the DAC1
+* tail's relative noise power, so the nb1 branch runs at 5.3 x its former 3.71 uA (R1, RN1 and MP1 fell from
+* 7.0, 8.3 and 5.8 uV to 2.1 x 2, 1.8 x 4 and 2.3 uV)
+XR1A vdd sp1 vss rppd w=1e-6 l=67.77e-6 b=1
+XR1B vdd sp1 vss rppd w=1e-6 l=67.77e-6 b=1
+XMP1 nb1 pg sp1 vdd sg13_lv_pmos w=256e-6 l=4e-6 ng=32 as=38e-12 ad=38e-12 ps=292e-6 pd=292e-6
 * MP2: 0.586 uA (= 2*I2) to the nr2 replica; 597 kOhm
 XR2 vdd sp2 vss rppd w=0.5e-6 l=145.81e-6 b=7
 XMP2 nr2 pg sp2 vdd sg13_lv_pmos w=7.58e-6 l=4e-6 ng=1 as=1.14e-12 ad=1.14e-12 ps=8.2e-6 pd=8.2e-6
-* MP3: 0.31 uA (Iref/32) to the ncas diode; 1.13 MOhm (half the former current, to pay for MP1)
-XR3 vdd sp3 vss rppd w=0.5e-6 l=138.24e-6 b=15
-XMP3 ncas pg sp3 vdd sg13_lv_pmos w=4e-6 l=4e-6 ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
+* MP3: 1.24 uA (Iref/8) to the ncas diode; 283 kOhm (w = 2 u). The ncas noise reaches the DAC1 tail through its
+* cascode at Vds = 0.13 V: 3.4 uV at 0.31 uA, 2.7 uV here
+XR3 vdd sp3 vss rppd w=2e-6 l=138.24e-6 b=15
+XMP3 ncas pg sp3 vdd sg13_lv_pmos w=16e-6 l=4e-6 ng=2 as=2.4e-12 ad=2.4e-12 ps=18e-6 pd=18e-6
 * MP4: 0.31 uA (Iref/32) into Rmon = 40 Rref: mon = 1.25 vref at full Iref, = vref at 80 %; 1.13 MOhm
 XR4 vdd sp4 vss rppd w=0.5e-6 l=138.24e-6 b=15
 XMP4 mon pg sp4 vdd sg13_lv_pmos w=4e-6 l=4e-6 ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
 XRMON mon vss vss rppd w=0.5e-6 l=98.68e-6 b=39
 * ---------------- NMOS replicas of the DAC tails (0.2 V degeneration, as in sdm_dac) ----------------
-* nb1: 3/4 of the DAC1 tail (W = 60 u, L = 20 u) at 3.71 uA; 53.9 kOhm (1.333 x the tail's 155.7 squares, same
-* w = 1 u and two segments as the tail's resistor). This node is the DAC1 tail gate line: no series element.
-XRN1 snr1 vss vss rppd w=1e-6 l=103.8e-6 b=1
-XMNR1 nb1 nb1 snr1 vss sg13_lv_nmos w=60e-6 l=20e-6 ng=6 as=9e-12 ad=9e-12 ps=67e-6 pd=67e-6
+* nb1: 4 x the DAC1 tail (W = 320 u, L = 20 u) at 19.8 uA, degenerated by four units equal to the tail's resistor,
+* so the ratio is exact at every corner. This node is the DAC1 tail gate line: no series element.
+XRN1A snr1 vss vss rppd w=1e-6 l=77.84e-6 b=1
+XRN1B snr1 vss vss rppd w=1e-6 l=77.84e-6 b=1
+XRN1C snr1 vss vss rppd w=1e-6 l=77.84e-6 b=1
+XRN1D snr1 vss vss rppd w=1e-6 l=77.84e-6 b=1
+XMNR1 nb1 nb1 snr1 vss sg13_lv_nmos w=320e-6 l=20e-6 ng=32 as=48e-12 ad=48e-12 ps=358e-6 pd=358e-6
 * nr2: full copy of the DAC2 tail (W = 5 u, L = 10.55 u) at 0.586 uA; 341 kOhm
 XRN2 snr2 vss vss rppd w=0.5e-6 l=83.24e-6 b=7
 XMNR2 nr2 nr2 snr2 vss sg13_lv_nmos w=5e-6 l=10.55e-6 ng=1 as=1.5e-12 ad=1.5e-12 ps=10.6e-6 pd=10.6e-6
@@ -136,10 +141,10 @@ XMS2 pr2 nr2 ss2 vss sg13_lv_nmos w=2.5e-6 l=10.55e-6 ng=1 as=0.75e-12 ad=0.75e-
 XRP2 vdd spr2 vss rppd w=0.5e-6 l=104.23e-6 b=15
 XMPR2 pr2 pr2 spr2 vdd sg13_lv_pmos w=5e-6 l=10.55e-6 ng=1 as=1.5e-12 ad=1.5e-12 ps=10.6e-6 pd=10.6e-6
 * ---------------- cascode biases for sdm_dac ----------------
-* ncas = 0.33 V (0.31 uA * 1.07 MOhm) + Vgs of a diode at the DAC cascodes' 0.25 uA/um: the DAC main devices get
+* ncas = 0.33 V (1.24 uA * 267 kOhm) + Vgs of a diode at the DAC cascodes' 0.25 uA/um: the DAC main devices get
 * Vds = 0.33 - 0.2 = 0.13 V
-XRC1 sc1 vss vss rppd w=0.5e-6 l=130.22e-6 b=15
-XMNC ncas ncas sc1 vss sg13_lv_nmos w=1.25e-6 l=1e-6 ng=1 as=0.4e-12 ad=0.4e-12 ps=3.1e-6 pd=3.1e-6
+XRC1 sc1 vss vss rppd w=2e-6 l=130.22e-6 b=15
+XMNC ncas ncas sc1 vss sg13_lv_nmos w=5e-6 l=1e-6 ng=1 as=1.5e-12 ad=1.5e-12 ps=10.6e-6 pd=10.6e-6
 * pcas = vdd - 0.36 V (0.29 uA * 1.23 MOhm) - Vsg of a diode at the DAC PMOS cascodes' 0.062 uA/um
 XMS3 pcas nb1 ss3 vss sg13_lv_nmos w=5e-6 l=20e-6 ng=1 as=1.5e-12 ad=1.5e-12 ps=10.6e-6 pd=10.6e-6
 XRS3 ss3 vss vss rppd w=0.5e-6 l=78.81e-6 b=15
