@@ -1,27 +1,6 @@
-* sdm_ref: reference current, DAC gate lines, OTA bias sinks, vcm and bias_ok.
-* V-to-I: a two-stage amplifier (NMOS pair, tail from an rppd bias, not self-biased) drives the gates (pg) of a
-* degenerated PMOS mirror directly; the first PMOS (MP0) feeds Rref and the loop holds that node (x) at vref:
-* Iref = vref/Rref = 0.5 V / 50.5 kOhm = 9.9 uA. Every PMOS of the mirror has 0.35 V of rppd degeneration.
-* Branches of the mirror feed replica diodes of the DAC devices (same L, density and degeneration as in sdm_dac):
-* nb1 (DAC1 tail replica) is the DAC1 tail gate line itself; nr2 -> nb2, pr1 -> pb1, pr2 -> pb2 each through a
-* MOS pseudo-resistor with a MIM to its rail, bypassed by a switch while filt = 0.
-* Noise (noise1, tt 70 C): DAC1's whole tail is steered to one summing node, so the relative noise of the nb1
-* chain (amplifier, Rref, MP0, MP1, the nb1 replica) reaches the input 1:1 on 0.5 V: each stage's resistor adds
-* 4kT/(V_R*I) to the tail's relative noise power, and the amplifier's input noise appears 1:1. The pb lines' noise
-* is common to both DAC PMOS sources and cancels. A gate-line RC filter cannot help in band: its corner would have
-* to sit below 20 Hz, and the kit's gate leakage on the DAC gates (up to ~7 nA on pb1 at ff_1v32_70c with the
-* former 1600 um2 gates) bounds R to ~1 mV/I_leak (~0.15 MOhm), which would need ~50 nF of MIM. A series R below
-* that only adds its own 4kTR (the former 0.3-0.6 MOhm nb1 pseudo-resistor gave 18.8 uV of input noise), so nb1
-* has none: the replica's own impedance (~60 kOhm) with its MIM and the DAC gate is the line's only filter.
-* Start-up: while filt = 0 a booster (7 more copies of the pb1 replica and of its sink) drives pb1 with 8x the
-* current and 1/8 of the source impedance; it is parked (gates at the off rail) when filt = 1.
-* ncas/pcas: wide-swing cascode gate biases for sdm_dac (added ports).
-* ib1/ib2/ibr: degenerated NMOS sinks of 2.475 uA from the nb1 line (ibr only while filt = 0, the search).
-* vcm = vdd/2 from an rppd string with MIM decoupling; a tap at 20/42 vdd checks the supply.
-* bias_ok = en & (Iref > 80 %) & (vdd > ~1.05 V).
-* Supply current (filt = 1, ib outputs excluded): 19.7 uA at tt.
+* sdm_ref: reference current, DAC gate lines, OTA biases, vcm and bias_ok
 .subckt sdm_ref vref en filt ib1 ib2 ibr nb1 pb1 nb2 pb2 ncas pcas vcm bias_ok vdd vss
-* ---------------- control inverters (each digital pin drives a local inverter) ----------------
+* CONTROL INVERTERS
 XMI1P enb en vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XMI1N enb en vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 XMI2P enl enb vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
@@ -36,7 +15,7 @@ XMN1N nor1 fb vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-
 XMN2N nor1 enb vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 XMI4P byn nor1 vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XMI4N byn nor1 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
-* ---------------- amplifier bias: rppd from vdd (not self-biased) ----------------
+* AMPLIFIER BIAS
 * PMOS switch: on while en = 1
 XMBS bsw enb vdd vdd sg13_lv_pmos w=2e-6 l=0.13e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 * 1.7 MOhm: 0.57 uA at tt ((vdd - Vgs)/R), 0.43..0.74 uA over supply and corners; half the former 1 uA, so that
@@ -46,12 +25,12 @@ XRB bsw nbias vss rppd w=0.5e-6 l=103.86e-6 b=31
 XMB0 nbias nbias vss vss sg13_lv_nmos w=4e-6 l=4e-6 ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
 * pulls the bias line low while en = 0
 XMBO nbias enb vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
-* ---------------- V-to-I amplifier: two stages, Miller-compensated ----------------
+* V-TO-I AMPLIFIER
 * Two stages because the lv NMOS has an intrinsic gain of only ~30-50 in weak inversion (halo DITS), so a one-stage
 * NMOS-pair amplifier gave 38 dB of loop gain; two stages give 57-60 dB. No room for cascodes at ss_1v08_0c.
-* Its input noise reaches the modulator input 1:1 (7.0 uV of noise1 at tt 70 C, 15 uV with the former 200 um2
+* Its input noise reaches the modulator input 1:1 (7.2 uV of noise1 at tt 70 C, 15 uV with the former 200 um2
 * pair at 1.3 uA and W/L = 1 loads).
-* stage-1 tail 2.6 uA at tt (2 x 7.1 u gave 1.3 uA): the pair's gm sets the thermal floor
+* stage-1 tail 2.6 uA at tt: the pair's gm sets the thermal floor
 XMAT at nbias vss vss sg13_lv_nmos w=14.2e-6 l=4e-6 ng=2 as=2.1e-12 ad=2.1e-12 ps=14.8e-6 pd=14.8e-6
 * input pair: 320 um2 each for 1/f, W/L = 5 (weak inversion, high gm/Id); L = 8 u rather than 20 u because the
 * induced gate noise grows with L
@@ -74,11 +53,21 @@ XRZ cz pg vss rppd w=0.5e-6 l=62e-6 b=1
 XMO1 o1 enl vdd vdd sg13_lv_pmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 * pg to vdd while en = 0 (all PMOS branches off)
 XMPO pg enl vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
-* ---------------- PMOS mirror: L = 4 u family, 9.9 uA per 128 u of width, 0.35 V degeneration ----------------
-* L = 4 u (4x the former gate area at L = 2 u) for 1/f: MP1's flicker was the largest single share (22 uV); L = 6 u
-* gained 0.9 uV more but cost 6 deg of margin and 4 us of start-up at ss. 0.35 V of degeneration (was 0.25 V): the
-* resistors' relative noise falls as 1/sqrt(V_R) and the mirrors' 1/f as 1/V_R; headroom at ss_1v08_0c: x = 0.5 V
-* leaves Vsd >= 0.2 V, pg sits near 0.25 V.
+* Start-up kick while Iref < 80 % (ka2 high) and en = 1. o1 is held at vdd so that MA5 stays off and the Miller
+* capacitor does not tie pg to the 2.6 uA first stage, and pg is pulled down by a 12-40 uA sink. Comparator A ends
+* it; the amplifier slews the last 20 %.
+XKK1P kkb ka2 vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+XKK2P kkb enl vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+XKK1N kkb ka2 kkn vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+XKK2N kkn enl vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+XKK3P kk kkb vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+XKK3N kk kkb vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+XKKO o1 kkb vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+* W/L = 0.5/2: 12 uA at ss_1v08_0c, about 40 uA at ff_1v32_70c with pg near vdd
+XKKPG pg kk vss vss sg13_lv_nmos w=0.5e-6 l=2e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+* PMOS MIRROR
+* L = 4 u family, 9.9 uA per 128 u of width. 0.35 V of degeneration: the resistors' relative noise falls as
+* 1/sqrt(V_R) and the mirrors' 1/f as 1/V_R. At ss_1v08_0c, x = 0.5 V leaves Vsd >= 0.2 V and pg sits near 0.25 V.
 * MP0 feeds Rref: 35.35 kOhm = 0.35 V / 9.9 uA
 XR0 vdd sp0 vss rppd w=1e-6 l=67.77e-6 b=1
 XMP0 x pg sp0 vdd sg13_lv_pmos w=128e-6 l=4e-6 ng=16 as=19e-12 ad=19e-12 ps=146e-6 pd=146e-6
@@ -94,14 +83,14 @@ XMP1 nb1 pg sp1 vdd sg13_lv_pmos w=256e-6 l=4e-6 ng=32 as=38e-12 ad=38e-12 ps=29
 XR2 vdd sp2 vss rppd w=0.5e-6 l=145.81e-6 b=7
 XMP2 nr2 pg sp2 vdd sg13_lv_pmos w=7.58e-6 l=4e-6 ng=1 as=1.14e-12 ad=1.14e-12 ps=8.2e-6 pd=8.2e-6
 * MP3: 1.24 uA (Iref/8) to the ncas diode; 283 kOhm (w = 2 u). The ncas noise reaches the DAC1 tail through its
-* cascode at Vds = 0.13 V: 3.4 uV at 0.31 uA, 2.7 uV here
+* cascode at Vds = 0.13 V: 3.4 uV at 0.31 uA, 2.9 uV here
 XR3 vdd sp3 vss rppd w=2e-6 l=138.24e-6 b=15
 XMP3 ncas pg sp3 vdd sg13_lv_pmos w=16e-6 l=4e-6 ng=2 as=2.4e-12 ad=2.4e-12 ps=18e-6 pd=18e-6
 * MP4: 0.31 uA (Iref/32) into Rmon = 40 Rref: mon = 1.25 vref at full Iref, = vref at 80 %; 1.13 MOhm
 XR4 vdd sp4 vss rppd w=0.5e-6 l=138.24e-6 b=15
 XMP4 mon pg sp4 vdd sg13_lv_pmos w=4e-6 l=4e-6 ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
 XRMON mon vss vss rppd w=0.5e-6 l=98.68e-6 b=39
-* ---------------- NMOS replicas of the DAC tails (0.2 V degeneration, as in sdm_dac) ----------------
+* NMOS REPLICAS OF THE DAC TAILS
 * nb1: 4 x the DAC1 tail (W = 320 u, L = 20 u) at 19.8 uA, degenerated by four units equal to the tail's resistor,
 * so the ratio is exact at every corner. This node is the DAC1 tail gate line: no series element.
 XRN1A snr1 vss vss rppd w=1e-6 l=77.84e-6 b=1
@@ -115,7 +104,8 @@ XMNR2 nr2 nr2 snr2 vss sg13_lv_nmos w=5e-6 l=10.55e-6 ng=1 as=1.5e-12 ad=1.5e-12
 * replica lines pulled low while en = 0
 XMNO1 nb1 enb vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 XMNO2 nr2 enb vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
-* ---------------- OTA bias sinks: 2.475 uA each (W = 40 u at the nb1 density, 80.8 kOhm) ----------------
+* OTA BIAS SINKS
+* 2.475 uA each (W = 40 u at the nb1 density, 80.8 kOhm)
 XRI1 si1 vss vss rppd w=1e-6 l=77.52e-6 b=3
 XMI1 ib1 nb1 si1 vss sg13_lv_nmos w=40e-6 l=20e-6 ng=4 as=6e-12 ad=6e-12 ps=45e-6 pd=45e-6
 XRI2 si2 vss vss rppd w=1e-6 l=77.52e-6 b=3
@@ -127,7 +117,7 @@ XRI3 si3 vss vss rppd w=1e-6 l=77.52e-6 b=3
 XMI3 ibr nr1g si3 vss sg13_lv_nmos w=40e-6 l=20e-6 ng=4 as=6e-12 ad=6e-12 ps=45e-6 pd=45e-6
 * with the sink off and sdm_rep's series switch open, ibr would float: held at vss while filt = 1
 XIBO ibr nor1 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
-* ---------------- PMOS replicas of the DAC PMOS sources (0.25 V degeneration) ----------------
+* PMOS REPLICAS OF THE DAC PMOS SOURCES
 * pr1 sink: W = 10 u at the nb1 density, 0.619 uA; 323 kOhm
 XRS1 ss1 vss vss rppd w=0.5e-6 l=78.81e-6 b=7
 XMS1 pr1 nb1 ss1 vss sg13_lv_nmos w=10e-6 l=20e-6 ng=1 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
@@ -140,7 +130,7 @@ XMS2 pr2 nr2 ss2 vss sg13_lv_nmos w=2.5e-6 l=10.55e-6 ng=1 as=0.75e-12 ad=0.75e-
 * pr2: full copy of a DAC2 PMOS (W = 5 u, L = 10.55 u) at 0.293 uA; 853 kOhm
 XRP2 vdd spr2 vss rppd w=0.5e-6 l=104.23e-6 b=15
 XMPR2 pr2 pr2 spr2 vdd sg13_lv_pmos w=5e-6 l=10.55e-6 ng=1 as=1.5e-12 ad=1.5e-12 ps=10.6e-6 pd=10.6e-6
-* ---------------- cascode biases for sdm_dac ----------------
+* DAC CASCODE BIASES
 * ncas = 0.33 V (1.24 uA * 267 kOhm) + Vgs of a diode at the DAC cascodes' 0.25 uA/um: the DAC main devices get
 * Vds = 0.33 - 0.2 = 0.13 V
 XRC1 sc1 vss vss rppd w=2e-6 l=130.22e-6 b=15
@@ -150,8 +140,13 @@ XMS3 pcas nb1 ss3 vss sg13_lv_nmos w=5e-6 l=20e-6 ng=1 as=1.5e-12 ad=1.5e-12 ps=
 XRS3 ss3 vss vss rppd w=0.5e-6 l=78.81e-6 b=15
 XRC2 vdd sc2 vss rppd w=0.5e-6 l=150.15e-6 b=15
 XMPC pcas pcas sc2 vdd sg13_lv_pmos w=5e-6 l=1e-6 ng=1 as=1.5e-12 ad=1.5e-12 ps=10.6e-6 pd=10.6e-6
-* ---------------- gate-line filters and decoupling ----------------
-* nb1: 5.05 pF MIM to vss on the replica node (no series element, see the header)
+* GATE-LINE FILTERS AND DECOUPLING
+* nb1 carries the whole chain's noise (amplifier, Rref, MP0, MP1, the nb1 replica) to DAC1's tail, 1:1 on 0.5 V
+* at the input, and has no series element. An RC on the line does filter the chain's white noise (in-band power
+* scales as (pi/2)*fc/20 kHz), but only while its resistor's own 4kTR stays below the chain's noise resistance
+* (60 to 300 kOhm). Gate leakage of up to 7 nA on the DAC gates bounds that resistor to about 1 mV/I_leak, so a
+* useful corner asks for nF of MIM. A resistor with its corner above the band only adds 4kTR (the former
+* 0.3-0.6 MOhm pseudo-resistor gave 18.8 uV). 5.05 pF MIM to vss on the replica node.
 XCF1 nb1 vss cap_cmim w=58e-6 l=58e-6
 * nb2, pb1, pb2: NMOS pseudo-resistors (gate at vdd, bounded value over corners, small gate area so their own
 * tunnelling stays < 1 nA) with a MIM to the sources' rail, bypassed while filt = 0 (an NMOS with gate at vdd
@@ -175,7 +170,7 @@ XPR4 pr2 vdd pb2 vss sg13_lv_nmos w=0.6e-6 l=5e-6 ng=1 as=0.2e-12 ad=0.2e-12 ps=
 XCF4 vdd pb2 cap_cmim w=18.3e-6 l=18.3e-6
 XBY4 pb2 byn pr2 vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XBY4P pb2 nor1 pr2 vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
-* ---------------- start-up booster of the pb1 line (on only while filt = 0) ----------------
+* PB1 START-UP BOOSTER
 * pb1 starts at vdd and its replica has 0.62 uA and ~0.46 MOhm of source impedance: alone, DAC1 PMOS reached 2 %
 * 43 us after the ramp. Seven more copies of the replica (W = 70 u, L = 10 u: 7 x MPR1) and of its sink (7 x MS1),
 * with seven resistor units equal to XRP1 / XRS1 (an exact ratio at every corner), join pr1 while filt = 0: 8x the
@@ -211,16 +206,20 @@ XPU1 pr1g byn vdd vdd sg13_lv_pmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-
 XSG2N nr1g byn nb1 vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 XSG2P nr1g nor1 nb1 vdd sg13_lv_pmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 XPD2 nr1g nor1 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
-* ---------------- vcm = vdd/2: 84 units of 28.57 kOhm (2.4 MOhm, 0.5 uA), tap vtap at 20/42 vdd ----------------
-* (gates only: 2.4 MOhm is enough; the former 1.2 MOhm's other 0.5 uA went to the nb1 replica)
+* VCM AND SUPPLY TAPS
+* 2.4 MOhm string (0.5 uA). tapr and tapf sit 67 and 149 of its 4678 length units above vcm, so that the
+* supply check trips near 0.98 V rising and 0.93 V falling (trip bench); vcm stays at vdd/2.
 XMVS vt enb vdd vdd sg13_lv_pmos w=4e-6 l=0.13e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
-XRV1 vt vcm vss rppd w=0.5e-6 l=73.11e-6 b=31
-XRV2 vcm vtap vss rppd w=0.5e-6 l=27.75e-6 b=3
-XRV3 vtap vss vss rppd w=0.5e-6 l=69.59e-6 b=31
+XRV1 vt tapf vss rppd w=0.5e-6 l=68.45e-6 b=31
+XRV4 tapf tapr vss rppd w=0.5e-6 l=20.5e-6 b=3
+XRV5 tapr vcm vss rppd w=0.5e-6 l=16.75e-6 b=3
+XRV2 vcm vlow vss rppd w=0.5e-6 l=27.75e-6 b=3
+XRV3 vlow vss vss rppd w=0.5e-6 l=69.59e-6 b=31
 * decoupling: 2 pF to each rail so vcm follows vdd/2 at high frequency too
 XCV1 vcm vss cap_cmim w=36.5e-6 l=36.5e-6
 XCV2 vdd vcm cap_cmim w=36.5e-6 l=36.5e-6
-* ---------------- bias_ok: two two-stage comparators (5-transistor OTA + PMOS common source) ----------------
+* BIAS_OK
+* Two comparators, each a 5-transistor OTA and a PMOS common source.
 * The second stage is a PMOS of twice the OTA load's size against a sink equal to the tail, so it trips where the
 * OTA is balanced (no systematic offset; the first cut with an inverter after the OTA tripped 70 mV early at ff).
 * Tails and sinks ~0.12 uA each (W = 1 u: a quarter of the bias diode's width at its halved current).
@@ -232,14 +231,22 @@ XKA3 kad kad vdd vdd sg13_lv_pmos w=1e-6 l=2e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=
 XKA4 kao kad vdd vdd sg13_lv_pmos w=1e-6 l=2e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XKA5 ka2 kao vdd vdd sg13_lv_pmos w=2e-6 l=2e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 XKA6 ka2 nbias vss vss sg13_lv_nmos w=1e-6 l=4e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
-* B: vtap > vref (vdd above 42/20 * vref = 1.05 V); kb2 = 0 when true
+* B: vtap > vref (supply check); kb2 = 0 when true. Pair and loads 4x the first cut's area: 2.9 mV sigma of the
+* trip in the trip bench against 5.8
 XKBT kbt nbias vss vss sg13_lv_nmos w=1e-6 l=4e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
-XKB1 kbd vtap kbt vss sg13_lv_nmos w=4e-6 l=2e-6 ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
-XKB2 kbo vref kbt vss sg13_lv_nmos w=4e-6 l=2e-6 ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
-XKB3 kbd kbd vdd vdd sg13_lv_pmos w=1e-6 l=2e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
-XKB4 kbo kbd vdd vdd sg13_lv_pmos w=1e-6 l=2e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
-XKB5 kb2 kbo vdd vdd sg13_lv_pmos w=2e-6 l=2e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+XKB1 kbd vtap kbt vss sg13_lv_nmos w=8e-6 l=4e-6 ng=1 as=2.4e-12 ad=2.4e-12 ps=16.6e-6 pd=16.6e-6
+XKB2 kbo vref kbt vss sg13_lv_nmos w=8e-6 l=4e-6 ng=1 as=2.4e-12 ad=2.4e-12 ps=16.6e-6 pd=16.6e-6
+XKB3 kbd kbd vdd vdd sg13_lv_pmos w=2e-6 l=4e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+XKB4 kbo kbd vdd vdd sg13_lv_pmos w=2e-6 l=4e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+XKB5 kb2 kbo vdd vdd sg13_lv_pmos w=4e-6 l=4e-6 ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
 XKB6 kb2 nbias vss vss sg13_lv_nmos w=1e-6 l=4e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+* tap select for the hysteresis: tapr while the supply reads low, tapf once it reads high
+XSUP1P supok kb2 vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+XSUP1N supok kb2 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+XTRN vtap kb2 tapr vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+XTRP vtap supok tapr vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+XTFN vtap supok tapf vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+XTFP vtap kb2 tapf vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 * second-stage outputs high while en = 0 (bias line down): NOR below then gives 0
 XKAO ka2 enl vdd vdd sg13_lv_pmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 XKBO kb2 enl vdd vdd sg13_lv_pmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6

@@ -9,10 +9,35 @@ a line) across a GOhm resistor moves the line by volts (reference-first-cut.md).
 can't upset needs R <= 1 mV / I_leak and a corner <= 2 Hz: 8 nF to 0.56 uF, 5 to 370 mm2 of MIM. A series
 resistor whose corner lies above the band only adds its own thermal noise.
 
-**Fix (partial).** The nb1 pseudo-resistor removed (the replica's own impedance and the 5 pF MIM are the
-line's filter); the nb1 replica at 3.7 uA instead of 1.2; the PMOS mirrors at L = 4 um with 0.35 V of
-degeneration; the current paid for by halving the cascode-bias, monitor, vcm and amplifier-bias branches.
-noise1 then read 28.25 uVrms at tt (reference 21.6 uV), 29.6 at ss_1v08_0c, 26.8 at ff_1v32_70c (schematic,
-scratch configuration). Everything but the reference adds to 18.2 uV (Rin 8.8, OTA1 13.6, DAC1 tail 8.5,
-DAC1 PMOS 8.3), so the reference must come to 17.1 uV: about 5 uA more in the reference (25 uA against its
-20 uA budget) by the designer's estimate. The row stays on the pending list with its figure.
+## Attempts
+
+Every figure below is noise1 at 70 C on the schematic, run with `signoff sim signoff/sdm.toml noise1 --corner C
+--samples 0`. The shares are the post script's groups (int1 includes Rin and Rg).
+
+| # | change | tt | ss_1v08_0c | ff_1v32_70c | reference at tt |
+|---|---|---|---|---|---|
+| 1 | nb1 pseudo-resistor removed, nb1 replica at 3.7 uA, PMOS mirrors at L = 4 um with 0.35 V degeneration | 28.25 | 29.59 | 26.80 | 21.6 |
+| 2 | V-to-I amplifier: pair 320 um2 at W/L = 5, loads at W/L = 0.8, tail 2.6 uA, Miller 15 pF | 24.91 | | | 17.0 |
+| 3 | as 2, and the nb1 branch at 2 x Iref (19.8 uA, 5.3 x) | 22.02 | | | 12.4 |
+| 4 | as 3, and the ncas branch at Iref/8 | 21.96 | | | 12.25 |
+| 5 | as 4, and OTA1's first-stage loads split (fixed line lb 60 %, vcmc 40 %), Cc 0.83 pF | 21.21 | 22.27 | 20.11 | 12.25 |
+
+Row 5 is the design as committed; the row is met at every corner with 0.7 uV to spare at ss_1v08_0c.
+
+**Shares of row 5 at tt** (uV): Rin 8.8, source 0.9, OTA1 8.2 (pair 1/f 4.1 each, vcmc loads 3.0 each), DAC1
+tail 8.5, DAC1 PMOS 8.3, reference 12.25. In the reference: amplifier 7.2 (thermal 4.8, 1/f 4.5, induced gate noise
+2.8), Rref 4.6, R0 4.8, MP0 3.8, MP1 2.4, R1 2.2 each half, RN1 1.8 each quarter, MNR1 1.7, the ncas branch 2.9.
+
+## Notes on the attempts
+
+- The amplifier's loads had more thermal noise than the pair (W/L = 1 PMOS in moderate inversion). At W/L = 0.8
+  and twice the current they sit in strong inversion at a quarter of the pair's gm. The pair's L went from 20 to
+  8 um because PSP's induced gate noise grows with L; it was 2.6 uV a device.
+- The larger pair's gm raised the loop's crossover from 0.3 to 1.2 MHz with 12 pF, at -11 deg. The Miller
+  capacitor went to 21.6 pF with a 65 kOhm nulling resistor (ref_stb 74.1 / 80.7 / 67.1 deg at tt / ss / ff).
+- Rref and MP0 (4.6, 4.8, 3.8 uV) now lead the chain. They are fixed by Iref = vref/Rref unless Rref is halved,
+  which costs 10 uA more.
+- A gate-line RC on nb1 was not tried. It filters the chain's white noise only while its resistor's 4kTR stays
+  under the chain's noise resistance (60 to 300 kOhm), and leakage bounds that resistor to about 150 kOhm, so a
+  corner well inside the band needs nF of MIM.
+- noise1 keeps the frozen DAC (q = 1 at +full scale), so the chain's 1/f counts at full weight.
