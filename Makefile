@@ -84,7 +84,7 @@ build/logic_reset/tb.vvp: tb/sdm_cal_reset_tb.sv rtl/sdm_cal.sv
 lint:
 	verilator --lint-only -Wall --top-module sdm_cal_cosim $(RTL)
 
-signoff: cosim
+signoff: cosim gds
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 

@@ -1,8 +1,8 @@
 rep_sweep: the replica comparator's decision against the held output, swept +/-10 mV about its trip point
 * sdm_rep biased by sdm_ref in the search state (filt = 0), one search step as in rep_trip: reset, a window of
 * three clocks plus dtw, hold, decision. Run 0 reads the held output at the nominal window; dtw then puts the held
-* output near zero and eleven runs step it by about 2 mV over +/-10 mV. trip_mv, the held output at which the
-* decision changes (interpolated), is printed only if it changes exactly once.
+* output near zero and eleven runs step it by about 2 mV over +/-10 mV; three more halve the step at the change.
+* trip_mv, the held output at which the decision changes, is printed only if it changes exactly once.
 .param code = 16
 .param tck = 390.625n
 .param tr = 100p
@@ -66,13 +66,16 @@ foreach i 0 1 2 3 4 5 6 7 8 9 10 11
 end
 let changes = 0
 let trip = 0
+let jlo = 0
+let jhi = 0
 let lo = 1
 let hi = -1
 foreach i 2 3 4 5 6 7 8 9 10 11
   let j = $i - 1
   if dec[$i] ne dec[j]
     let changes = changes + 1
-    let trip = (held_v[j] + held_v[$i])/2
+    let jlo = j
+    let jhi = $i
   end
 end
 foreach i 1 2 3 4 5 6 7 8 9 10 11
@@ -82,6 +85,36 @@ foreach i 1 2 3 4 5 6 7 8 9 10 11
   if held_v[$i] gt hi
     let hi = held_v[$i]
   end
+end
+* halve the bracket three times; br holds dtw and held output at its low and high ends
+let br = vector(4)
+if changes eq 1
+  let br[0] = dtw_s[jlo]
+  let br[1] = dtw_s[jhi]
+  let br[2] = held_v[jlo]
+  let br[3] = held_v[jhi]
+  let c_lo = dec[jlo]
+  foreach n 1 2 3
+    let dt = (br[0] + br[1])/2
+    alterparam dtw = $&dt
+    reset
+    tran 0.2n 4700n 0 1n
+    let vd = v(XREP.vop) - v(XREP.von)
+    let th = 10.5*tck + dt - 2e-9
+    let tc = 10.5*tck + dt + 150e-9
+    meas tran hv find vd at=$&th
+    meas tran cv find v(cmp_cal) at=$&tc
+    meas tran vv find v(vdd) at=100e-9
+    if (cv/vv gt 0.5) eq c_lo
+      let br[0] = dt
+      let br[2] = hv
+    else
+      let br[1] = dt
+      let br[3] = hv
+    end
+    destroy all
+  end
+  let trip = (br[2] + br[3])/2
 end
 let held0 = held_v[0]
 let held0_mv = 1000*held0
