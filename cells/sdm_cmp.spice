@@ -1,8 +1,3 @@
-* sdm_cmp: loop quantizer of the 2nd-order CT sigma-delta modulator.
-* Clock buffer (two inverters), StrongARM latch evaluating on the rising edge of clk (reset, all internal nodes
-* at vdd, while clk is low), NAND SR latch that holds q/qb while clk is low, and two-inverter drivers of the DAC
-* switch gates. q = 1 when inp > inn. The q path follows the latch node that moves first, so the DAC switches
-* make before they break on both edges. No static current; input CM = vdd/2 (int2 outputs).
 .subckt sdm_cmp inp inn clk q qb vdd vss
 * ---------------- clock buffer ----------------
 * first inverter: minimum load on the clock line
@@ -49,6 +44,8 @@ XL4P lb la vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps
 XL3N lb sb l2m vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XL4N l2m la vss vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 * ---------------- drivers: two inverters each, fan-out ~3, last stage sized for the DAC switch gates ----------------
+* q = 1 when inp > inn. The q path follows the latch node that moves first, so the DAC switches make before they
+* break on both edges.
 XD1P qi la vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XD1N qi la vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 XD2P q qi vdd vdd sg13_lv_pmos w=3e-6 l=0.13e-6 ng=2 as=0.6e-12 ad=0.6e-12 ps=5e-6 pd=5e-6

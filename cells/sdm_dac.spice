@@ -1,17 +1,6 @@
-* sdm_dac: NRZ current-steering feedback DACs of the 2nd-order CT sigma-delta modulator.
-* DAC1: NMOS tail 2*I1 = 4.95 uA steered by an NMOS switch pair (q = 1 -> s1p), PMOS I1 = 2.475 uA into each of
-*       s1p and s1n. So q = 1 pulls net I1 out of s1p and pushes I1 into s1n.
-* DAC2: the same with I2 = 0.293 uA into s2p/s2n.
-* Every current source: rppd degeneration, main device, cascode. NMOS degeneration 0.2 V, PMOS 0.25 V (sdm_ref
-* carries replica diodes of exactly these L, densities and degenerations: nb1/nb2/pb1/pb2 are their gate lines).
-* ncas/pcas: wide-swing cascode gate biases made in sdm_ref (added ports).
-* Gate areas: DAC1 tail 1600 um2 (its noise is differential); DAC1 PMOS 400 um2 and DAC2 53 um2 each. In noise1
-* (tt, 70 C) the degeneration resistors' thermal noise dominates these sources: at 1600 um2 a DAC1 PMOS showed
-* 1.05 uV of flicker against 2.5 uV of channel and 4.8 uV of resistor noise; at 400 um2 the DAC1 PMOS group reads
-* 8.3 uV (8.0 uV at 1600 um2), and DAC2 (after the first integrator's gain) < 0.01 uV. The smaller gates cut the
-* pb1/pb2/nb2 line capacitance and gate leakage, which set the lines' start-up time and their leakage shift.
-* Headroom at ss_1v08_0c, summing node 0.54 V: NMOS 0.2 (R) + ~0.13 (main) + ~0.1 (cascode) + ~0.03 (switch);
-* PMOS 0.25 (R) + ~0.13 (main) + ~0.1 (cascode) from 1.08 V leaves >= 0.06 V.
+* q = 1 pulls I1 out of s1p and pushes I1 into s1n (DAC2 the same with I2 on s2p/s2n). sdm_ref's replica diodes have
+* these devices' L, density and degeneration. Headroom at ss_1v08_0c with the summing nodes at 0.54 V: NMOS 0.2 (R)
+* + 0.13 (main) + 0.1 (cascode) + 0.03 (switch); PMOS 0.25 + 0.13 + 0.1 from 1.08 V, which leaves 0.06 V.
 .subckt sdm_dac q qb s1p s1n s2p s2n nb1 pb1 nb2 pb2 ncas pcas vdd vss
 * ---------------- DAC1 ----------------
 * NMOS tail 4.95 uA: 0.2 V / 4.95 uA = 40.4 kOhm (155 squares of 260 Ohm), w=1 u, 2 segments

@@ -1,18 +1,10 @@
-* sdm_int2: second integrator, the same topology as sdm_int1 scaled down (IHP SG13G2).
-* v2 = vop - von = +(vip - vin)/(s R2 C2): R2 = 400 kOhm from vip to s2p, bank C2p between s2p and von.
-* C2 bank = C1 bank / 4 (Cnom 3.125 pF, same Cfix/Cu ratios), T2 = 1.25 us at code 16. Load: comparator gates and
-* kick-back, int1's Rg (about 1.09 MOhm a side). Budget 25 uA with its bias share; ib2: 2.5 uA out of this port.
+* v2 = vop - von = +(vip - vin)/(s R2 C2), T2 = 1.25 us at code 16
 .subckt sdm_int2 vip vin vop von s2p s2n code4 code3 code2 code1 code0 vcm ib2 en vdd vss
 XOTA s2p s2n vop von vcms vcm ib2 en vdd vss sdm_int2_ota
 XFB vip vin vop von s2p s2n code4 code3 code2 code1 code0 vcms vcm vdd vss sdm_int2_fb
 .ends sdm_int2
 
-* sdm_int2_ota: two-stage Miller OTA, PMOS input pair (bulk to the common source), NMOS first-stage loads
-* set by the CMFB amplifier, NMOS common-source second stage with PMOS current-source loads, Miller C with nulling R.
-* CMFB: the output common mode arrives on vcms (sense resistors in sdm_int2_fb), a PMOS pair compares it with vcm and
-* its diode sets the first-stage loads. ib: 2.5 uA flows out of this port into the reference's NMOS sink;
-* the diode at the port is the mirror master for tail (5 uA), second stage (7.5 uA a side)
-* and CMFB (1.25 uA). en = 0: PMOS gates to vdd, NMOS gates to vss.
+* OTA2: two-stage Miller, PMOS input pair, resistive CMFB
 .subckt sdm_int2_ota inp inn outp outn vcms vcm ib en vdd vss
 X_IE1 en enb vdd vss sdm_int2_inv                                                  ; en complement: off pull-downs of the NMOS gates
 X_IE2 enb enl vdd vss sdm_int2_inv                                                 ; en local drive: off pull-up of the PMOS mirror line
@@ -42,8 +34,7 @@ XMON x1n enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.1
 XMOD cd2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                            ; off: CMFB diode to vss
 .ends sdm_int2_ota
 
-* sdm_int2_fb: the integrator's passive network and bank control: input resistors, output common-mode
-* sense resistors, code inverters and the two bank sides.
+* Input and CM sense resistors, code inverters, bank sides
 .subckt sdm_int2_fb vip vin vop von s2p s2n code4 code3 code2 code1 code0 vcms vcm vdd vss
 XR2P vip s2p vss rppd w=1u l=37.76u b=39                                              ; R2 400 kOhm: 40 segments of Rin's unit, so R2/Rin tracks
 XR2N vin s2n vss rppd w=1u l=37.76u b=39                                              ; matched to XR2P
@@ -65,11 +56,8 @@ XBP s2p von vcm c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd vss sdm_int2_bank
 XBN s2n vop vcm c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd vss sdm_int2_bank
 .ends sdm_int2_fb
 
-* sdm_int2_bank: one side of the bank between summing node s (top plates) and output out (bottom plates).
-* C = Cfix + code*Cu, Cu = 50.4 fF (5.74 um square cap_cmim unit: 1.5 fF/um2 plus 0.04 fF/um perimeter),
-* Cfix = 46 Cu = 0.742 Cnom. Switched units: transmission gate on the summing-node side, sized with the weight
-* (equal Ron*C); an off unit's top plate is parked at vcm by a weak NMOS (its high Ron keeps the off units from
-* loading the output at the OTA's unity-gain frequency). The layout draws every weight as unit caps.
+* One side of the C2 bank: Cu = 50.4 fF (5.74 um square), Cfix = 46 Cu. Off units are parked at vcm through a
+* weak NMOS, whose high Ron keeps them from loading the output at the OTA's unity-gain frequency.
 .subckt sdm_int2_bank s out vcm c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd vss
 XCF_1 s out cap_cmim w=5.74u l=5.74u                         ; Cfix = 46 Cu, one instance a unit so that each has its own mismatch
 XCF_2 s out cap_cmim w=5.74u l=5.74u

@@ -1,27 +1,3 @@
-* sdm_rep: replica RC integrator and its comparator for the start-up calibration search (IHP SG13G2).
-* Rr = 400 kOhm a side (4 x the 100 kOhm Rin unit of sdm_int1), Cr = Cfix + code*Cu with Cnom = 3.125 pF a side
-* (C1 bank / 4), so Rr*Cr = T1 = 1.25 us at code 16. Cp (bank p) between sp and von, Cn between sn and vop.
-* One search step, driven by the logic (each pin drives an inverter here):
-*   rst = 1 (1 clock): Rr parked; S1 cuts the OTA gates from the summing nodes and S3 feeds each gate from a
-*     divider (beta 0.4) on the opposite output, so the outputs sit at vcm and the gates near 0.25 V; S2 drives
-*     the summing plates from an rppd ladder on vref: sp to lvp = vref/2 - vth/2, sn to lvn = vref/2 + vth/2.
-*     At rst's fall S2/S3 open, then S1 closes (break before make): the OTA pulls both summing nodes to their mean,
-*     vref/2, and by charge conservation the outputs to vop - von = -vth (+/- vth/2 a side about vcm).
-*   int = 1 (3 clocks, Tw): Rr from vref to sp and from vss to sn: vcal = vref across 2 Rr, its common mode at
-*     vref/2 = 0.25 V, equal to the summing nodes' (the PMOS pair keeps its headroom at ss_1v08_0c, and the Rr
-*     pair carries no common-mode current). Both edges of int pass the same chain of four equal slow inverters
-*     (about 0.27 clock), so the window stays Tw while the OTA settles the preload step before Rr connects.
-*     Outside the window the Rr near ends are parked at vref/2, so the resistor bodies keep their charge.
-*   hold: Rr parked, output held; cmpclk rises mid-clock, the StrongARM decides, a NOR SR latch keeps cmp_cal.
-* Held output vop - von = vcal*Tw/(Rr*Cr) - vth; cmp_cal = 1 when it is above zero (RC short).
-* vth = vref*Rb/(2 Ra + Rb), a ratio of rppd, so vref cancels from the decision. Nominal vth is
-* vcal*Tw/T1*(1 - 1/124) = 465.0 mV (half an LSB low, so the search rounds); the ladder gives 456.7 mV (ratio
-* 0.9134): the 8 mV less absorbs the charge that the summing nodes' parasitics (about 35 fF a side with the
-* bench's wiring estimate) take when they move by vth/2 at rst's fall (about 5 mV), and the OTA's finite gain and
-* bandwidth (about 3 mV), both at tt. The first of these depends on the drawn summing-node wiring.
-* The OTA's input offset is not stored (the summing plates are driven in reset): it moves the held output by about
-* 3 Vos (2 Vos from the preload, 0.94 Vos from the window), so the pair and its loads are sized for offset.
-* en = 0: ibr cut by a series switch, mirrors off, ladder and Rr paths opened, comparator tail off.
 .subckt sdm_rep vref vcm code4 code3 code2 code1 code0 rst int cmpclk cmp_cal ibr en vdd vss
 XCTL rst int cmpclk en code4 code3 code2 code1 code0 rstl rstb s1on s1onb intd intdb s5on s5onb ckg enl enb
 + c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd vss sdm_rep_ctl ; pin inverters, switch phases, window delay
@@ -31,12 +7,7 @@ XNET vref sp sn gp gn vop von vcms rstl rstb s1on s1onb intd intdb s5on s5onb en
 XCMP vop von ckg cmp_cal vdd vss sdm_rep_cmp ; StrongARM and SR latch on the held outputs
 .ends sdm_rep
 
-* sdm_rep_ota: OTAr, two-stage Miller (topology of OTA1/OTA2), PMOS input pair with bulk on its common source,
-* NMOS first-stage loads set by the CMFB amplifier, NMOS common-source second stage, PMOS current-source loads,
-* Miller C with nulling R; output CM sensed on vcms (resistors in sdm_rep_net) against vcm. GBW about 50 MHz
-* so that 1/(wu T1) <= 0.3 %. Tail 15 uA, second stage 2 x 25 uA, CMFB 5 uA (about 80 uA with the bias, while
-* the search runs).
-* ibr: 2.5 uA out of this port into the reference's NMOS sink, through a series switch that en = 0 opens.
+* OTAr, the topology of OTA1 and OTA2. GBW about 50 MHz so that 1/(wu T1) stays below 0.3 % of the time constant.
 .subckt sdm_rep_ota inp inn outp outn vcms vcm ib enl enb vdd vss
 XMB pb pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=9.16u pd=0.58u                                          ; diode master, 2.5 uA; W/L 8 keeps Vsg near 0.45 V so the tail keeps headroom at ss_1v08_0c
 XMS ib enb pb vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u                                       ; series switch to the port: en = 0 cuts the reference's sink current (off <= 1 uA)
@@ -67,8 +38,7 @@ XMON x1n enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.1
 XMOD cd2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                                ; off: CMFB diode to vss
 .ends sdm_rep_ota
 
-* sdm_rep_net: Rr pair with its window and parking switches, the preload ladder and its switches, the gate
-* switches that turn the OTA into a unity-gain buffer in reset, and the two bank sides.
+* Rr, the preload ladder, the gate switches that make the OTA a buffer in reset, and the bank sides.
 * Polarity: Cp (bank p) between sp and von, Cn between sn and vop; OTA inp = gp, inn = gn.
 .subckt sdm_rep_net vref sp sn gp gn vop von vcms rstl rstb s1on s1onb intd intdb s5on s5onb enl
 + c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd vss
@@ -126,10 +96,8 @@ XBP sp von lvm c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd vss sdm_rep_bank ; Cp
 XBN sn vop lvm c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd vss sdm_rep_bank ; Cn: sn to vop
 .ends sdm_rep_net
 
-* sdm_rep_bank: one side of the Cr bank between summing node s (top plates) and output out (bottom plates).
-* C = Cfix + code*Cu, Cu = 50.4 fF (5.74 um square cap_cmim: 1.5 fF/um2 plus 0.04 fF/um perimeter) = Cnom/62,
-* Cnom = 3.125 pF, Cfix = 46 Cu = 0.742 Cnom. Switched units: transmission gate on the summing-node side; an off
-* unit's top plate is parked at vref/2 (lvm, the summing nodes' DC level here, so the off gate sees no Vds).
+* One side of the Cr bank: Cu = 50.4 fF (5.74 um square) = Cnom/62, Cfix = 46 Cu. An off unit's top plate is
+* parked at vref/2 (lvm, the summing nodes' DC level here), so its off gate sees no Vds.
 .subckt sdm_rep_bank s out park c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd vss
 XCF_1 s out cap_cmim w=5.74u l=5.74u                         ; Cfix = 46 Cu, one instance a unit so that each has its own mismatch
 XCF_2 s out cap_cmim w=5.74u l=5.74u
@@ -225,9 +193,8 @@ XMP0 s c0b t0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u 
 XMK0 t0 c0b park vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                                   ; parking switch to vref/2, weak on purpose
 .ends sdm_rep_bank
 
-* sdm_rep_ctl: one inverter at each logic pin (local complement and drive), reset break-before-make for S1, the
-* window delay (four equal slow inverters, both edges delayed alike, each stage loaded by an equal one; two fast
-* inverters square the edges so the window switches turn on and off at the same level), comparator clock gate, en buffers.
+* Pin inverters, break-before-make for S1, window delay, comparator clock gate. The window's two edges pass the
+* same four slow inverters, each loaded by an equal one, so Tw stays three clocks.
 .subckt sdm_rep_ctl rst int cmpclk en code4 code3 code2 code1 code0 rstl rstb s1on s1onb intd intdb s5on s5onb ckg
 + enl enb c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd vss
 XIE1 en enb vdd vss sdm_rep_inv                              ; en pin inverter: enb
@@ -293,9 +260,7 @@ XMPA y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.
 XMPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u                                        ; pull-up b
 .ends sdm_rep_nand2
 
-* sdm_rep_cmp: one-pair StrongARM with PMOS inputs (inputs at vcm: 0.54..0.66 V; PMOS pair for its lower Avt),
-* outputs reset low while ckg is high (cmpclk low); cmpclk rising evaluates. vop > von: M2 (gate von) wins, o2
-* rises and sets the NOR SR latch (q = 1), which holds until the next evaluation. cmp_cal = q through an inverter.
+* One-pair StrongARM (PMOS inputs at vcm for their lower Avt) and a NOR SR latch: cmp_cal = 1 when vop > von.
 .subckt sdm_rep_cmp inp inn ckg cmp_cal vdd vss
 XMT x ckg vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=9.16u pd=0.58u                                       ; clocked tail
 XM1 a1 inp x vdd sg13_lv_pmos w=16u l=2u ng=2 as=4.64p ad=2.32p ps=17.16u pd=0.58u                                         ; input pair, 32 um2: sigma(Vos) about 0.55 mV from Avt 2.2 mV um

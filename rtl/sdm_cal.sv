@@ -1,20 +1,4 @@
-// sdm_cal: start-up calibration of the capacitor banks of custom-tuned-sigma-delta.
-//
-// A successive-approximation search, MSB first, on the 5-bit bank code against the replica RC integrator
-// (cells/sdm_rep.spice). One code drives all three banks (C1, C2 and the replica's Cr).
-//
-// Sequence, all on the rising edge of clk unless said:
-//   reset      asynchronous while !(en & bias_ok); released through two flops on clk.
-//   WAIT       16 clocks with filt = 0 and the replica enabled, so that the biases and the replica settle.
-//   per bit, MSB first (5 clocks a step, 25 in all):
-//     RST      1 clock: the trial bit is set; the replica is reset and its caps preloaded to -vth.
-//     INT      3 clocks: the replica integrates vcal over the window Tw = 3 Ts.
-//     HOLD     1 clock: the replica holds; rep_cmpclk rises on the falling clk edge in the middle of this clock,
-//              and the decision cmp_cal is taken on the rising edge that ends it. cmp_cal = 1 means the held
-//              output is above zero, i.e. the RC product is still short, so the trial bit is kept.
-//   DONE       ready = 1, filt = 1, the replica is turned off; the code holds until en falls.
-// ovr = 1 skips the search: after the 16-clock wait the code is ovr_code and ready rises.
-// The code is 5'b10000 (nominal) while in reset, so the banks sit at their design value until a search ends.
+// Start-up search of the bank code against the replica RC integrator.
 `timescale 1ns / 1ps
 
 module sdm_cal (

@@ -1,8 +1,6 @@
-// sdm_cal_cosim: one-vector wrapper of sdm_cal for ngspice's d_cosim under Verilator.
-// The wrapper that vlnggen generates reorders named ports, so the logic sees one input vector and one output vector.
-// d_cosim maps the FIRST node of its input list to the vector's MOST significant bit, so the decks list:
-//   inputs  [clk en bias_ok cmp_cal ovr oc4 oc3 oc2 oc1 oc0]            -> din[9:0]
-//   outputs [c4 c3 c2 c1 c0 ready filt rep_rst rep_int rep_cmpclk rep_en] <- dout[10:0]
+// One-vector wrapper of sdm_cal for ngspice's d_cosim, whose generated wrapper reorders named ports.
+// d_cosim puts the first node of a list on the most significant bit: din = [clk en bias_ok cmp_cal ovr oc4..oc0],
+// dout = [c4..c0 ready filt rep_rst rep_int rep_cmpclk rep_en].
 `timescale 1ns / 1ps
 
 module sdm_cal_cosim (

@@ -1,11 +1,4 @@
-// sdm_cal_reset_tb: reset test of the calibration logic in Icarus (four-state), which counts unknown outputs.
-//
-// Power-up as on the chip: every register starts unknown, en is tied high from the start and bias_ok rises
-// only once the reference is up (here after 5.3 clocks). Then en is dropped and raised again at 16 phases of
-// the clock (0 to 15/16 of a period), each time followed by a whole search with a replica model that answers
-// at random (fixed seed). From the first clock edge on, every output is sampled on every clock edge, on every
-// falling edge and 1 ns after each change of en; a sample with any X or Z bit counts once.
-// Prints `x_outputs = N` at its end.
+// Reset test of sdm_cal in Icarus: every output sampled at every clock edge counts once if it holds X or Z.
 `timescale 1ns / 1ps
 
 module sdm_cal_reset_tb;

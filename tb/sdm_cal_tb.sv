@@ -1,15 +1,4 @@
-// sdm_cal_tb: self-checking bench of the calibration logic around a behavioural model of the replica.
-//
-// The model: the replica's time constant at code c is RC(c) = k * (Cfix + c*Cu) / Cnom * T1, with Cfix = 0.742,
-// Cu = 1/62 (in Cnom) and k the corner's RC spread; its held output is above zero (cmp_cal = 1, RC still short)
-// when vcal*Tw/RC(c) > vth, with vth set half an LSB low: RC(c) < T1 * (1 + 1/124). The expected code is the
-// largest c for which that holds (0 if none), found here by brute force. The model samples the code when
-// rep_cmpclk rises, as the replica's comparator does.
-//
-// Checks: the found code for 41 spreads k from 0.78 to 1.30; the sequence (16 clocks of wait, then per bit one
-// clock of rep_rst, three of rep_int and one of hold, one rep_cmpclk pulse per bit, ready after 2 + 16 + 25
-// clocks, filt = ready, rep_en off at ready); the override; reset by en and by bias_ok in the middle of a search.
-// Prints `failures = N` at its end (a run that stops early prints nothing, which fails the row).
+// Self-checking bench of sdm_cal around a behavioural replica; prints failures = N at its end.
 `timescale 1ns / 1ps
 
 module sdm_cal_tb;
@@ -28,6 +17,8 @@ module sdm_cal_tb;
 
   always #(TS / 2) clk = ~clk;
 
+  // Replica R*C at code c in units of T1, k the corner's spread. Its held output is above zero (RC still short)
+  // while RC < 1 + 1/124, the threshold sitting half an LSB low; the expected code is the largest such c.
   function automatic real rc_of(input int c, input real k);
     return k * (0.742 + c / 62.0);
   endfunction
