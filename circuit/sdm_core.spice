@@ -1,16 +1,4 @@
-* sdm_core: the modulator's loop: first and second integrator, comparator, feedback DACs and reference.
-* Parent netlist (wiring only); the leaves are in cells/. The wire-load estimates below stand for the routing
-* of a core about 300 um x 300 um (0.2 fF/um on Metal2/3): they are estimates until the core is drawn.
-*
-* Ports: vip vin        input nodes after the 1 kOhm source resistors (bench)
-*        clk            modulator clock (2.56 MHz); the comparator decides on its rising edge
-*        q qb           latch outputs: the bit stream (q = 1: +full scale), also the DAC switch drive
-*        vref           bench reference voltage, 0.5 V
-*        en filt        enable; filt = 1 closes the DAC gate-line filters (after calibration)
-*        code4..code0   bank code, the same bus to both integrators (and the replica, in sdm_top)
-*        bias_ok        1 once the reference current and the supply are in range
-*        vcm ibr        common-mode voltage and the replica's bias current, for sdm_rep
-*        v1p v1n v2p v2n integrator outputs, brought out for benches
+* Wire loads below stand for the routing of a core about 300 um x 300 um (0.2 fF/um on Metal2/3) until it is drawn.
 .subckt sdm_core vip vin clk q qb vref en filt code4 code3 code2 code1 code0 bias_ok vcm ibr
 + v1p v1n v2p v2n vdd vss
 Xint1 vip vin v1p v1n s1p s1n v2p v2n code4 code3 code2 code1 code0 vcm ib1 en vdd vss sdm_int1

@@ -1,12 +1,5 @@
-* sdm_top: the whole modulator: sdm_core, the replica integrator sdm_rep and the calibration logic sdm_cal.
-* The logic (rtl/sdm_cal.sv) runs as ngspice's d_cosim under Verilator through the one-vector wrapper
-* rtl/sdm_cal_cosim.v. The deck defines its model, `sdm_cal_logic`, with the path of the built library
-* ($ROOT/build/cosim/sdm_cal_cosim.so, made by `make cosim`).
-* Bridges: the inputs are sampled at half supply; the outputs are 0/vdd with the edges and delay of a small
-* standard cell (about 100 ps), and each drives transistor inverters inside the leaf that uses it.
-*
-* Ports: vip vin (after the source resistors), clk, vref (0.5 V), en, ovr, oc4..oc0 (override code),
-*        q qb (bit stream), ready, code4..code0, bias_ok, filt, v1p v1n v2p v2n (for benches), vdd vss
+* The logic runs in d_cosim from the library that `make cosim` builds; decks define its model, sdm_cal_logic.
+* Its output bridges switch 0/vdd with the 100 ps edges of a small standard cell and drive inverters in the leaves.
 .subckt sdm_top vip vin clk vref en ovr oc4 oc3 oc2 oc1 oc0 q qb ready code4 code3 code2 code1 code0
 + bias_ok filt v1p v1n v2p v2n vdd vss
 Xcore vip vin clk q qb vref en filt code4 code3 code2 code1 code0 bias_ok vcm ibr v1p v1n v2p v2n vdd vss
