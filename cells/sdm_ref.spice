@@ -207,17 +207,18 @@ XSG2N nr1g byn nb1 vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e
 XSG2P nr1g nor1 nb1 vdd sg13_lv_pmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 XPD2 nr1g nor1 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 * VCM AND SUPPLY TAPS
-* 2.4 MOhm string (0.5 uA). tapr and tapf sit 67 and 149 of its 4678 length units above vcm, so that the
-* supply check trips near 0.98 V rising and 0.93 V falling (trip bench); vcm stays at vdd/2.
+* 1.2 MOhm string (1 uA) with 4 pF to each rail. At 2.4 MOhm and 2 pF the search and the start of the loop moved
+* vcm by up to 20 mV, and both OTA output common modes with it, for 6 us after ready (startup at tt, 20.4 us).
+* tapr and tapf sit 67 and 149 of its 4678 length units above vcm, so that the supply check trips near 0.98 V
+* rising and 0.93 V falling (trip bench).
 XMVS vt enb vdd vdd sg13_lv_pmos w=4e-6 l=0.13e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
-XRV1 vt tapf vss rppd w=0.5e-6 l=68.45e-6 b=31
-XRV4 tapf tapr vss rppd w=0.5e-6 l=20.5e-6 b=3
-XRV5 tapr vcm vss rppd w=0.5e-6 l=16.75e-6 b=3
-XRV2 vcm vlow vss rppd w=0.5e-6 l=27.75e-6 b=3
-XRV3 vlow vss vss rppd w=0.5e-6 l=69.59e-6 b=31
-* decoupling: 2 pF to each rail so vcm follows vdd/2 at high frequency too
-XCV1 vcm vss cap_cmim w=36.5e-6 l=36.5e-6
-XCV2 vdd vcm cap_cmim w=36.5e-6 l=36.5e-6
+XRV1 vt tapf vss rppd w=1e-6 l=68.45e-6 b=31
+XRV4 tapf tapr vss rppd w=1e-6 l=20.5e-6 b=3
+XRV5 tapr vcm vss rppd w=1e-6 l=16.75e-6 b=3
+XRV2 vcm vlow vss rppd w=1e-6 l=27.75e-6 b=3
+XRV3 vlow vss vss rppd w=1e-6 l=69.59e-6 b=31
+XCV1 vcm vss cap_cmim w=51.6e-6 l=51.6e-6
+XCV2 vdd vcm cap_cmim w=51.6e-6 l=51.6e-6
 * BIAS_OK
 * Two comparators, each a 5-transistor OTA and a PMOS common source.
 * The second stage is a PMOS of twice the OTA load's size against a sink equal to the tail, so it trips where the

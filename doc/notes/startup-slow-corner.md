@@ -1,10 +1,45 @@
-# startup misses its row at ss_1v08_0c
+# startup missed its row at ss_1v08_0c
 
 **Seen.** startup (whole chip, supply ramp to vdd in 10 us with en tied high, schematic): settle_us = 23.59 us
 at ss_1v08_0c against 20; tt 11.99 us and ff_1v32_70c 7.86 us met (signoff run of 2026-12-19). At ss the bias
-currents settle 22.8 to 23.6 us after the ramp's end, the DAC1 PMOS line last; at tt about 2 us.
+currents settled 22.8 to 23.6 us after the ramp's end, the DAC1 PMOS line last; at tt about 2 us.
 
-**Cause.** Not found yet. At ss every bias line settles together about 21 us later than at tt, which points at
-the reference's own start (bias_ok and Iref at 1.08 V) rather than at one slow line.
+**Cause.** The reference started late at ss. bias_ok's supply trip sat at 1.052 to 1.056 V, 24 to 28 mV under
+the 1.08 V supply, so its comparator decided on little overdrive with 0.1 uA tails. The amplifier then slewed pg
+(several pF of mirror gates and the Miller capacitor) by 0.6 V from a bias of 0.43 uA.
 
-**Fix.** None yet; the row is on the pending list with its figure.
+## Fix
+
+- The supply check now compares vref with one of two taps of the vcm string, chosen by its own output: it trips
+  near 0.98 V rising and 0.93 V falling. Its pair and loads have 4 x the first cut's gate area.
+- While Iref is under 80 % (comparator A) and en = 1, o1 is held at vdd and pg is pulled down by a 12 to 40 uA
+  sink. The Miller capacitor (21.6 pF since the noise work) would otherwise tie pg to the first stage's 2.6 uA.
+- The vcm string went from 2.4 to 1.2 MOhm with 4 pF to each rail (1 uA, was 0.5 uA). With the kick alone, tt
+  read 20.42 us: both OTA output common modes followed vcm, which moved by up to 20 mV during the search and for
+  6 us after ready (a copy of the deck that also saved vcm showed it, build-only). At 1.2 MOhm vcm moved by about
+  6 mV.
+
+## Figures
+
+trip bench (sdm_core and the replica on ibr, the supply from 0.85 V to 1.1 V and back at 5 mV/us, schematic):
+
+| corner | rising trip, V | falling trip, V | hysteresis, mV |
+|---|---|---|---|
+| tt | 0.986 | 0.929 | 57.1 |
+| ss_1v08_0c | 0.984 | 0.927 | 57.7 |
+| ff_1v32_70c | 0.973 | 0.919 | 53.8 |
+| tt, 5 mismatch samples | 0.984 to 0.991 | 0.925 to 0.933 | 55.9 to 59.8 |
+
+The trip deck runs with reltol = 1e-4: at 1e-3 one mismatch sample stopped with a too-small timestep at the
+supply's first corner (10.6 us).
+
+startup (schematic):
+
+| corner | settle_us | last to settle | bias_ok after the ramp, us | deck |
+|---|---|---|---|---|
+| tt | 8.75 | OTA output common modes | -0.71 | startup with vcm saved (numerics unchanged) |
+| ss_1v08_0c | 11.31 | OTA output common modes | 1.08 | startup |
+| ff_1v32_70c | FF_FIGURE | | | FF_DECK |
+
+The search now starts before the output common modes settle (search_margin_us -2.0 at tt, -3.4 at ss). The
+cal bench was not rerun on this design.
