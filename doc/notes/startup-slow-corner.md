@@ -16,7 +16,7 @@ the 1.08 V supply, so its comparator decided on little overdrive with 0.1 uA tai
   sink. The Miller capacitor (21.6 pF since the noise work) would otherwise tie pg to the first stage's 2.6 uA.
 - The vcm string went from 2.4 to 1.2 MOhm with 4 pF to each rail (1 uA, was 0.5 uA). With the kick alone, tt
   read 20.42 us: both OTA output common modes followed vcm, which moved by up to 20 mV during the search and for
-  6 us after ready (a copy of the deck that also saved vcm showed it, build-only). At 1.2 MOhm vcm moved by about
+  6 us after ready (a copy of the deck under build/ that also saved vcm showed it). At 1.2 MOhm vcm moved by about
   6 mV.
 
 ## Figures
@@ -39,7 +39,9 @@ startup (schematic):
 |---|---|---|---|---|
 | tt | 8.75 | OTA output common modes | -0.71 | startup with vcm saved (numerics unchanged) |
 | ss_1v08_0c | 11.31 | OTA output common modes | 1.08 | startup |
-| ff_1v32_70c | FF_FIGURE | | | FF_DECK |
+| ff_1v32_70c | 7.19 | DAC2 PMOS line | -1.87 | a copy of startup on a 4 ns grid, under build/ |
 
-The search now starts before the output common modes settle (search_margin_us -2.0 at tt, -3.4 at ss). The
-cal bench was not rerun on this design.
+The startup deck itself stopped at ff_1v32_70c with a too-small timestep at a clock edge (17.91 us), the known
+solver stop of the whole-chip runs (timestep-too-small-at-clock-edges.md); the copy changes only the time grid.
+The search starts before the output common modes settle (search_margin_us -2.0 at tt, -3.4 at ss), as in the
+first cut (-4.5 at tt). The cal bench was not rerun on this design.
