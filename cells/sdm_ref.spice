@@ -37,7 +37,7 @@ XMAT at nbias vss vss sg13_lv_nmos w=14.2e-6 l=4e-6 ng=2 as=2.1e-12 ad=2.1e-12 p
 XMA1 o1 x at vss sg13_lv_nmos w=40e-6 l=8e-6 ng=4 as=6e-12 ad=6e-12 ps=45e-6 pd=45e-6
 XMA2 da vref at vss sg13_lv_nmos w=40e-6 l=8e-6 ng=4 as=6e-12 ad=6e-12 ps=45e-6 pd=45e-6
 * PMOS mirror load (diode on the vref side), W/L = 0.8 in strong inversion: a quarter of the pair's gm, so their
-* thermal and 1/f noise referred to the input stay below the pair's; Vsg ~0.65 V still leaves the pair 0.1 V at ss
+* thermal and 1/f noise referred to the input stay below the pair's; Vsg 0.57 V leaves the pair 0.25 V at ss
 XMA3 da da vdd vdd sg13_lv_pmos w=12e-6 l=15e-6 ng=1 as=3.6e-12 ad=3.6e-12 ps=24.6e-6 pd=24.6e-6
 XMA4 o1 da vdd vdd sg13_lv_pmos w=12e-6 l=15e-6 ng=1 as=3.6e-12 ad=3.6e-12 ps=24.6e-6 pd=24.6e-6
 * stage 2: PMOS common source at 2.6 uA, 2 x MA3 at its density (no systematic offset)
@@ -67,7 +67,7 @@ XKKO o1 kkb vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 p
 XKKPG pg kk vss vss sg13_lv_nmos w=0.5e-6 l=2e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 * PMOS MIRROR
 * L = 4 u family, 9.9 uA per 128 u of width. 0.35 V of degeneration: the resistors' relative noise falls as
-* 1/sqrt(V_R) and the mirrors' 1/f as 1/V_R. At ss_1v08_0c, x = 0.5 V leaves Vsd >= 0.2 V and pg sits near 0.25 V.
+* 1/sqrt(V_R) and the mirrors' 1/f as 1/V_R. At ss_1v08_0c, x = 0.5 V leaves Vsd >= 0.2 V and pg sits near 0.21 V.
 * MP0 feeds Rref: 35.35 kOhm = 0.35 V / 9.9 uA
 XR0 vdd sp0 vss rppd w=1e-6 l=67.77e-6 b=1
 XMP0 x pg sp0 vdd sg13_lv_pmos w=128e-6 l=4e-6 ng=16 as=19e-12 ad=19e-12 ps=146e-6 pd=146e-6
@@ -75,7 +75,7 @@ XMP0 x pg sp0 vdd sg13_lv_pmos w=128e-6 l=4e-6 ng=16 as=19e-12 ad=19e-12 ps=146e
 XRREF x vss vss rppd w=1e-6 l=97.46e-6 b=1
 * MP1: 19.8 uA (2 x MP0, two R0 units) to the nb1 replica. Each degenerated stage adds 4kT/(V_R*I) to the DAC1
 * tail's relative noise power, so the nb1 branch runs at 5.3 x its former 3.71 uA (R1, RN1 and MP1 fell from
-* 7.0, 8.3 and 5.8 uV to 2.1 x 2, 1.8 x 4 and 2.3 uV)
+* 7.0, 8.3 and 5.8 uV to 2.2 x 2, 1.8 x 4 and 2.4 uV)
 XR1A vdd sp1 vss rppd w=1e-6 l=67.77e-6 b=1
 XR1B vdd sp1 vss rppd w=1e-6 l=67.77e-6 b=1
 XMP1 nb1 pg sp1 vdd sg13_lv_pmos w=256e-6 l=4e-6 ng=32 as=38e-12 ad=38e-12 ps=292e-6 pd=292e-6
@@ -131,7 +131,7 @@ XMS2 pr2 nr2 ss2 vss sg13_lv_nmos w=2.5e-6 l=10.55e-6 ng=1 as=0.75e-12 ad=0.75e-
 XRP2 vdd spr2 vss rppd w=0.5e-6 l=104.23e-6 b=15
 XMPR2 pr2 pr2 spr2 vdd sg13_lv_pmos w=5e-6 l=10.55e-6 ng=1 as=1.5e-12 ad=1.5e-12 ps=10.6e-6 pd=10.6e-6
 * DAC CASCODE BIASES
-* ncas = 0.33 V (1.24 uA * 267 kOhm) + Vgs of a diode at the DAC cascodes' 0.25 uA/um: the DAC main devices get
+* ncas = 0.33 V (1.24 uA * 267 kOhm at w = 2 u) + Vgs of a diode at the DAC cascodes' 0.25 uA/um: the DAC main devices get
 * Vds = 0.33 - 0.2 = 0.13 V
 XRC1 sc1 vss vss rppd w=2e-6 l=130.22e-6 b=15
 XMNC ncas ncas sc1 vss sg13_lv_nmos w=5e-6 l=1e-6 ng=1 as=1.5e-12 ad=1.5e-12 ps=10.6e-6 pd=10.6e-6
