@@ -13,7 +13,7 @@ Vf filt 0 {vdd}
 * OTA bias inputs: diode-connected PMOS of the OTA cells, estimated by a 0.4 V drop from vdd
 Vib1 vdd ib1 0.4
 Vib2 vdd ib2 0.4
-Vibr vdd ibr 0.4
+* ibr is left open: with filt = 1 its sink is off and the cell holds it at vss
 * DAC gate-line and vcm loads * wire/load estimate (sdm_dac gates ~25 pF on pb1, ~12 pF on nb1)
 XA vref en filt ib1 ib2 ibr nb1 pb1 nb2 pb2 ncas pcas vcm bias_ok vdd 0 sdm_ref
 Cl1 nb1 0 12p
@@ -27,7 +27,6 @@ Cl8 bias_ok 0 10f
 XB vref en filt ib1b ib2b ibrb nb1b pb1b nb2b pb2b ncasb pcasb vcmb okb vdd 0 sdm_ref
 Vib1b vdd ib1b 0.4
 Vib2b vdd ib2b 0.4
-Vibrb vdd ibrb 0.4
 Cl1b nb1b 0 12p
 Cl2b pb1b vdd 25p
 Cl3b nb2b 0 12p
@@ -45,6 +44,8 @@ Cwxb xb.x 0 20f
 Vhold xb.pg 0 0.5
 Iinja 0 xa.x dc 0 ac 1
 Iinjb 0 xb.x dc 0 ac 1
+* more DC iterations: at ss_1v08_0c the operating point otherwise fails into a transient one
+.options itl1=2000
 .control
 op
 let pgop = v(xa.pg)
