@@ -10,12 +10,7 @@ XOTA s1p s1n vop von vcms vcm ib1 en vdd vss sdm_int1_ota
 XFB vip vin vop von s1p s1n rgp rgn code4 code3 code2 code1 code0 vcms vcm vdd vss sdm_int1_fb
 .ends sdm_int1
 
-* sdm_int1_ota: two-stage Miller OTA, PMOS input pair (bulk to the common source), NMOS first-stage loads
-* set by the CMFB amplifier, NMOS common-source second stage with PMOS current-source loads, Miller C with nulling R.
-* CMFB: the output common mode arrives on vcms (sense resistors in sdm_int1_fb), a PMOS pair compares it with vcm and
-* its diode sets the first-stage loads. ib: 2.5 uA flows out of this port into the reference's NMOS sink;
-* the diode at the port is the mirror master for tail (10 uA), second stage (20 uA a side)
-* and CMFB (5 uA). en = 0: PMOS gates to vdd, NMOS gates to vss.
+* sdm_int1_ota: two-stage Miller OTA with a PMOS input pair and a CMFB amplifier
 .subckt sdm_int1_ota inp inn outp outn vcms vcm ib en vdd vss
 X_IE1 en enb vdd vss sdm_int1_inv                                                  ; en complement: off pull-downs of the NMOS gates
 X_IE2 enb enl vdd vss sdm_int1_inv                                                 ; en local drive: off pull-up of the PMOS mirror line
@@ -23,12 +18,12 @@ XMB ib ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.32p ad=1.52p ps=9.16u pd=0.76
 XMT tail ib vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=6.88p ad=6.08p ps=11.44u pd=3.04u                                  ; tail 10 uA = 4 x master (same finger), same L for matching
 XM1 x1p inp tail tail sg13_lv_pmos w=150u l=2u ng=10 as=31.5p ad=28.5p ps=34.2u pd=3.8u                                ; input pair, 300 um2 gate for 1/f; W/L 75 keeps it in weak inversion (gm/Id about 25, Vsg about 0.34 V)
 XM2 x1n inn tail tail sg13_lv_pmos w=150u l=2u ng=10 as=31.5p ad=28.5p ps=34.2u pd=3.8u                                ; matched to M1
-XM3A x1p lb vss vss sg13_lv_nmos w=12u l=12u ng=2 as=1.74p ad=1.74p ps=14.6u pd=14.6u                                ; fixed load, 4 uA (80 %): 384 um2 at low W/L for 1/f; its gate line is the quiet lb, not vcmc
+XM3A x1p lb vss vss sg13_lv_nmos w=12u l=12u ng=2 as=1.74p ad=1.74p ps=14.6u pd=14.6u                                ; fixed load, 3 uA (60 %): 144 um2 for 1/f on the quiet lb, off vcmc; L 24 um left it in triode at ff_1v32_70c
 XM4A x1n lb vss vss sg13_lv_nmos w=12u l=12u ng=2 as=1.74p ad=1.74p ps=14.6u pd=14.6u                                ; matched to M3A
-XM3B x1p vcmc vss vss sg13_lv_nmos w=1.6u l=4u ng=1 as=0.46p ad=0.46p ps=3.78u pd=3.78u                               ; CMFB-controlled load, 1 uA (0.4 x MC3): covers the tail-to-load mismatch and keeps vcmc light
+XM3B x1p vcmc vss vss sg13_lv_nmos w=1.6u l=4u ng=1 as=0.46p ad=0.46p ps=3.78u pd=3.78u                               ; CMFB-controlled load, 2 uA (0.8 x MC3): covers the tail-to-load mismatch and keeps vcmc light; 1 uA left vcmc at 0.3 V
 XM4B x1n vcmc vss vss sg13_lv_nmos w=1.6u l=4u ng=1 as=0.46p ad=0.46p ps=3.78u pd=3.78u                               ; matched to M3B
 XMLP lb ib vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u                                   ; 1.25 uA = master / 2 into the lb diode
-XMLD lb lb vss vss sg13_lv_nmos w=5u l=12u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u                                 ; lb diode at M3A's density (M3A = 3.2 x MLD), so the fixed loads track the tail over corners
+XMLD lb lb vss vss sg13_lv_nmos w=5u l=12u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u                                 ; lb diode at M3A's density (M3A = 2.4 x MLD), so the fixed loads track the tail over corners
 XCLB lb vss cap_cmim w=36.5u l=36.5u                                                            ; 2 pF on lb: its noise and disturbances are common to both loads
 XM5 outp x1p vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.9p ps=11.16u pd=0.76u                                 ; second stage, 20 uA in moderate inversion (gm/Id about 17); short L keeps the first-stage node light
 XM6 outn x1n vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.9p ps=11.16u pd=0.76u                                 ; matched to M5
@@ -41,7 +36,7 @@ XCCN zn outn cap_cmim w=23.5u l=23.5u                                           
 XMCT ctail ib vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=3.84p ad=3.04p ps=9.92u pd=1.52u                                 ; CMFB tail 5 uA = 2 x master
 XMC1 vcmc vcms ctail ctail sg13_lv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u                            ; CMFB pair, sense side: output CM up lowers vcmc
 XMC2 cd2 vcm ctail ctail sg13_lv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u                              ; CMFB pair, reference side
-XMC3 vcmc vcmc vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u                                 ; CMFB diode, master of M3/M4
+XMC3 vcmc vcmc vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u                                 ; CMFB diode, master of M3B/M4B
 XMC4 cd2 cd2 vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u                                   ; CMFB diode, balances MC3
 XMOB ib enl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u                                 ; off: PMOS mirror gates to vdd
 XMOL lb enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                             ; off: fixed load line to vss
