@@ -44,4 +44,10 @@ startup (schematic):
 The startup deck itself stopped at ff_1v32_70c with a too-small timestep at a clock edge (17.91 us), the known
 solver stop of the whole-chip runs (timestep-too-small-at-clock-edges.md); the copy changes only the time grid.
 The search starts before the output common modes settle (search_margin_us -2.0 at tt, -3.4 at ss), as in the
-first cut (-4.5 at tt). The cal bench was not rerun on this design.
+first cut (-4.5 at tt).
+
+The cal bench on this design found code 16 at tt (rc_err_pct 0.13) and code 5 at ss_1v08_0c, as before, but
+read 2.77 % at ss where the branch's base read 1.43 %. R1 and R2 are unchanged. C1 and C2 at code 5 read 1.4 %
+lower over the 36 to 40 us window, while over 38 to 40 us both runs give 11.30 pF for C1 (within 0.02 %). Over
+2 us windows the estimate swings between 9.3 and 11.3 pF in both runs, so the figure depends on where the window
+falls; ready now comes 3.5 us earlier at ss. Not traced further.
