@@ -1,4 +1,5 @@
-"""Post script of the noise1 bench: the input-referred figure and the shares of the blocks and of DAC1's tail.
+"""Post script of the noise1 bench: the input-referred figure and the shares of the blocks, of DAC1's tail and of the
+reference chain's stages.
 
 Reads $SIGNOFF_DIR/noise_spectra.raw (ngspice's noise1 plot, ASCII raw). Prints name = number lines; exits
 non-zero when the spectra are missing or garbled or their sources don't add up (sdm/noise.py).
@@ -20,6 +21,14 @@ GROUPS = (
     ("dac1_tail", ["xdac.xm1t", "xdac.xr1t"]),
     ("dac1_pmos", ["xdac.xm1pp", "xdac.xm1pn", "xdac.xr1pp", "xdac.xr1pn"]),
     ("ref", ["xref"]),
+    ("ota1", ["xint1.xota"]),
+    ("ref_amp", ["xref.xma1", "xref.xma2", "xref.xma3", "xref.xma4", "xref.xma5", "xref.xma6", "xref.xmat",
+                 "xref.xmb0", "xref.xrb", "xref.xrz"]),
+    ("ref_rref", ["xref.xrref"]),
+    ("ref_mp0", ["xref.xmp0", "xref.xr0"]),
+    ("ref_mp1", ["xref.xmp1", "xref.xr1a", "xref.xr1b"]),
+    ("ref_nb1", ["xref.xmnr1", "xref.xrn1a", "xref.xrn1b", "xref.xrn1c", "xref.xrn1d"]),
+    ("ref_ncas", ["xref.xmnc", "xref.xrc1", "xref.xmp3", "xref.xr3"]),
     ("rep", ["xrep"]),
     ("cmp", ["xcmp"]),
 )

@@ -24,6 +24,23 @@ Every figure below is noise1 at 70 C on the schematic, run with `signoff sim sig
 
 Row 5 is the design as committed; the row is met at every corner with 0.7 uV to spare at ss_1v08_0c.
 
+noise1 now prints the reference chain's stages and OTA1 (row 5, uV):
+
+| share | tt | ss_1v08_0c | ff_1v32_70c |
+|---|---|---|---|
+| vn_uvrms | 21.21 | 22.27 | 20.11 |
+| OTA1 (vn_ota1_uv) | 8.25 | 8.57 | 7.90 |
+| reference (vn_ref_uv) | 12.25 | 12.97 | 11.52 |
+| amplifier | 7.20 | 7.86 | 6.61 |
+| Rref | 4.63 | 4.79 | 4.42 |
+| MP0 and R0 | 6.12 | 6.32 | 5.84 |
+| MP1 and R1 | 3.91 | 4.03 | 3.76 |
+| nb1 replica | 3.94 | 4.08 | 3.75 |
+| ncas branch | 2.92 | 3.26 | 2.68 |
+
+OTA1 and the reference each sit slightly over their lines of the revised budget (8 and 12 uV) at tt and ss, while
+the total is met at every corner.
+
 **Shares of row 5 at tt** (uV): Rin 8.8, source 0.9, OTA1 8.2 (pair 1/f 4.1 each, vcmc loads 3.0 each), DAC1
 tail 8.5, DAC1 PMOS 8.3, reference 12.25. In the reference: amplifier 7.2 (thermal 4.8, 1/f 4.5, induced gate noise
 2.8), Rref 4.6, R0 4.8, MP0 3.8, MP1 2.4, R1 2.2 each half, RN1 1.8 each quarter, MNR1 1.7, the ncas branch 2.9.
