@@ -35,4 +35,8 @@ same 12.9 kOhm nulling resistor. ota1_stb on this branch (ideal 2.5 uA bias, sch
 | ff_1v32_70c | 67.2 / 62.5 | 72.3 / 60.2 | 18.7 / 19.2 |
 
 The CM crossover fell from 3.8 to 1.4 MHz (tt), because the controlled device carries 2 uA where it carried 5.
-The unity-gain frequency fell by 8 % at each corner, below the plan's 25 MHz at tt and ff_1v32_70c as before.
+The unity-gain frequency fell by 4 to 10 %, below the plan's 25 MHz at tt and ff_1v32_70c as before.
+
+The vcmc loads (3.0 uV each in noise1 at tt) were tried at L = 8 um with MC3 and MC4 to match (83 um2 on vcmc):
+noise1 read 21.97 uV at ss_1v08_0c (OTA1 7.74), but cm_pm_deg fell to 52.6 / 50.6 / 47.6 at code 31 (tt / ss /
+ff). That is the vcmc pole that the split was meant to keep, so the 4 um devices stay.
