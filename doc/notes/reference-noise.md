@@ -38,6 +38,11 @@ noise1 now prints the reference chain's stages and OTA1 (row 5, uV):
 | nb1 replica | 3.94 | 4.08 | 3.75 |
 | ncas branch | 2.92 | 3.26 | 2.68 |
 
+The cost is about 22 uA: the reference drew 20.6 uA more in an operating point at tt (amplifier 2.8, nb1 branch
+16.1, ncas branch 0.9, vcm string 0.5), OTA1 1.3 uA more (its lb feed). The loop deck at tt, vin_fs = 0 (code 16,
+mean error 0), read power_uw = 155.8 against 129.3 before. That run used a copy of the configuration with a
+90-minute limit under build/, since the bench's 30 minutes had passed once on the loaded machine (2003 s of CPU).
+
 OTA1 and the reference each sit slightly over their lines of the revised budget (8 and 12 uV) at tt and ss, while
 the total is met at every corner.
 
