@@ -1,7 +1,8 @@
 rep_sweep: the replica comparator's decision against the held output, swept +/-10 mV about its trip point
 * sdm_rep biased by sdm_ref in the search state (filt = 0), one search step as in rep_trip: reset, a window of
 * three clocks plus dtw, hold, decision. Run 0 reads the held output at the nominal window; dtw then puts the held
-* output near zero and eleven runs step it by about 2 mV over +/-10 mV; three more halve the step at the change.
+* output near zero (a second run measures the slope) and eleven runs step it by about 2 mV over +/-10 mV; three
+* more halve the step at the change.
 * trip_mv, the held output at which the decision changes, is printed only if it changes exactly once.
 .param code = 16
 .param tck = 390.625n
@@ -41,14 +42,24 @@ Cwsn XREP.sn 0 20f
 .control
 save v(XREP.vop) v(XREP.von) v(cmp_cal) v(vdd)
 let tck = 390.625e-9
-let held_v = vector(12)
-let dec = vector(12)
-let dtw_s = vector(12)
-* volts of held output per second of window: vcal over the design R*C
-let k = 0.5/1.25e-6
-foreach i 0 1 2 3 4 5 6 7 8 9 10 11
-  if $i > 0
-    let dtw_s[$i] = dtw_s[0] - held_v[0]/k + ($i - 6)*2e-3/k
+let held_v = vector(13)
+let dec = vector(13)
+let dtw_s = vector(13)
+* volts of held output per second of window: vcal over the design R*C at first, then measured
+let k = vector(2)
+let k[0] = 0.5/1.25e-6
+foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12
+  if $i eq 1
+    let dtw_s[1] = -held_v[0]/k[0]
+    if abs(dtw_s[1]) < 5e-9
+      let dtw_s[1] = 5e-9
+    end
+  end
+  if $i eq 2
+    let k[0] = (held_v[1] - held_v[0])/dtw_s[1]
+  end
+  if $i > 1
+    let dtw_s[$i] = dtw_s[1] - held_v[1]/k[0] + ($i - 7)*2e-3/k[0]
   end
   let dt = dtw_s[$i]
   alterparam dtw = $&dt
@@ -70,7 +81,7 @@ let jlo = 0
 let jhi = 0
 let lo = 1
 let hi = -1
-foreach i 2 3 4 5 6 7 8 9 10 11
+foreach i 3 4 5 6 7 8 9 10 11 12
   let j = $i - 1
   if dec[$i] ne dec[j]
     let changes = changes + 1
@@ -78,7 +89,7 @@ foreach i 2 3 4 5 6 7 8 9 10 11
     let jhi = $i
   end
 end
-foreach i 1 2 3 4 5 6 7 8 9 10 11
+foreach i 2 3 4 5 6 7 8 9 10 11 12
   if held_v[$i] lt lo
     let lo = held_v[$i]
   end
