@@ -106,9 +106,35 @@ proc addpin {net x1 x2 y dir {layer m3} {stretch {0 0}}} {
     lappend pins [list $net $x1 $x2 $y $dir $layer $stretch]
 }
 
-proc mos {name gen w l nf nets x y} {
+# Drops may share an x only where their spans are apart.
+proc conflict {x y1 y2} {
+    global drops
+    foreach d $drops {
+        lassign $d dx dy1 dy2
+        if {abs($dx - $x) < 0.75 && $y1 < $dy2 + 0.6 && $y2 > $dy1 - 0.6} { return 1 }
+    }
+    return 0
+}
+
+proc findx {x1 x2 y1 y2} {
+    set mid [expr {($x1 + $x2) / 2.0}]
+    set n [expr {int(($x2 - $x1) / 0.05)}]
+    for {set k 0} {$k <= $n} {incr k} {
+        foreach sgn {1 -1} {
+            set xt [expr {$mid + $sgn * $k * 0.025}]
+            if {$xt < $x1 - 0.001 || $xt > $x2 + 0.001} continue
+            if {![conflict $xt $y1 $y2]} { return $xt }
+        }
+    }
+    return ""
+}
+
+# tied 1 or 2: terminals on the bulk net are strapped to the ring bar on Metal4 and get no drop of their
+# own; with 1 the ring bar gets none either, since the caller joins it along the row.
+proc mos {name gen w l nf nets x y {tied 0}} {
     if {$nf == 1 && $w < 2} { return [smallmos $name $gen $w $l $nets $x $y] }
     lassign $nets nd ng ns nb
+    set straps {}
     set args [list w $w l $l nf $nf guard 1]
     if {$nf > 1} { lappend args conn_gates 1 }
     # long fingers: the kit's Metal2 over the gate bar comes too close to the strips
@@ -135,7 +161,11 @@ proc mos {name gen w l nf nets x y} {
             rect via2 [expr {$xv - 0.1}] [expr {$yb - 0.13}] [expr {$xv + 0.1}] [expr {$yb + 0.13}]
         }
         hwire m3 $yb [expr {$bx1 + 0.3}] [expr {$bx2 - 0.3}] 0.3
-        addpin $net [expr {$bx1 + 0.5}] [expr {$bx2 - 0.5}] $yb $dir
+        if {$tied && $net eq $nb} {
+            lappend straps $yb
+        } else {
+            addpin $net [expr {$bx1 + 0.5}] [expr {$bx2 - 0.5}] $yb $dir
+        }
     }
 
     # gate along the top, bulk along the guard ring
@@ -149,15 +179,31 @@ proc mos {name gen w l nf nets x y} {
     }
     via2on $xg $yg
     hwire m3 $yg [expr {$bx1 + 0.3}] [expr {$bx2 + 1.1}] 0.3
-    addpin $ng [expr {$bx1 + 0.5}] [expr {$bx2 + 1.0}] $yg $dir
+    if {$tied && $ng eq $nb} {
+        lappend straps $yg
+    } else {
+        addpin $ng [expr {$bx1 + 0.5}] [expr {$bx2 + 1.0}] $yg $dir
+    }
     # the ring is tapped at its corner, clear of the bottom gate contact
     lassign [pinxy $name B] xb yb
     set xb [expr {$bx1 + 0.45}]
     via 1 $xb $yb
     via2on $xb $yb
     hwire m3 $yb [expr {$bx1 - 1.6}] [expr {$bx2 - 0.3}] 0.3
-    addpin $nb [expr {$bx1 - 1.5}] [expr {$bx2 - 0.5}] $yb $dir m3 {0.5 1.0}
-    return $bb
+    if {$tied != 1} { addpin $nb [expr {$bx1 - 1.5}] [expr {$bx2 - 0.5}] $yb $dir m3 {0.5 1.0} }
+    if {!$tied} { return $bb }
+
+    # straps to the ring bar
+    foreach ys $straps {
+        set xs [findx [expr {$bx1 + 1.0}] [expr {$bx2 - 0.6}] [expr {min($ys, $yb)}] [expr {max($ys, $yb)}]]
+        if {$xs eq ""} { error "$name: no room for a strap" }
+        set xs [g $xs]
+        lappend ::drops [list $xs [expr {min($ys, $yb)}] [expr {max($ys, $yb)}]]
+        via 3 $xs $ys
+        via 3 $xs $yb
+        vwire m4 $xs $yb $ys 0.3
+    }
+    return [list $bx1 $by1 $bx2 $by2 $yb]
 }
 
 # Narrow single-finger devices: the kit's guard ring and contact vias leave no room for the metal
@@ -513,64 +559,108 @@ set x [chains XRI 1.0 38.655 2.5 [expr {$x + 1.0}] $rowb_y {{10 vip s1p} {10 vin
 set x [expr {$x + 2.0}]
 
 # Input pair: single-finger devices in two rows, ABAB over BABA, a dummy at each end of each row.
+# Sources, dummies and rings are joined on the ring bar of each row, so that tail leaves the pair by one
+# drop a row instead of two to four a finger beside the drains and gates.
 set pair_x $x
 foreach rowname {0 1} pattern {{D A B A B A B A B A B D} {D B A B A B A B A B A D}} {
     set x [expr {$pair_x + $rowname * 4.3}]
     set k 0
+    set first ""
     foreach f $pattern {
         switch $f {
             A { set nets {x1p s1p tail tail} }
             B { set nets {x1n s1n tail tail} }
             D { set nets {tail tail tail tail} }
         }
-        set bb [mos XP_${rowname}_$k sg13_lv_pmos 15 2 1 $nets $x [expr {$rowb_y + $rowname * 21.0}]]
+        set bb [mos XP_${rowname}_$k sg13_lv_pmos 15 2 1 $nets $x [expr {$rowb_y + $rowname * 21.0}] 1]
+        if {$first eq ""} { set first [lindex $bb 0] }
+        set ytap [lindex $bb 4]
         set x [expr {[lindex $bb 2] + 4.0}]
         incr k
     }
+    set last [expr {$x - 4.0}]
+    hwire m3 $ytap [expr {$first - 1.6}] [expr {$last - 0.3}] 0.3
+    addpin tail [expr {$first - 1.0}] [expr {$last - 1.0}] $ytap $rowdir
 }
 set x [expr {$x + 2.0}]
 
-set bb [mos XM3 sg13_lv_nmos 4 4 1 {x1p vcmc vss vss} $x $rowb_y]
-set x [expr {[lindex $bb 2] + 2.6}]
-set bb [mos XM4 sg13_lv_nmos 4 4 1 {x1n vcmc vss vss} $x $rowb_y]
-# the area above XM3 and XM4 is kept free for the large half of the split first-stage load
-set x [expr {[lindex $bb 2] + 2.6}]
-set bb [mos XM5 sg13_lv_nmos 5 0.5 2 {vop x1p vss vss} $x $rowb_y]
-set x [expr {[lindex $bb 2] + 2.6}]
-set bb [mos XM6 sg13_lv_nmos 5 0.5 2 {von x1n vss vss} $x $rowb_y]
-set x [expr {[lindex $bb 2] + 2.6}]
-set bb [mos XM7 sg13_lv_pmos 4 1 16 {vop ib1 vdd vdd} $x $rowb_y]
-set x [expr {[lindex $bb 2] + 2.6}]
-set bb [mos XM8 sg13_lv_pmos 4 1 16 {von ib1 vdd vdd} $x $rowb_y]
-set x [expr {[lindex $bb 2] + 2.6}]
-set bb [mos XMB sg13_lv_pmos 4 1 2 {ib1 ib1 vdd vdd} $x $rowb_y]
-set x [expr {[lindex $bb 2] + 2.6}]
-set bb [mos XMT sg13_lv_pmos 4 1 8 {tail ib1 vdd vdd} $x $rowb_y]
-set x [expr {[lindex $bb 2] + 2.6}]
-set bb [mos XMCT sg13_lv_pmos 4 1 4 {ctail ib1 vdd vdd} $x $rowb_y]
-set x [expr {[lindex $bb 2] + 2.6}]
-set bb [mos XMC1 sg13_lv_pmos 10 1 1 {vcmc vcms ctail ctail} $x $rowb_y]
-set x [expr {[lindex $bb 2] + 2.6}]
-set bb [mos XMC2 sg13_lv_pmos 10 1 1 {cd2 vcm ctail ctail} $x $rowb_y]
-set x [expr {[lindex $bb 2] + 2.6}]
-set bb [mos XMC3 sg13_lv_nmos 2 4 1 {vcmc vcmc vss vss} $x $rowb_y]
-set x [expr {[lindex $bb 2] + 2.6}]
-set bb [mos XMC4 sg13_lv_nmos 2 4 1 {cd2 cd2 vss vss} $x $rowb_y]
-set x [expr {[lindex $bb 2] + 2.6}]
-set x [expr {$x + 2.0}]
-foreach name {XMOC XMOP XMON XMOD} d {vcmc x1p x1n cd2} {
-    set bb [mos $name sg13_lv_nmos 0.3 0.13 1 [list $d enb vss vss] $x $rowb_y]
-    set x [expr {[lindex $bb 2] + 2.6}]
+# OTA
+# Stacked levels, so that x1p and x1n stay within a few tens of um of the pair: the fixed loads
+# common-centroid (A B over B A), the lb diode and its feed above them, the tail source on top; then the
+# CMFB-controlled loads, the off switches and the second stage, Rz and Cc beside them.
+proc level {x y devices} {
+    foreach d $devices {
+        set bb [mos {*}[lrange $d 0 5] $x $y {*}[lrange $d 6 end]]
+        set x [expr {[lindex $bb 2] + 2.6}]
+        set top [lindex $bb 3]
+    }
+    return $x
 }
+
+set loads_x $x
+set y $rowb_y
+set x [level $loads_x $y {
+    {XM3A_0 sg13_lv_nmos 6 12 1 {x1p lb vss vss} 2}
+    {XM4A_0 sg13_lv_nmos 6 12 1 {x1n lb vss vss} 2}
+}]
+set column_x $x
+set y [expr {$y + 9.1}]
+level $loads_x $y {
+    {XM4A_1 sg13_lv_nmos 6 12 1 {x1n lb vss vss} 2}
+    {XM3A_1 sg13_lv_nmos 6 12 1 {x1p lb vss vss} 2}
+}
+set y [expr {$y + 9.1}]
+level $loads_x $y {
+    {XMLD sg13_lv_nmos 5 12 1 {lb lb vss vss} 2}
+    {XMLP sg13_lv_pmos 4 1 1 {lb ib1 vdd vdd} 2}
+    {XMOL sg13_lv_nmos 0.3 0.13 1 {lb enb vss vss}}
+}
+set y [expr {$y + 9.6}]
+level $loads_x $y {
+    {XMT sg13_lv_pmos 4 1 8 {tail ib1 vdd vdd} 2}
+}
+
+set x [level [expr {$column_x + 0.4}] $rowb_y {
+    {XM3B sg13_lv_nmos 1.6 4 1 {x1p vcmc vss vss}}
+    {XM4B sg13_lv_nmos 1.6 4 1 {x1n vcmc vss vss}}
+    {XMOP sg13_lv_nmos 0.3 0.13 1 {x1p enb vss vss}}
+    {XMON sg13_lv_nmos 0.3 0.13 1 {x1n enb vss vss}}
+    {XM5 sg13_lv_nmos 5 0.5 2 {vop x1p vss vss} 2}
+    {XM6 sg13_lv_nmos 5 0.5 2 {von x1n vss vss} 2}
+}]
 set x [chains XRZ 1.0 50 2.5 $x [expr {$rowb_y + 2.5}] {{1 x1p zp} {1 x1n zn}}]
 set x [expr {$x + 2.0}]
-set bb [mim XCCP 21.5 zp vop $x [expr {$rowb_y + 3.0}] down]
+set bb [mim XCCP 23.5 zp vop $x [expr {$rowb_y + 3.0}] down]
 set x [expr {[lindex $bb 2] + 4.0}]
-set bb [mim XCCN 21.5 zn von $x [expr {$rowb_y + 3.0}] down]
+set bb [mim XCCN 23.5 zn von $x [expr {$rowb_y + 3.0}] down]
 set x [expr {[lindex $bb 2] + 4.0}]
+
+# second-stage sources with the bias master above them, then the CMFB amplifier
+set sources_x $x
+set x [level $x $rowb_y {
+    {XM7 sg13_lv_pmos 4 1 16 {vop ib1 vdd vdd} 2}
+    {XM8 sg13_lv_pmos 4 1 16 {von ib1 vdd vdd} 2}
+}]
+set cmfb_x $x
+level $sources_x [expr {$rowb_y + 9.1}] {
+    {XMB sg13_lv_pmos 4 1 2 {ib1 ib1 vdd vdd} 2}
+    {XMCT sg13_lv_pmos 4 1 4 {ctail ib1 vdd vdd} 2}
+}
+set x [level $cmfb_x $rowb_y {
+    {XMC1 sg13_lv_pmos 10 1 1 {vcmc vcms ctail ctail} 2}
+    {XMC2 sg13_lv_pmos 10 1 1 {cd2 vcm ctail ctail} 2}
+    {XMC3 sg13_lv_nmos 2 4 1 {vcmc vcmc vss vss}}
+    {XMC4 sg13_lv_nmos 2 4 1 {cd2 cd2 vss vss}}
+}]
+set x [level [expr {$x + 2.0}] $rowb_y {
+    {XMOC sg13_lv_nmos 0.3 0.13 1 {vcmc enb vss vss}}
+    {XMOD sg13_lv_nmos 0.3 0.13 1 {cd2 enb vss vss}}
+}]
 set bb [mim XCLP 7.25 vop vcms $x [expr {$rowb_y + 3.0}] down]
 set x [expr {[lindex $bb 2] + 4.0}]
-mim XCLN 7.25 von vcms $x [expr {$rowb_y + 3.0}] down
+set bb [mim XCLN 7.25 von vcms $x [expr {$rowb_y + 3.0}] down]
+set x [expr {[lindex $bb 2] + 4.0}]
+mim XCLB 36.5 lb vss $x [expr {$rowb_y + 3.0}] down
 
 # CHANNEL
 # One Metal5 track a net, ordered by where its pins sit. Each supply has a wide track at either edge
@@ -621,15 +711,7 @@ foreach item $order {
 if {$y > $channel_top - 1.0} { error "channel too small: tracks end at $y, channel top $channel_top" }
 
 # DROPS
-# Pins with the least freedom choose first. Drops may share an x only where their spans are apart.
-proc conflict {x y1 y2} {
-    global drops
-    foreach d $drops {
-        lassign $d dx dy1 dy2
-        if {abs($dx - $x) < 0.75 && $y1 < $dy2 + 0.6 && $y2 > $dy1 - 0.6} { return 1 }
-    }
-    return 0
-}
+# Pins with the least freedom choose first.
 
 set keyed {}
 foreach p $pins { lappend keyed [list [expr {[lindex $p 2] - [lindex $p 1]}] $p] }
@@ -638,18 +720,6 @@ foreach kp [lsort -real -index 0 $keyed] { lappend pins [lindex $kp 1] }
 set unrouted 0
 set xmin [dict create]
 set xmax [dict create]
-proc findx {x1 x2 y1 y2} {
-    set mid [expr {($x1 + $x2) / 2.0}]
-    set n [expr {int(($x2 - $x1) / 0.05)}]
-    for {set k 0} {$k <= $n} {incr k} {
-        foreach sgn {1 -1} {
-            set xt [expr {$mid + $sgn * $k * 0.025}]
-            if {$xt < $x1 - 0.001 || $xt > $x2 + 0.001} continue
-            if {![conflict $xt $y1 $y2]} { return $xt }
-        }
-    }
-    return ""
-}
 
 foreach p $pins {
     lassign $p net x1 x2 y dir layer stretch
