@@ -496,9 +496,9 @@ proc bank {side x0 y0 snet outnet} {
         }
     }
 
-    # the output leaves from the top-left corner dummy
-    via 6 $xc(0,10) $yc(0,10)
-    lappend exits [list $outnet $xc(0,10) $yc(0,10)]
+    # the output leaves from the top-right corner dummy, the one nearest the OTA
+    via 6 $xc(10,10) $yc(10,10)
+    lappend exits [list $outnet $xc(10,10) $yc(10,10)]
 }
 
 bank bp $bankp_x $bank_y s1p von
@@ -665,6 +665,11 @@ mim XCLB 36.5 lb vss $x [expr {$rowb_y + 3.0}] down
 # CHANNEL
 # One Metal5 track a net, ordered by where its pins sit. Each supply has a wide track at either edge
 # of the channel, one for the rows below and one for the rows above, joined at the left end.
+# x1p and x1n do not enter the channel: they run on Metal5 over the row, between the two rows of the
+# pair, with tail between them as a shield, so that their tracks are short and apart.
+set pair_gap [expr {$rowb_y + 19.4}]
+set local [dict create x1p [expr {$pair_gap - 2.5}] tail $pair_gap x1n [expr {$pair_gap + 2.5}]]
+
 set supplies {vdd vss}
 set split {}
 foreach p $pins {
@@ -688,7 +693,7 @@ dict for {net ys} $netsy {
     foreach y $ys { set sum [expr {$sum + $y}] }
     lappend order [list $net [expr {$sum / [llength $ys]}]]
 }
-set order [lsort -real -index 1 $order]
+set order [lsort -real -index 1 [lsearch -all -inline -not -regexp $order "^([join [dict keys $local] |]) "]]
 set order [concat {{vss.up 0} {vdd.up 0}} [lsearch -all -inline -not -regexp $order {^v(dd|ss)\.}] {{vdd.down 0} {vss.down 0}}]
 
 # Summing nodes and outputs go in one fixed group, each beside quiet tracks only: a summing node next to
@@ -709,6 +714,10 @@ foreach item $order {
     set y [expr {$y + $w / 2.0 + 0.5}]
 }
 if {$y > $channel_top - 1.0} { error "channel too small: tracks end at $y, channel top $channel_top" }
+dict for {net y} $local {
+    dict set track $net $y
+    dict set trackw $net 0.5
+}
 
 # DROPS
 # Pins with the least freedom choose first.
