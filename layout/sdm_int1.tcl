@@ -545,11 +545,13 @@ foreach side {bp bn} snet {s1p s1n} {
 # short of its schematic length by what the extra segment ends add (0.26 %, Rin 0.63 %), so that
 # the drawn resistance is the schematic's.
 set rowdir up
+# The chains on the summing nodes and outputs come first and start with those ends, to keep their
+# tracks short.
 set x [expr {$bankn_x + $bankw + 9.0}]
-set x [chains XRG1 0.5 98.19 2.0 $x $bank_y {{20 rgp gmp} {20 rgn gmn}} top]
-set x [chains XRG2 0.5 98.19 2.0 [expr {$x + 2.0}] $bank_y {{20 gmp s1n} {20 gmn s1p}} top]
-set x [chains XRGS 0.5 96.295 2.0 [expr {$x + 2.0}] $bank_y {{4 gmp gmn}} top]
+set x [chains XRG2 0.5 98.19 2.0 $x $bank_y {{20 s1n gmp} {20 s1p gmn}} top]
 set x [chains XRC 0.5 98.19 2.0 [expr {$x + 2.0}] $bank_y {{20 vop vcms} {20 von vcms}} top]
+set x [chains XRG1 0.5 98.19 2.0 [expr {$x + 2.0}] $bank_y {{20 rgp gmp} {20 rgn gmn}} top]
+set x [chains XRGS 0.5 96.295 2.0 [expr {$x + 2.0}] $bank_y {{4 gmp gmn}} top]
 
 # ROW B: RIN, INPUT PAIR, OTA AND ITS CAPACITORS
 set rowdir down
@@ -703,14 +705,27 @@ set at [lsearch -index 0 $order s1p]
 set rest {}
 foreach item $order { if {[lindex $item 0] ni $group} { lappend rest $item } }
 set order [concat [lrange $rest 0 [expr {$at - 1}]] [lmap net $group { list $net 0 }] [lrange $rest $at end]]
+# The summing nodes and outputs get wider spaces to their neighbours. The code and enable inputs are
+# a few um long each and far apart, so they share one track.
+set spaced {s1p s1n vop von}
+set shared {code4 code3 code2 code1 code0 en}
 set y [expr {$channel_bottom + 1.0}]
+set previous ""
 foreach item $order {
     set net [lindex $item 0]
     set wide [regexp {^v(dd|ss)\.} $net]
     set w [expr {$wide ? 3.0 : 0.5}]
+    if {$net in $shared && [info exists shared_y]} {
+        dict set track $net $shared_y
+        dict set trackw $net $w
+        continue
+    }
+    if {$net in $spaced || $previous in $spaced} { set y [expr {$y + 1.0}] }
+    set previous $net
     set y [expr {$y + $w / 2.0}]
     dict set track $net $y
     dict set trackw $net $w
+    if {$net in $shared} { set shared_y $y }
     set y [expr {$y + $w / 2.0 + 0.5}]
 }
 if {$y > $channel_top - 1.0} { error "channel too small: tracks end at $y, channel top $channel_top" }
