@@ -594,7 +594,6 @@ proc level {x y devices} {
     foreach d $devices {
         set bb [mos {*}[lrange $d 0 5] $x $y {*}[lrange $d 6 end]]
         set x [expr {[lindex $bb 2] + 2.6}]
-        set top [lindex $bb 3]
     }
     return $x
 }
@@ -667,6 +666,7 @@ mim XCLB 36.5 lb vss $x [expr {$rowb_y + 3.0}] down
 # CHANNEL
 # One Metal5 track a net, ordered by where its pins sit. Each supply has a wide track at either edge
 # of the channel, one for the rows below and one for the rows above, joined at the left end.
+
 # x1p and x1n do not enter the channel: they run on Metal5 over the row, between the two rows of the
 # pair, with tail between them as a shield, so that their tracks are short and apart.
 set pair_gap [expr {$rowb_y + 19.4}]
