@@ -167,7 +167,9 @@ first ac analysis each fell through dynamic gmin, true gmin and source stepping 
 which succeeded (out_cm 0.612 V, out_diff 8 uV), and the run was stopped at the bench's 30 minutes
 during the next one. The ff_1v32_70c run at code 31 took the same path and ended in 22 minutes. At
 code 0 both corners converged by dynamic gmin stepping. The schematic at tt, code 31, converged
-directly and took about 6 minutes.
+directly and took about 6 minutes. The extracted cell of commit a5fbe88, with its own schematic, failed
+dynamic and true gmin stepping at tt, code 31, in the same way (that run was stopped after 9 minutes),
+so the slow operating point does not come from this layout.
 
 ## Open points
 
