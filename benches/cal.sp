@@ -1,11 +1,4 @@
 * cal: start-up search on transistors with the logic in d_cosim, then R*C of both main integrators at the found code
-* Prints (post script benches/cal_post.py): code, rc_err_pct, r1_kohm, c1_pf, r2_kohm, c2_pf, rc1_err_pct,
-* rc2_err_pct, and the replica's held output at each of the five decisions with its margin to both rails.
-* The whole modulator runs (sdm_top, input at zero) so the search sees the product's supply and bias. Beside it,
-* one sdm_int1 and one sdm_int2 with their OTAs off take the same code bus (the loop's banks see the same code):
-* each summing node is held at vcm by a source, the input resistor sees a 0.1 V DC step, and the bank is driven
-* by a 10 mV, 1 MHz sine at the output; R from the DC current, C from the admittance (sdm/calfit.py).
-* The measurement instances are separate devices: under mismatch they take their own draws.
 .param ts=390.625n
 .param fm=1meg
 .include circuit/sdm_core.spice
@@ -35,7 +28,10 @@ Roc0 oc0 0 1k
 Xtop vip vin clk vref en ovr oc4 oc3 oc2 oc1 oc0 q qb ready code4 code3 code2 code1 code0
 + bias_ok filt v1p v1n v2p v2n vdd 0 sdm_top
 
-* measurement instances (OTAs off: en = 0; ib pins to vdd, where the off OTA parks them)
+* MEASUREMENT INSTANCES
+* One sdm_int1 and one sdm_int2 with their OTAs off share the loop's code bus. Each summing node is held at vcm,
+* the input resistor sees a 0.1 V step and the bank a 10 mV, 1 MHz sine at the output. They are separate
+* devices, so under mismatch they take their own draws. The ib pins go to vdd, where the off OTA parks them.
 Vmcm mcm 0 {vdd/2}
 Vmin1 m1in 0 {vdd/2 + 0.1}
 Vh1 m1s 0 {vdd/2}
@@ -46,13 +42,64 @@ Vh2 m2s 0 {vdd/2}
 Vdrv2 m2drv 0 sin({vdd/2} 10m {fm})
 Xm2 m2in mcm mcm m2drv m2s mcm code4 code3 code2 code1 code0 mcm vdd 0 vdd 0 sdm_int2
 
-* gear, 5 ns largest step, tighter pivots and 1 fF on every node (a wiring estimate): the numerics with
-* which these whole-chip runs finish; see doc/notes/timestep-too-small-at-clock-edges.md
+* gear, tighter pivots and 1 fF on every node (a wiring estimate)
 .options method=gear pivrel=1e-2 pivtol=1e-15 cshunt=1e-15
 .control
 save v(vdd) v(ready) v(clk) i(vh1) i(vh2) v(m1drv) v(m2drv) v(m1in) v(m2in) v(mcm)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(xtop.rclk) v(xtop.cmp_cal) v(xtop.xrep.vop) v(xtop.xrep.von)
-tran 5n 40u 0 5n
+set tstop = 40u
+set tdone = 39.99u
+
+* NUMERICS 1
+* gear with a 5 ns largest step, and trtol at the 1 that the XSPICE bridges force on the whole circuit
+set numerics = 1
+set ok = 0
+set before = $curplot
+tran 5n $tstop 0 5n
+rusage all > cal_usage.txt
+strcmp _new $curplot $before
+if $_new ne 0
+  if vecmax(time) gt $tdone
+    set ok = 1
+  end
+end
+
+* NUMERICS 2 AND 3
+* A run that stops short (timestep too small at a clock edge, or no transient operating point) is run again
+* from the start, first with KLU in place of the default solver, then on a 4 ns grid. The stop belongs to one
+* sequence of steps and pivots, and either change moves it. KLU also finds the operating point that the
+* default solver missed at ss_1v08_0c with a zero input.
+if $ok eq 0
+  reset
+  option klu
+  set numerics = 2
+  set before = $curplot
+  tran 5n $tstop 0 5n
+  rusage all >> cal_usage.txt
+  strcmp _new $curplot $before
+  if $_new ne 0
+    if vecmax(time) gt $tdone
+      set ok = 1
+    end
+  end
+end
+if $ok eq 0
+  reset
+  option sparse
+  set numerics = 3
+  set before = $curplot
+  tran 4n $tstop 0 4n
+  rusage all >> cal_usage.txt
+  strcmp _new $curplot $before
+  if $_new ne 0
+    if vecmax(time) gt $tdone
+      set ok = 1
+    end
+  end
+end
+if $ok eq 1
+  echo "numerics = $numerics"
+end
 * measurement window: the last 4 us (4 periods of fm), well after ready
 echo "fm 1e6 t0 36e-6 t1 40e-6" > cal_meta.txt
 let dv1 = v(m1in) - v(mcm)

@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from sdm.bitstream import BitstreamError, read_meta, read_table, rising_crossings, value_at  # noqa: E402
 from sdm.calfit import T_DESIGN, CalError, capacitance, mean_over, rc_err_pct, resistance  # noqa: E402
+from sdm.usage import UsageError, read_usage  # noqa: E402
 
 
 def main():
@@ -49,7 +50,8 @@ def main():
             vn = value_at(t, cols["v(xtop.xrep.von)"], d)
             held.append(vp - vn)
             margins.append(min(vp, vn, vdd - vp, vdd - vn))
-    except (KeyError, BitstreamError, CalError, OSError) as e:
+        usage = read_usage(os.path.join(run_dir, "cal_usage.txt"))
+    except (KeyError, BitstreamError, CalError, UsageError, OSError) as e:
         print(f"cal_post: {e}", file=sys.stderr)
         return 1
     (r1, c1), (r2, c2) = pairs
@@ -65,6 +67,8 @@ def main():
     for k, h in enumerate(held, start=1):
         print(f"held{k}_mv = {h * 1e3:.3f}")
     print(f"held_rail_margin_v = {min(margins):.4f}")
+    print(f"cpu_s = {usage['cpu_s']:g}")
+    print(f"timepoints = {usage['timepoints']:g}")
     return 0
 
 

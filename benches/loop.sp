@@ -1,8 +1,4 @@
 * loop: the whole modulator on transistors, start-up search first, then the bit-stream mean at a DC input
-* Prints (post script benches/loop_post.py): mean_err_pct, power_uw, bits_mean, ones, cpu_s, timepoints.
-* Sequence: supply settled from t = 0 with en = 0; en rises at 1 us; the logic waits for bias_ok, releases its
-* reset through two flops, waits 16 clocks, searches for 25 clocks and raises ready; then 64 settling cycles
-* and 256 measured cycles. The run stops at a fixed time of 420 clocks (164.06 us), which covers that with room.
 .param vin_fs=0
 .param ts=390.625n
 .include circuit/sdm_core.spice
@@ -37,13 +33,63 @@ Roc0 oc0 0 1k
 Xtop vip vin clk vref en ovr oc4 oc3 oc2 oc1 oc0 q qb ready code4 code3 code2 code1 code0
 + bias_ok filt v1p v1n v2p v2n vdd 0 sdm_top
 
-* gear, 5 ns largest step, tighter pivots and 1 fF on every node (a wiring estimate): the numerics with
-* which these whole-chip runs finish; see doc/notes/timestep-too-small-at-clock-edges.md
+* gear, tighter pivots and 1 fF on every node (a wiring estimate)
 .options method=gear pivrel=1e-2 pivtol=1e-15 cshunt=1e-15
 .control
 save v(vdd) v(clk) v(ready) v(q) v(ap) v(an) i(vdd) v(v1p) v(v1n) v(v2p) v(v2n) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 5n 164.0625u 0 5n
+set tstop = 164.0625u
+set tdone = 164.06u
+
+* NUMERICS 1
+* gear with a 5 ns largest step, and trtol at the 1 that the XSPICE bridges force on the whole circuit
+set numerics = 1
+set ok = 0
+set before = $curplot
+tran 5n $tstop 0 5n
 rusage all > loop_usage.txt
+strcmp _new $curplot $before
+if $_new ne 0
+  if vecmax(time) gt $tdone
+    set ok = 1
+  end
+end
+
+* NUMERICS 2 AND 3
+* A run that stops short (timestep too small at a clock edge, or no transient operating point) is run again
+* from the start, first with KLU in place of the default solver, then on a 4 ns grid. The stop belongs to one
+* sequence of steps and pivots, and either change moves it. KLU also finds the operating point that the
+* default solver missed at ss_1v08_0c with a zero input.
+if $ok eq 0
+  reset
+  option klu
+  set numerics = 2
+  set before = $curplot
+  tran 5n $tstop 0 5n
+  rusage all >> loop_usage.txt
+  strcmp _new $curplot $before
+  if $_new ne 0
+    if vecmax(time) gt $tdone
+      set ok = 1
+    end
+  end
+end
+if $ok eq 0
+  reset
+  option sparse
+  set numerics = 3
+  set before = $curplot
+  tran 4n $tstop 0 4n
+  rusage all >> loop_usage.txt
+  strcmp _new $curplot $before
+  if $_new ne 0
+    if vecmax(time) gt $tdone
+      set ok = 1
+    end
+  end
+end
+if $ok eq 1
+  echo "numerics = $numerics"
+end
 let vind = v(ap) - v(an)
 set wr_singlescale
 set wr_vecnames

@@ -1,12 +1,4 @@
 * startup: the whole modulator through a supply ramp with en tied high
-* The supply ramps from 0 to vdd in 10 us with en tied to it; the clock runs from the ramp's end; vref (bench)
-* is present throughout; input at zero. The logic releases its reset once bias_ok rises, waits 16 clocks and
-* searches. Prints (post script benches/startup_post.py): settle_us = time from the ramp's end until every bias
-* current is within 2 % of its final value and every OTA output common mode within 10 mV of its own, each
-* signal's settling time, and search_margin_us = the first search step's start less that settling time.
-* Bias currents are read as the voltages across their rppd degeneration (the same shares: 2 % of the voltage
-* is 2 % of the current): the three OTA bias sinks and the reference mirror in sdm_ref, the DAC1 and DAC2 tails
-* and PMOS sources in sdm_dac. The replica's bias is left out: it is turned off at ready by design.
 .param ts=390.625n
 .param tramp=10u
 .include circuit/sdm_core.spice
@@ -37,15 +29,68 @@ Roc0 oc0 0 1k
 Xtop vip vin clk vref en ovr oc4 oc3 oc2 oc1 oc0 q qb ready code4 code3 code2 code1 code0
 + bias_ok filt v1p v1n v2p v2n vdd 0 sdm_top
 
-* gear, 5 ns largest step, tighter pivots and 1 fF on every node (a wiring estimate): the numerics with
-* which these whole-chip runs finish; see doc/notes/timestep-too-small-at-clock-edges.md
+* gear, tighter pivots and 1 fF on every node (a wiring estimate)
 .options method=gear pivrel=1e-2 pivtol=1e-15 cshunt=1e-15
 .control
 save v(vdd) v(ready) v(bias_ok) v(xtop.rrst) v(v1p) v(v1n) v(v2p) v(v2n)
 + v(xtop.xcore.xref.si1) v(xtop.xcore.xref.si2) v(xtop.xcore.xref.snr1)
 + v(xtop.xcore.xdac.t1r) v(xtop.xcore.xdac.t2r) v(xtop.xcore.xdac.p1pr) v(xtop.xcore.xdac.p2pr)
-tran 5n 50u 0 5n
+set tstop = 50u
+set tdone = 49.99u
+
+* NUMERICS 1
+* gear with a 5 ns largest step, and trtol at the 1 that the XSPICE bridges force on the whole circuit
+set numerics = 1
+set ok = 0
+set before = $curplot
+tran 5n $tstop 0 5n
+rusage all > startup_usage.txt
+strcmp _new $curplot $before
+if $_new ne 0
+  if vecmax(time) gt $tdone
+    set ok = 1
+  end
+end
+
+* NUMERICS 2 AND 3
+* A run that stops short (timestep too small at a clock edge, or no transient operating point) is run again
+* from the start, first with KLU in place of the default solver, then on a 4 ns grid. The stop belongs to one
+* sequence of steps and pivots, and either change moves it. KLU also finds the operating point that the
+* default solver missed at ss_1v08_0c with a zero input.
+if $ok eq 0
+  reset
+  option klu
+  set numerics = 2
+  set before = $curplot
+  tran 5n $tstop 0 5n
+  rusage all >> startup_usage.txt
+  strcmp _new $curplot $before
+  if $_new ne 0
+    if vecmax(time) gt $tdone
+      set ok = 1
+    end
+  end
+end
+if $ok eq 0
+  reset
+  option sparse
+  set numerics = 3
+  set before = $curplot
+  tran 4n $tstop 0 4n
+  rusage all >> startup_usage.txt
+  strcmp _new $curplot $before
+  if $_new ne 0
+    if vecmax(time) gt $tdone
+      set ok = 1
+    end
+  end
+end
+if $ok eq 1
+  echo "numerics = $numerics"
+end
 echo "tramp 10e-6 clock 390.625e-9" > startup_meta.txt
+* Bias currents are read as the voltages across their rppd degeneration (2 % of the voltage is 2 % of the
+* current). The replica's bias is left out, since it turns off at ready.
 let ib1 = v(xtop.xcore.xref.si1)
 let ib2 = v(xtop.xcore.xref.si2)
 let iref = v(xtop.xcore.xref.snr1)

@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from sdm.bitstream import BitstreamError, read_meta, read_table, rising_crossings  # noqa: E402
 from sdm.settle import SettleError, box_average, settle_time  # noqa: E402
+from sdm.usage import UsageError, read_usage  # noqa: E402
 
 CURRENTS = ("ib1", "ib2", "iref", "idac1n", "idac2n", "idac1p", "idac2p")
 COMMON_MODES = ("cm1", "cm2")
@@ -38,7 +39,8 @@ def main():
         bias_ok = rising_crossings(t, cols["v(bias_ok)"], vdd / 2)
         if not bias_ok:
             raise SettleError("bias_ok never rose")
-    except (OSError, KeyError, ValueError, BitstreamError, SettleError) as e:
+        usage = read_usage(os.path.join(run_dir, "startup_usage.txt"))
+    except (OSError, KeyError, ValueError, BitstreamError, SettleError, UsageError) as e:
         print(f"startup_post: {e}", file=sys.stderr)
         return 1
     settle = max(times.values())
@@ -48,6 +50,8 @@ def main():
     print(f"bias_ok_us = {(bias_ok[0] - tramp) * 1e6:.4f}")
     print(f"search_start_us = {(starts[0] - tramp) * 1e6:.4f}")
     print(f"search_margin_us = {(starts[0] - tramp - settle) * 1e6:.4f}")
+    print(f"cpu_s = {usage['cpu_s']:g}")
+    print(f"timepoints = {usage['timepoints']:g}")
     return 0
 
 
