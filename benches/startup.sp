@@ -54,7 +54,7 @@ end
 
 * NUMERICS 2 AND 3
 * A run that stops short (timestep too small at a clock edge, or no transient operating point) is run again
-* from the start, first with KLU in place of the default solver, then on a 4 ns grid. The stop belongs to one
+* from the start with KLU in place of the default solver, then with KLU on a 4 ns grid. The stop belongs to one
 * sequence of steps and pivots, and either change moves it. KLU also finds the operating point that the
 * default solver missed at ss_1v08_0c with a zero input.
 if $ok eq 0
@@ -73,7 +73,6 @@ if $ok eq 0
 end
 if $ok eq 0
   reset
-  option sparse
   set numerics = 3
   set before = $curplot
   tran 4n $tstop 0 4n
