@@ -57,8 +57,8 @@ end
 * NUMERICS 2 AND 3
 * A run that stops short (timestep too small at a clock edge, or no transient operating point) is run again
 * from the start with KLU in place of the default solver, then with KLU on a 4 ns grid. The stop belongs to one
-* sequence of steps and pivots, and either change moves it. KLU also finds the operating point that the
-* default solver missed at ss_1v08_0c with a zero input.
+* sequence of steps and pivots, and either change moves it. KLU also found the loop deck's operating point at
+* ss_1v08_0c with a zero input, which the default solver missed.
 if $ok eq 0
   reset
   option klu

@@ -1,45 +1,53 @@
 # Whole-chip transients stop with "timestep too small" at a clock edge
 
-**Seen.** The loop, cal and startup decks (whole modulator with the logic in d_cosim, schematic, tt) stopped
-at a rising clock edge after 5 to 115 clocks with `Timestep too small ... timestep = 1.25e-20` and a varying
-"trouble with node" (vip, vref, clk, ap, or "cause unrecorded"). A given deck stops at the same edge on every
-run (the simulation is deterministic); a change of the saved vectors, the options or the clock's delay moves
-the stop to another edge or removes it.
+**Seen.** The loop, cal and startup decks (whole modulator with the logic in d_cosim, schematic) stop at a
+rising clock edge with `Timestep too small ... timestep = 6.25e-21` (or similar) and a varying "trouble with
+node" (vref, clk, xtop.xcore.xint1.xota.enb, or "cause unrecorded"). A given deck stops at the same edge on
+every run, since ngspice is deterministic; a change of the saved vectors, the options or the step grid moves
+the stop to another edge or removes it. The sign-off run of 2026-12-19 lost 4 of its 12 loop runs this way:
+ff_1v32_70c vin_fs=-0.5 at 12.21 us, the tt mismatch samples 2 and 3 (vin_fs=+0.5) at 73.1 and 124.7 us, and
+ss_1v08_0c vin_fs=0, whose transient operating point was not found.
 
-**What was run.** On copies of the cal deck (stop at 12.2094 us, about 90 s of CPU) and of the same deck with
-the logic replaced by fixed sources (stop 0.47 ns into the edge at 2.83484 us):
-- no effect, or only a move to another edge: reltol 1e-4, method trap, maxord 1, rshunt 1e12, gmin 1e-10,
-  itl4 100, minbreak, KLU, pivrel 1e-2 with pivtol 1e-15, hysteresis and input_load 0 on the logic's bridges,
-  1 ns bridge edges, a 2 ns clock edge, a sine clock, cshunt 1e-15;
-- with the comparator's clock held low the deck ran through; with the replica's search replaced by the
-  override it ran through; neither is the circuit under test.
-- With `set ngdebug` and a nodeset, the run reported `node vref is nan` before it stopped: one Newton attempt
-  returns NaN, and no smaller step at that time point recovers from it. The printed 1.25e-20 is delmin/8
-  (delmin = 1e-11 * tmax), the last try of every failed point; the node name is left over from an earlier check.
+**Cause.** Not found. Traced on a copy of the loop deck at ff_1v32_70c, vin_fs=-0.5: 0.435 ns into the edge,
+v2n wanders for 26 Newton iterations, then runs away to megavolts; PSP103 returns NaN there, and every shorter
+retry starts from that NaN iterate instead of the last accepted point. The stops we saw fall between 0.05 ns
+before and 0.9 ns after the start of a rising clock edge. Earlier bisection pointed at the r3_cmc resistors
+of sdm_ref, but r3_cmc returns no NaN. A debug build of ngspice was not tried.
 
-**Cause.** Not found. Two forms were seen: 0.35 to 0.6 ns into a clock edge as the comparator's clock buffer
-switches (also with no XSPICE element in the deck), and exactly at a clock breakpoint one clock after the
-replica enters reset. The kit's devices are OSDI models (PSP 103, r3_cmc); which device returns the first NaN
-was not traced, and a debug build of ngspice was not tried.
+**What the decks do.** The loop, cal and startup decks run their transient with numerics 1 and check that it
+reached its end time. If it stopped, or found no operating point, the deck runs it again from the start with
+numerics 2, then numerics 3, and prints `numerics = N` for the attempt that made its figures. `cpu_s` and
+`timepoints` add up every attempt.
 
-**What the project does.** The whole-chip decks (loop, cal, startup) run with
-`.options method=gear pivrel=1e-2 pivtol=1e-15 cshunt=1e-15` and a 5 ns largest step (`tran 5n T 0 5n`);
-cshunt puts 1 fF on every node, which is of the order of the wiring the schematic leaves out. With these,
-the loop deck at tt ran through its 164 us at vin_fs 0 and +0.5, where the same deck without them had
-stopped at 88.8 and 72.0 us, and the cal deck through 30 us. It is a reshuffle of the time steps, not a cure;
-ngspice is deterministic for a given deck, so a run that stops does so again on the same inputs. Any run
-that still stops gave no value, and its row stays open on the pending list with a reason that starts with
-'tool:' and names this note.
+| numerics | solver | largest step | other options |
+|---|---|---|---|
+| 1 | default (Sparse 1.3) | 5 ns | gear, pivrel 1e-2, pivtol 1e-15, cshunt 1e-15, trtol 1 (forced by the XSPICE bridges) |
+| 2 | KLU | 5 ns | as 1 |
+| 3 | KLU | 4 ns | as 1 |
 
-**Bisection (logic-free copy, ideal resistors put in for rppd instances one group at a time).** With every
-rppd an ideal resistor the copy ran through; with only sdm_ref's rppd kept, or only sdm_rep's and sdm_dac's,
-it stopped; with only the integrators' rppd kept it ran through. Within sdm_ref, keeping only the degeneration
-resistors of the nb1 and nb2 replica diodes (RN1, RN2), or only those of the three OTA bias sinks (RI1 to
-RI3), was enough to stop it. This points at the kit's r3_cmc resistor model under the fast disturbance of a
-clock edge (it also prints "V(i1,c) voltage is greater than specified by vmax" during the DC solution), but
-the device that returns the first NaN was not found.
+Numerics 1 are those of the first whole-chip decks, so a run that finishes with them is the same run as
+before, step for step: the tt runs at -0.5, 0 and +0.5 give the same code (16), ready time, bits and power as
+the deck of main. KLU changes only the rounding of each solution, and 4 ns only the grid; each moves a stop
+(C3 saw KLU run through the ff_1v32_70c stop). KLU also finds the operating point at ss_1v08_0c,
+vin_fs=0, where gmin and source stepping fail with the default solver. A `.nodeset` on the comparator's
+latch found it as well, but moved the tt operating point by up to 0.18 mV, so it was not kept.
 
-**The whole sign-off run of 2026-12-19** (these options): 4 of the 12 loop runs gave no value, three with
-timestep too small (ff_1v32_70c vin_fs=-0.5 at 12.21 us; the tt mismatch samples 2 and 3 at 73.1 and 124.7 us)
-and one whose transient operating point did not converge (ss_1v08_0c vin_fs=0); the three tt runs of
-loop_typical finished. The cal and startup runs all finished.
+**Cheaper numerics stop more often.** A larger step or `set xtrtol=7` made every tt run stop, most within
+50 us (loop-cpu-time.md has the list): the stop rate grows with the step size and with trtol. The clock as a
+B source without breakpoints stopped at 5.5 us, and trap stopped even at 5 ns.
+
+**Signoff voids a retried run.** signoff reads any line such as `doAnalyses: TRAN: Timestep too small` or
+`Error: Transient op failed` in a run's log as an ngspice error and voids the run, also when a later attempt
+in the same deck finished and printed its figures. So a run that needed numerics 2 or 3 gives its figures in
+its run folder (run.log and the post script's output) but no value in signoff, and its row keeps a 'tool:'
+reason. The stopped attempt's output could be sent to a file of its own (`tran ... >& file`) so that the
+log holds only the attempt that made the figures; that would hide a stop from signoff, so the decks do not
+do it.
+
+**Reproducer.** benches/loop.sp with `set tstop = 13u` and `set tdone = 12.99u`, run as
+`signoff sim signoff/sdm.toml loop --corner ff_1v32_70c --samples 0 --at vin_fs=-0.5`, stops with numerics 1
+at 12.2098 us (about 3 minutes of CPU), then goes on with KLU.
+
+## Runs of 2026-12-20
+
+RESULTS
