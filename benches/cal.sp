@@ -47,7 +47,6 @@ Xm2 m2in mcm mcm m2drv m2s mcm code4 code3 code2 code1 code0 mcm vdd 0 vdd 0 sdm
 .control
 save v(vdd) v(ready) v(clk) i(vh1) i(vh2) v(m1drv) v(m2drv) v(m1in) v(m2in) v(mcm)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(xtop.rclk) v(xtop.cmp_cal) v(xtop.xrep.vop) v(xtop.xrep.von)
-set tstop = 40u
 set tdone = 39.99u
 
 * NUMERICS 1
@@ -55,7 +54,7 @@ set tdone = 39.99u
 set numerics = 1
 set ok = 0
 set before = $curplot
-tran 5n $tstop 0 5n
+tran 5n 40u 0 5n
 rusage all > cal_usage.txt
 strcmp _new $curplot $before
 if $_new ne 0
@@ -69,12 +68,13 @@ end
 * from the start with KLU in place of the default solver, then with KLU on a 4 ns grid. The stop belongs to one
 * sequence of steps and pivots, and either change moves it. KLU also found the loop deck's operating point at
 * ss_1v08_0c with a zero input, which the default solver missed.
+* Every reset puts back the deck's options, so KLU is asked for again at each attempt.
 if $ok eq 0
   reset
   option klu
   set numerics = 2
   set before = $curplot
-  tran 5n $tstop 0 5n
+  tran 5n 40u 0 5n
   rusage all >> cal_usage.txt
   strcmp _new $curplot $before
   if $_new ne 0
@@ -85,9 +85,10 @@ if $ok eq 0
 end
 if $ok eq 0
   reset
+  option klu
   set numerics = 3
   set before = $curplot
-  tran 4n $tstop 0 4n
+  tran 4n 40u 0 4n
   rusage all >> cal_usage.txt
   strcmp _new $curplot $before
   if $_new ne 0

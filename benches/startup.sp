@@ -35,7 +35,6 @@ Xtop vip vin clk vref en ovr oc4 oc3 oc2 oc1 oc0 q qb ready code4 code3 code2 co
 save v(vdd) v(ready) v(bias_ok) v(xtop.rrst) v(v1p) v(v1n) v(v2p) v(v2n)
 + v(xtop.xcore.xref.si1) v(xtop.xcore.xref.si2) v(xtop.xcore.xref.snr1)
 + v(xtop.xcore.xdac.t1r) v(xtop.xcore.xdac.t2r) v(xtop.xcore.xdac.p1pr) v(xtop.xcore.xdac.p2pr)
-set tstop = 50u
 set tdone = 49.99u
 
 * NUMERICS 1
@@ -43,7 +42,7 @@ set tdone = 49.99u
 set numerics = 1
 set ok = 0
 set before = $curplot
-tran 5n $tstop 0 5n
+tran 5n 50u 0 5n
 rusage all > startup_usage.txt
 strcmp _new $curplot $before
 if $_new ne 0
@@ -57,12 +56,13 @@ end
 * from the start with KLU in place of the default solver, then with KLU on a 4 ns grid. The stop belongs to one
 * sequence of steps and pivots, and either change moves it. KLU also found the loop deck's operating point at
 * ss_1v08_0c with a zero input, which the default solver missed.
+* Every reset puts back the deck's options, so KLU is asked for again at each attempt.
 if $ok eq 0
   reset
   option klu
   set numerics = 2
   set before = $curplot
-  tran 5n $tstop 0 5n
+  tran 5n 50u 0 5n
   rusage all >> startup_usage.txt
   strcmp _new $curplot $before
   if $_new ne 0
@@ -73,9 +73,10 @@ if $ok eq 0
 end
 if $ok eq 0
   reset
+  option klu
   set numerics = 3
   set before = $curplot
-  tran 4n $tstop 0 4n
+  tran 4n 50u 0 4n
   rusage all >> startup_usage.txt
   strcmp _new $curplot $before
   if $_new ne 0
