@@ -1,0 +1,40 @@
+# Slow supply ramp: final code and DAC currents after 1 ms
+
+A slow supply ramp can let the search run while the supply is still low, with a starved replica, and the
+code it finds is then kept. benches/slowramp.sp checks that it is not: it takes the whole modulator through
+a 10 us ramp and then, after a reset, through a 1 ms ramp, each with en tied high and the input at zero.
+The clock runs through both ramps from a buffer on the same supply, so the search starts whenever bias_ok
+lets it. The post script (benches/slowramp_post.py) reads both runs and prints:
+
+| figure | meaning |
+|---|---|
+| code_fast, code_slow, code_diff | code at the end of each run, and the slow run's less the fast run's |
+| ready_fast_us, ready_slow_us | ready's rising edge, from the start of each run |
+| idac1n_shift_pct .. idac2p_shift_pct | each DAC current after the slow ramp against the fast ramp, in percent |
+| dac_shift_pct | the largest of those four, unsigned |
+| cpu_s, timepoints | both runs together |
+
+The check holds when code_diff is 0 and dac_shift_pct is at most 1. The DAC currents are the voltages across
+their rppd degeneration, averaged over the last 20 clocks of each run. The deck uses numerics 1 of the loop
+deck (gear, 5 ns largest step) and has no second attempt, so a stop ends it with no figure.
+
+It is not a signoff bench and runs outside CI, as a bench of the configuration for long runs
+(sweeps/sdm_sweeps.toml on main, which includes signoff/sdm.toml):
+
+    [[bench]]
+    name = "slowramp"
+    deck = "benches/slowramp.sp"
+    post = "python3 benches/slowramp_post.py"
+    minutes = 600
+
+    signoff sim sweeps/sdm_sweeps.toml slowramp --corner tt --samples 0 -j 1 --out build/slowramp
+
+## Cost
+
+Not run yet. The estimate comes from two runs of the same circuit with the same numerics on this machine,
+both made while it carried other work (load average about 9 on 8 cores): the startup bench at tt (50 us with
+a 10 us ramp, which is the fast half of this deck) took 662 s of CPU for 22,052 timepoints, 13.2 s a simulated
+microsecond, and the tt loop run 1,679 s for 164 us, 10.2 s a microsecond. The deck simulates 1,090 us, so it
+needs 11,000 to 14,500 s (3 to 4 hours) of CPU under that load. Alone, where a loop run takes 607 s
+(3.7 s a microsecond), it should take about 4,000 to 5,000 s. The slow run also writes a table of about
+450,000 rows (about 60 MB) into its run folder.
