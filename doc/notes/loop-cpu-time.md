@@ -32,7 +32,9 @@ work (load average 8 to 9 on 8 cores):
 | 0 | 16 | 25.492 | 0.007812 | 129.384 | 2406.0 | 75,394 |
 | +0.5 | 16 | 25.102 | 0.50781 | 129.301 | 2217.4 | 71,377 |
 
-The same run alone took 607 s earlier, so the shared machine costs about 3.7 times the CPU per run. Figures
+The same run alone took 607 s (README), so the shared machine cost about 3.7 times the CPU per run. The
+branch's deck, whose first attempt has these numerics, gave the same 71,377 timepoints and figures at +0.5
+with 1,679 s under a lighter load. Figures
 below compare runs made under the same load, and timepoints and iterations, which load does not change.
 
 **What was tried.** Each variant ran at tt, vin_fs = +0.5, until it stopped with "timestep too small". CPU and
@@ -54,7 +56,7 @@ table of timepoints and its whole-run CPU):
 | 48.8 ns, xtrtol = 7, the clock as a B source of the same waveform (no breakpoints) | 5.53 | | |
 
 The larger steps cut the timepoints to about a third but raise the Newton iterations per point (14.6 against
-4.1 with 48.8 ns and xtrtol = 7), so CPU falls to 55 to 75 %, not to 40 %. Every one of these stopped at
+4.1 with 48.8 ns and xtrtol = 7), so CPU falls only to 53 to 84 %. Every one of these stopped at
 tt, where the 5 ns deck runs through at all three inputs, and most stopped in the first 50 us: the stop rate
 grows with the step size and with trtol. The one trap variant under 40 % stopped at 33 us.
 
