@@ -2,15 +2,16 @@
 
 **Seen.** The first loop deck (`tran 1n 148.4375u`) ran at about 560 timepoints a clock: ngspice takes the
 print step as the largest internal step when none is given, so 1 ns capped every step between the clock edges.
-An 8 us piece (20 clocks, start-up included) took 158 s of CPU with 11,188 accepted timepoints and
-reltol = 1e-4, which puts a whole 380-clock loop run near 50 minutes: twelve loop runs would not fit CI's time.
+An 8 us piece (20 clocks, start-up included) took 158 s of CPU with 11,188 accepted timepoints and reltol =
+1e-4, which puts a whole 380-clock loop run near 50 minutes: twelve loop runs would not fit CI's time.
 
 **Cause.** A 1 ns maximum step where the integrators need about 10 ns; the points cluster at the clock edges
 (the comparator's regeneration and reset), which no maximum step changes.
 
-**Fix.** `tran 10n 148.4375u 0 10n` (later 5 ns: timestep-too-small-at-clock-edges.md) and ngspice's default reltol of 1e-3 (set in signoff/sdm.toml's [spice]):
-the same 8 us piece took 41 s of CPU with 2,488 timepoints. The loop deck prints `cpu_s` and `timepoints` of
-each run (ngspice's `rusage`), so the figure is measured on every CI run.
+**Fix.** `tran 10n 148.4375u 0 10n` (later 5 ns: timestep-too-small-at-clock-edges.md) and ngspice's default
+reltol of 1e-3 (set in signoff/sdm.toml's [spice]): the same 8 us piece took 41 s of CPU with 2,488
+timepoints. The loop deck prints `cpu_s` and `timepoints` of each run (ngspice's `rusage`), so the figure is
+measured on every CI run.
 
 ## Cheaper numerics against the 40 % aim (2026-12-20)
 
@@ -18,10 +19,10 @@ We looked for numerics that bring a loop run to 40 % of the CPU of the 5 ns deck
 runs through, so the deck keeps its 5 ns numerics as its first attempt and the aim is not met.
 
 **Where the points are.** The 5 ns deck at tt, vin_fs = +0.5 (schematic, `signoff sim signoff/sdm.toml loop
---corner tt --at vin_fs=0.5`, deck of main) took 165 accepted timepoints a clock once the loop runs (40 to
-164 us). About 72 of them are capped at 5 ns between the edges, 46 lie inside the two 1 ns clock edges, and
-the rest in the 20 ns after each edge. A fifth of all attempted points were rejected, and each accepted point
-took 4.1 Newton iterations.
+--corner tt --at vin_fs=0.5`, deck of main) took 165 accepted timepoints a clock once the loop runs (40 to 164
+us). About 72 of them are capped at 5 ns between the edges, 46 lie inside the two 1 ns clock edges, and the
+rest in the 20 ns after each edge. A fifth of all attempted points were rejected, and each accepted point took
+4.1 Newton iterations.
 
 **Reference runs.** The deck of main at tt, three inputs, three runs at once on a machine shared with other
 work (load average 8 to 9 on 8 cores):
@@ -34,12 +35,12 @@ work (load average 8 to 9 on 8 cores):
 
 The same run alone took 607 s (README), so the shared machine cost about 3.7 times the CPU per run. The
 branch's deck, whose first attempt has these numerics, gave the same 71,377 timepoints and figures at +0.5
-with 1,679 s under a lighter load. Figures
-below compare runs made under the same load, and timepoints and iterations, which load does not change.
+with 1,679 s under a lighter load. Figures below compare runs made under the same load, and timepoints and
+iterations, which load does not change.
 
 **What was tried.** Each variant ran at tt, vin_fs = +0.5, until it stopped with "timestep too small". CPU and
-timepoints are those of the stopped attempt against the 5 ns deck's up to the same time (scaled from its
-table of timepoints and its whole-run CPU):
+timepoints are those of the stopped attempt against the 5 ns deck's up to the same time (scaled from its table
+of timepoints and its whole-run CPU):
 
 | numerics (gear unless named) | stopped at, us | timepoints | CPU |
 |---|---|---|---|
@@ -56,13 +57,13 @@ table of timepoints and its whole-run CPU):
 | 48.8 ns, xtrtol = 7, the clock as a B source of the same waveform (no breakpoints) | 5.53 | | |
 
 The larger steps cut the timepoints to about a third but raise the Newton iterations per point (14.6 against
-4.1 with 48.8 ns and xtrtol = 7), so CPU falls only to 53 to 84 %. Every one of these stopped at
-tt, where the 5 ns deck runs through at all three inputs, and most stopped in the first 50 us: the stop rate
-grows with the step size and with trtol. The one trap variant under 40 % stopped at 33 us.
+4.1 with 48.8 ns and xtrtol = 7), so CPU falls only to 53 to 84 %. Every one of these stopped at tt, where the
+5 ns deck runs through at all three inputs, and most stopped in the first 50 us: the stop rate grows with the
+step size and with trtol. The one trap variant under 40 % stopped at 33 us.
 
 **Where that leaves the run.** A loop run keeps the 5 ns grid: 607 s alone on this machine. Eight at once on
-its 8 cores took 1,300 to 1,456 s each (the sign-off run of 2026-12-19), and three or four at once beside other
-work 2,200 to 2,400 s. Two at once on a 2-core machine of this machine's speed should take about 700 to 900 s
-each with two physical cores, and nearer 1,300 s if the two cores share one physical core, as the eight here
-appear to. That is an estimate from these runs, not a measurement. The bench's `minutes` (100) allows a
+its 8 cores took 1,300 to 1,456 s each (the sign-off run of 2026-12-19), and three or four at once beside
+other work 2,200 to 2,400 s. Two at once on a 2-core machine of this machine's speed should take about 700 to
+900 s each with two physical cores, and nearer 1,300 s if the two cores share one physical core, as the eight
+here appear to. That is an estimate from these runs, not a measurement. The bench's `minutes` (100) allows a
 machine three times slower for a run that needs all three attempts (5 ns, KLU, 4 ns).

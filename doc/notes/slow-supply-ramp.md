@@ -1,10 +1,10 @@
 # Slow supply ramp: final code and DAC currents after 1 ms
 
-A slow supply ramp can let the search run while the supply is still low, with a starved replica, and the
-code it finds is then kept. benches/slowramp.sp checks that it is not: it takes the whole modulator through
-a 10 us ramp and then, after a reset, through a 1 ms ramp, each with en tied high and the input at zero.
-The clock runs through both ramps from a buffer on the same supply, so the search starts whenever bias_ok
-lets it. The post script (benches/slowramp_post.py) reads both runs and prints:
+A slow supply ramp can let the search run while the supply is still low, with a starved replica, and the code
+it finds is then kept. benches/slowramp.sp checks that it is not: it takes the whole modulator through a 10 us
+ramp and then, after a reset, through a 1 ms ramp, each with en tied high and the input at zero. The clock
+runs through both ramps from a buffer on the same supply, so the search starts whenever bias_ok lets it. The
+post script (benches/slowramp_post.py) reads both runs and prints:
 
 | figure | meaning |
 |---|---|
@@ -31,10 +31,10 @@ It is not a signoff bench and runs outside CI, as a bench of the configuration f
 
 ## Cost
 
-Not run yet. The estimate comes from two runs of the same circuit with the same numerics on this machine,
-both made while it carried other work (load average about 9 on 8 cores): the startup bench at tt (50 us with
-a 10 us ramp, which is the fast half of this deck) took 662 s of CPU for 22,052 timepoints, 13.2 s a simulated
+Not run yet. The estimate comes from two runs of the same circuit with the same numerics on this machine, both
+made while it carried other work (load average about 9 on 8 cores): the startup bench at tt (50 us with a 10
+us ramp, which is the fast half of this deck) took 662 s of CPU for 22,052 timepoints, 13.2 s a simulated
 microsecond, and the tt loop run 1,679 s for 164 us, 10.2 s a microsecond. The deck simulates 1,090 us, so it
-needs 11,000 to 14,500 s (3 to 4 hours) of CPU under that load. Alone, where a loop run takes 607 s
-(3.7 s a microsecond), it should take about 4,000 to 5,000 s. The slow run also writes a table of about
-450,000 rows (about 60 MB) into its run folder.
+needs 11,000 to 14,500 s (3 to 4 hours) of CPU under that load. Alone, where a loop run takes 607 s (3.7 s a
+microsecond), it should take about 4,000 to 5,000 s. The slow run also writes a table of about 450,000 rows
+(about 60 MB) into its run folder.

@@ -11,8 +11,8 @@ ss_1v08_0c vin_fs=0, whose transient operating point was not found.
 **Cause.** Not found. Traced on a copy of the loop deck at ff_1v32_70c, vin_fs=-0.5: 0.435 ns into the edge,
 v2n wanders for 26 Newton iterations, then runs away to megavolts; PSP103 returns NaN there, and every shorter
 retry starts from that NaN iterate instead of the last accepted point. The stops we saw fall between 0.05 ns
-before and 0.9 ns after the start of a rising clock edge. Earlier bisection pointed at the r3_cmc resistors
-of sdm_ref, but r3_cmc returns no NaN. A debug build of ngspice was not tried.
+before and 0.9 ns after the start of a rising clock edge. Earlier bisection pointed at the r3_cmc resistors of
+sdm_ref, but r3_cmc returns no NaN. A debug build of ngspice was not tried.
 
 **What the decks do.** The loop, cal and startup decks run their transient with numerics 1 and check that it
 reached its end time. If it stopped, or found no operating point, the deck runs it again from the start with
@@ -28,21 +28,20 @@ numerics 2, then numerics 3, and prints `numerics = N` for the attempt that made
 Numerics 1 are those of the first whole-chip decks, so a run that finishes with them is the same run as
 before, step for step (the runs below show it). KLU changes only the rounding of each solution, and 4 ns only
 the grid; each moves a stop (C3 saw KLU run through the ff_1v32_70c stop). Whether they keep the behaviour is
-not shown yet (see the ff_1v32_70c run below). KLU also finds the operating point at ss_1v08_0c,
-vin_fs=0, where gmin and source stepping fail with the default solver. A `.nodeset` on the comparator's
-latch found it as well, but moved the tt operating point by up to 0.18 mV, so it was not kept.
+not shown yet (see the ff_1v32_70c run below). KLU also finds the operating point at ss_1v08_0c, vin_fs=0,
+where gmin and source stepping fail with the default solver. A `.nodeset` on the comparator's latch found it
+as well, but moved the tt operating point by up to 0.18 mV, so it was not kept.
 
-**Cheaper numerics stop more often.** A larger step or `set xtrtol=7` made every tt run stop, most within
-50 us (loop-cpu-time.md has the list): the stop rate grows with the step size and with trtol. The clock as a
-B source without breakpoints stopped at 5.5 us, and trap stopped even at 5 ns.
+**Cheaper numerics stop more often.** A larger step or `set xtrtol=7` made every tt run stop, most within 50
+us (loop-cpu-time.md has the list): the stop rate grows with the step size and with trtol. The clock as a B
+source without breakpoints stopped at 5.5 us, and trap stopped even at 5 ns.
 
 **Signoff voids a retried run.** signoff reads any line such as `doAnalyses: TRAN: Timestep too small` or
 `Error: Transient op failed` in a run's log as an ngspice error and voids the run, also when a later attempt
 in the same deck finished and printed its figures. So a run that needed numerics 2 or 3 gives its figures in
 its run folder (run.log and the post script's output) but no value in signoff, and its row keeps a 'tool:'
-reason. The stopped attempt's output could be sent to a file of its own (`tran ... >& file`) so that the
-log holds only the attempt that made the figures; that would hide a stop from signoff, so the decks do not
-do it.
+reason. The stopped attempt's output could be sent to a file of its own (`tran ... >& file`) so that the log
+holds only the attempt that made the figures; that would hide a stop from signoff, so the decks do not do it.
 
 **Reproducer.** `signoff sim signoff/sdm.toml loop --corner ff_1v32_70c --samples 0 --at vin_fs=-0.5` stops
 with numerics 1 at 12.2098 us, after 151 s of CPU on the shared machine, then goes on with KLU. A copy of
@@ -59,28 +58,29 @@ with other work. A stop is given as the time at which the attempt ended.
 |---|---|---|---|---|
 | loop tt, vin_fs=+0.5 | ran through | | | numerics 1: code 16, ready 25.102 us, bits_mean 0.507812, 129.301 uW, 71,377 timepoints |
 | loop ff_1v32_70c, vin_fs=-0.5 | 12.2098 us | 65.53 us | ran through (default solver) | numerics 3: code 15, ready 21.195 us, bits_mean -0.5, 161.223 uW; cpu_s 3,078.9 over the three attempts |
-| loop ss_1v08_0c, vin_fs=0 | no operating point | 43.07 us | SS0RESULT | SS0FIG |
+| loop ss_1v08_0c, vin_fs=0 | no operating point | 43.07 us | ran through (KLU) | numerics 3: code 5, ready 34.477 us, bits_mean 0.007812 (0.78125 %FS), 102.896 uW; cpu_s 2,955.3 over the three attempts |
 | loop_mismatch tt sample 2, vin_fs=+0.5 | 73.147 us | 44.63 us | 54.01 us (default solver) | none |
-| loop_mismatch tt sample 3, vin_fs=+0.5 | 124.71 us | S3N2 | S3N3 | S3FIG |
+| loop_mismatch tt sample 3, vin_fs=+0.5 | 124.71 us | 105.18 us | not finished when this was written (default solver) | none |
 | cal tt | ran through | | | code 16, rc_err_pct 0.1552, ready 25.492 us, 20,133 timepoints |
 | startup tt | ran through | | | settle_us 11.986, 22,052 timepoints |
 | cal ff_1v32_70c | ran through | | | code 30, rc_err_pct 0.5301, ready 20.805 us, held1 +108.4 mV |
 
-The tt loop run with numerics 1 matched the deck of main at every one of its 71,377 timepoints; only the
-last point differed (164.062 against 164.0625 us, from an end time that had passed through a control
-variable, now written out in the tran line). The tt runs at -0.5 and 0 were not run again: numerics 1 is the
-deck of main step for step, which gave code 16, ready 25.102 and 25.492 us, bits_mean -0.50781 and 0.007812,
-129.301 and 129.384 uW. The tt cal and startup runs gave exactly the figures of the decks of main (code 16, rc_err_pct 0.1552, held
-outputs 5.438 to -47.447 mV; settle_us 11.9857). Sample 1 of loop_mismatch was left out for time; it ran through
-with numerics 1 on 2026-12-19.
+The tt loop run with numerics 1 matched the deck of main at every one of its 71,377 timepoints; only the last
+point differed (164.062 against 164.0625 us, from an end time that had passed through a control variable, now
+written out in the tran line). The tt runs at -0.5 and 0 were not run again: numerics 1 is the deck of main
+step for step, which gave code 16, ready 25.102 and 25.492 us, bits_mean -0.50781 and 0.007812, 129.301 and
+129.384 uW. The tt cal and startup runs gave exactly the figures of the decks of main (code 16, rc_err_pct
+0.1552, held outputs 5.438 to -47.447 mV; settle_us 11.9857). Sample 1 of loop_mismatch was left out for time;
+it ran through with numerics 1 on 2026-12-19.
 
 At ff_1v32_70c, vin_fs=-0.5 the run that finished with numerics 3 found code 15, where the sign-off run of
-2026-12-19 found 30 at that corner (cal, and loop at the other inputs), and the cal deck found 30 again with numerics 1
-(above), its first decision 108 mV clear of the threshold. Ready also came one clock later (21.195 against
-20.805 us). So that attempt did not repeat the circuit's behaviour, and a figure made with numerics 2 or 3 is
-not proven: neither was compared at tt against numerics 1 (no time was left for those six runs), and the one
-that finished disagreed. Until they are, a run's `numerics` line says whether its figures are those of the
-deck of main.
+2026-12-19 found 30 at that corner (cal, and loop at the other inputs), and the cal deck found 30 again with
+numerics 1 (above), its first decision 108 mV clear of the threshold. Ready also came one clock later (21.195
+against 20.805 us). So that attempt did not repeat the circuit's behaviour, and a figure made with numerics 2
+or 3 is not proven: neither was compared at tt against numerics 1 (no time was left for those six runs), and
+the one that finished there disagreed. At ss_1v08_0c, vin_fs=0 the run that finished with numerics 3 did agree
+with the corner's figures of 2026-12-19 (code 5, ready 34.5 us, 102.8 uW). Until both are shown at tt, a run's
+`numerics` line says whether its figures are those of the deck of main.
 
-Numerics 3 of the two runs marked "default solver" had a fault since mended: the reset before it dropped
-KLU, so it ran with the default solver on the 4 ns grid.
+Numerics 3 of the two runs marked "default solver" had a fault since mended: the reset before it dropped KLU,
+so it ran with the default solver on the 4 ns grid.
