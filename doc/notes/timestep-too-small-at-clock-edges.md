@@ -60,7 +60,7 @@ with other work. A stop is given as the time at which the attempt ended.
 | loop ff_1v32_70c, vin_fs=-0.5 | 12.2098 us | 65.53 us | ran through (default solver) | numerics 3: code 15, ready 21.195 us, bits_mean -0.5, 161.223 uW; cpu_s 3,078.9 over the three attempts |
 | loop ss_1v08_0c, vin_fs=0 | no operating point | 43.07 us | ran through (KLU) | numerics 3: code 5, ready 34.477 us, bits_mean 0.007812 (0.78125 %FS), 102.896 uW; cpu_s 2,955.3 over the three attempts |
 | loop_mismatch tt sample 2, vin_fs=+0.5 | 73.147 us | 44.63 us | 54.01 us (default solver) | none |
-| loop_mismatch tt sample 3, vin_fs=+0.5 | 124.71 us | 105.18 us | not finished when this was written (default solver) | none |
+| loop_mismatch tt sample 3, vin_fs=+0.5 | 124.71 us | 105.18 us | 64.94 us (default solver) | none |
 | cal tt | ran through | | | code 16, rc_err_pct 0.1552, ready 25.492 us, 20,133 timepoints |
 | startup tt | ran through | | | settle_us 11.986, 22,052 timepoints |
 | cal ff_1v32_70c | ran through | | | code 30, rc_err_pct 0.5301, ready 20.805 us, held1 +108.4 mV |
