@@ -61,6 +61,7 @@ with other work. A stop is given as the time at which the attempt ended.
 | loop ss_1v08_0c, vin_fs=0 | no operating point | 43.07 us | ran through (KLU) | numerics 3: code 5, ready 34.477 us, bits_mean 0.007812 (0.78125 %FS), 102.896 uW; cpu_s 2,955.3 over the three attempts |
 | loop_mismatch tt sample 2, vin_fs=+0.5 | 73.147 us | 44.63 us | 54.01 us (default solver) | none |
 | loop_mismatch tt sample 3, vin_fs=+0.5 | 124.71 us | 105.18 us | 64.94 us (default solver) | none |
+| loop tt, vin_fs=0, numerics 2 alone (KLU as the first attempt) | | ran through | | code 16, ready 25.492 us, bits_mean 0.007812, 129.380 uW, 75,367 timepoints, cpu_s 1,501.5 |
 | cal tt | ran through | | | code 16, rc_err_pct 0.1552, ready 25.492 us, 20,133 timepoints |
 | startup tt | ran through | | | settle_us 11.986, 22,052 timepoints |
 | cal ff_1v32_70c | ran through | | | code 30, rc_err_pct 0.5301, ready 20.805 us, held1 +108.4 mV |
@@ -77,10 +78,13 @@ At ff_1v32_70c, vin_fs=-0.5 the run that finished with numerics 3 found code 15,
 2026-12-19 found 30 at that corner (cal, and loop at the other inputs), and the cal deck found 30 again with
 numerics 1 (above), its first decision 108 mV clear of the threshold. Ready also came one clock later (21.195
 against 20.805 us). So that attempt did not repeat the circuit's behaviour, and a figure made with numerics 2
-or 3 is not proven: neither was compared at tt against numerics 1 (no time was left for those six runs), and
-the one that finished there disagreed. At ss_1v08_0c, vin_fs=0 the run that finished with numerics 3 did agree
-with the corner's figures of 2026-12-19 (code 5, ready 34.5 us, 102.8 uW). Until both are shown at tt, a run's
-`numerics` line says whether its figures are those of the deck of main.
+or 3 is not proven in general. Numerics 2 alone at tt, vin_fs=0 gave the figures of the deck of main (code 16,
+the same ready time and bits_mean, power within 0.01 %); the other two tt inputs with numerics 2, and numerics
+3 at tt, were not run for lack of time, and the 4 ns run at ff_1v32_70c (default solver, see below)
+disagreed. At ss_1v08_0c,
+vin_fs=0 the run that finished with numerics 3 did agree with the corner's figures of 2026-12-19 (code 5,
+ready 34.5 us, 102.8 uW). Until both are shown at tt, a run's `numerics` line says whether its figures are
+those of the deck of main.
 
 Numerics 3 of the two runs marked "default solver" had a fault since mended: the reset before it dropped KLU,
 so it ran with the default solver on the 4 ns grid.
