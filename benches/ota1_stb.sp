@@ -54,6 +54,9 @@ Cs2n s2n 0 30f
 Vrg rgr 0 {vdd/2}
 XREF2 vref en filt ib1r ib2r ibrr nb1r pb1r nb2r pb2r ncasr pcasr vcmr bias_okr vdd 0 sdm_ref
 XREF vip vin ropr ronr s1pr s1nr rgr rgr code4 code3 code2 code1 code0 vcmr ib1r en vdd 0 sdm_int1
+* 1 pA/V from every node to ground: on the extracted cell gmin and source stepping fail without it and every
+* operating point falls back to a slow transient one
+.options rshunt=1e12
 .control
 op
 let idd = i(vm1)*1e6
