@@ -47,59 +47,12 @@ Xm2 m2in mcm mcm m2drv m2s mcm code4 code3 code2 code1 code0 mcm vdd 0 vdd 0 sdm
 .control
 save v(vdd) v(ready) v(clk) i(vh1) i(vh2) v(m1drv) v(m2drv) v(m1in) v(m2in) v(mcm)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(xtop.rclk) v(xtop.cmp_cal) v(xtop.xrep.vop) v(xtop.xrep.von)
-set tdone = 39.99u
 
-* NUMERICS 1
-* gear with a 5 ns largest step, and trtol at the 1 that the XSPICE bridges force on the whole circuit
-set numerics = 1
-set ok = 0
-set before = $curplot
+* gear with a 5 ns largest step; the XSPICE bridges force trtol = 1 on the whole circuit. A run that stops is
+* not run again with other numerics, because signoff voids any run whose log holds an ngspice error (see
+* doc/notes/timestep-too-small-at-clock-edges.md).
 tran 5n 40u 0 5n
 rusage all > cal_usage.txt
-strcmp _new $curplot $before
-if $_new ne 0
-  if vecmax(time) gt $tdone
-    set ok = 1
-  end
-end
-
-* NUMERICS 2 AND 3
-* A run that stops short (timestep too small at a clock edge, or no transient operating point) is run again
-* from the start with KLU in place of the default solver, then with KLU on a 4 ns grid. The stop belongs to one
-* sequence of steps and pivots, and either change moves it. KLU also found the loop deck's operating point at
-* ss_1v08_0c with a zero input, which the default solver missed.
-* Every reset puts back the deck's options, so KLU is asked for again at each attempt.
-if $ok eq 0
-  reset
-  option klu
-  set numerics = 2
-  set before = $curplot
-  tran 5n 40u 0 5n
-  rusage all >> cal_usage.txt
-  strcmp _new $curplot $before
-  if $_new ne 0
-    if vecmax(time) gt $tdone
-      set ok = 1
-    end
-  end
-end
-if $ok eq 0
-  reset
-  option klu
-  set numerics = 3
-  set before = $curplot
-  tran 4n 40u 0 4n
-  rusage all >> cal_usage.txt
-  strcmp _new $curplot $before
-  if $_new ne 0
-    if vecmax(time) gt $tdone
-      set ok = 1
-    end
-  end
-end
-if $ok eq 1
-  echo "numerics = $numerics"
-end
 * measurement window: the last 4 us (4 periods of fm), well after ready
 echo "fm 1e6 t0 36e-6 t1 40e-6" > cal_meta.txt
 let dv1 = v(m1in) - v(mcm)

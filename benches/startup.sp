@@ -35,59 +35,12 @@ Xtop vip vin clk vref en ovr oc4 oc3 oc2 oc1 oc0 q qb ready code4 code3 code2 co
 save v(vdd) v(ready) v(bias_ok) v(xtop.rrst) v(v1p) v(v1n) v(v2p) v(v2n)
 + v(xtop.xcore.xref.si1) v(xtop.xcore.xref.si2) v(xtop.xcore.xref.snr1)
 + v(xtop.xcore.xdac.t1r) v(xtop.xcore.xdac.t2r) v(xtop.xcore.xdac.p1pr) v(xtop.xcore.xdac.p2pr)
-set tdone = 49.99u
 
-* NUMERICS 1
-* gear with a 5 ns largest step, and trtol at the 1 that the XSPICE bridges force on the whole circuit
-set numerics = 1
-set ok = 0
-set before = $curplot
+* gear with a 5 ns largest step; the XSPICE bridges force trtol = 1 on the whole circuit. A run that stops is
+* not run again with other numerics, because signoff voids any run whose log holds an ngspice error (see
+* doc/notes/timestep-too-small-at-clock-edges.md).
 tran 5n 50u 0 5n
 rusage all > startup_usage.txt
-strcmp _new $curplot $before
-if $_new ne 0
-  if vecmax(time) gt $tdone
-    set ok = 1
-  end
-end
-
-* NUMERICS 2 AND 3
-* A run that stops short (timestep too small at a clock edge, or no transient operating point) is run again
-* from the start with KLU in place of the default solver, then with KLU on a 4 ns grid. The stop belongs to one
-* sequence of steps and pivots, and either change moves it. KLU also found the loop deck's operating point at
-* ss_1v08_0c with a zero input, which the default solver missed.
-* Every reset puts back the deck's options, so KLU is asked for again at each attempt.
-if $ok eq 0
-  reset
-  option klu
-  set numerics = 2
-  set before = $curplot
-  tran 5n 50u 0 5n
-  rusage all >> startup_usage.txt
-  strcmp _new $curplot $before
-  if $_new ne 0
-    if vecmax(time) gt $tdone
-      set ok = 1
-    end
-  end
-end
-if $ok eq 0
-  reset
-  option klu
-  set numerics = 3
-  set before = $curplot
-  tran 4n 50u 0 4n
-  rusage all >> startup_usage.txt
-  strcmp _new $curplot $before
-  if $_new ne 0
-    if vecmax(time) gt $tdone
-      set ok = 1
-    end
-  end
-end
-if $ok eq 1
-  echo "numerics = $numerics"
-end
 echo "tramp 10e-6 clock 390.625e-9" > startup_meta.txt
 * Bias currents are read as the voltages across their rppd degeneration (2 % of the voltage is 2 % of the
 * current). The replica's bias is left out, since it turns off at ready.

@@ -14,10 +14,10 @@ retry starts from that NaN iterate instead of the last accepted point. The stops
 before and 0.9 ns after the start of a rising clock edge. Earlier bisection pointed at the r3_cmc resistors of
 sdm_ref, but r3_cmc returns no NaN. A debug build of ngspice was not tried.
 
-**What the decks do.** The loop, cal and startup decks run their transient with numerics 1 and check that it
-reached its end time. If it stopped, or found no operating point, the deck runs it again from the start with
-numerics 2, then numerics 3, and prints `numerics = N` for the attempt that made its figures. `cpu_s` and
-`timepoints` add up every attempt.
+**What the decks do.** The loop, cal and startup decks run their transient once, with numerics 1. The table
+lists the numerics that were tried as reruns of a stopped transient (runs below). The decks carried such a
+rerun for a while; it was taken out again because signoff voids a run whose log holds the stopped attempt
+(below), so a rerun gave no value and only cost CPU in CI.
 
 | numerics | solver | largest step | other options |
 |---|---|---|---|
