@@ -11,7 +11,7 @@ VLNGGEN ?= $(abspath $(dir $(shell command -v $(NGSPICE)))/../share/ngspice/scri
 COSIM   := build/cosim/sdm_cal_cosim.so
 RTL     := rtl/sdm_cal_cosim.v rtl/sdm_cal.sv
 
-.PHONY: all cosim typical cal cal_mismatch crossed rep_sweep sim test signoff lint clean logic_tb logic_reset
+.PHONY: all cosim typical cal cal_mismatch crossed rep_sweep slowramp sim test signoff lint clean logic_tb logic_reset
 
 all: cosim
 
@@ -56,6 +56,10 @@ crossed: cosim
 
 rep_sweep:
 	signoff sim $(SWEEPS) rep_sweep --corner tt,ss_1v08_0c,ff_1v32_70c --samples 5 -j $(JOBS) --out build/rep-sweep
+
+# Supply ramped over 1 ms with en tied high, against a 10 us ramp (about 4,000 to 5,000 s of CPU)
+slowramp: cosim
+	signoff sim $(SWEEPS) slowramp --corner tt --samples 0 -j 1 --out build/slowramp
 
 # One bench at one corner while designing: make sim BENCH=ota1_stb CORNER=tt
 sim: cosim
