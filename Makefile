@@ -34,6 +34,7 @@ typical: cosim
 	      vin = $$3; sub(/^vin_fs=/, "", vin); sub(/:$$/, "", vin); mean = "?"; err = "?"; \
 	      for (i = 4; i <= NF; i++) { f = $$i; sub(/,$$/, "", f); split(f, kv, "="); \
 	        if (kv[1] == "bits_mean") mean = kv[2]; if (kv[1] == "mean_err_pct") err = kv[2] } \
+	      if (mean == "?") { print; next } \
 	      printf "vin_fs = %5s   bits_mean = %9s   error = %s %%FS\n", vin, mean, err; n++ } \
 	    END { if (n != 3) { print "typical: " n + 0 " of 3 runs gave a value"; exit 1 } }'
 

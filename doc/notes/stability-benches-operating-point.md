@@ -1,0 +1,31 @@
+# Stability benches on the real reference: operating points that did not converge
+
+**Seen.** Once rep_stb took its bias and vcm from sdm_ref (search state, filt = 0) instead of an ideal 2.5 uA
+mirror, its operating point at ss_1v08_0c failed gmin stepping, true gmin stepping and source stepping at both
+codes, and ngspice fell back to a transient operating point. The 1e12 H inductors that close the bench's DC loop
+do not settle in a transient, so the summing nodes sat at 0.36 to 0.56 V instead of 0.26 V, and code 0 read a
+margin of 28.5 deg with the unity crossing at 18 MHz (signoff sim rep_stb, ss_1v08_0c, schematic, 2026-12-20).
+The same failure showed on the extracted sdm_int1 in ota1_stb, where every one of the five operating points of a
+run fell back to a slow transient one.
+
+**What was tried** (copies of the rep_stb run deck at ss_1v08_0c, code 31, op only):
+
+| change | result |
+|---|---|
+| ideal bias in place of sdm_ref | converges |
+| sdm_ref alone, filt = 0, with the bench's sources | converges |
+| sdm_ref beside the replica but sharing only the supply and enable | fails |
+| .nodeset on the summing nodes and outputs, on the comparator's latch | fails |
+| 1e9 Ohm in place of the inductors | fails |
+| itl1 = 1000, gminsteps = 20, noopiter, KLU | fail |
+| rshunt = 1e12 | converges (code 0 directly, code 31 through source stepping) |
+
+**Cause.** Not found beyond this: each part converges alone and the union does not, so the stepping of the
+whole matrix fails, not a single device.
+
+**Fix.** rep_stb and ota1_stb set `rshunt=1e12`: 1 pA/V from every node to ground, far below the kit's gate
+leakage, which leaves the margins unchanged where the operating point converged before (rep_stb at tt: 70.9 and
+65.7 deg at codes 0 and 31 with and without it). rep_stb also prints op_err_mv, the summing node's distance
+from where the DC loop puts it, and writes no loop-gain table when it exceeds 1 mV, so a wrong operating point
+gives no margin instead of a false one. On the extracted cell rshunt did not remove every stepping failure: a trial
+copy with a 40 um nulling resistor, at ff_1v32_70c and code 31, had logged 8 before it was stopped.
