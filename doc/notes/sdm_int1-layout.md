@@ -171,6 +171,24 @@ directly and took about 6 minutes. The extracted cell of commit a5fbe88, with it
 dynamic and true gmin stepping at tt, code 31, in the same way (that run was stopped after 9 minutes),
 so the slow operating point does not come from this layout.
 
+### Compensation trials on the extracted cell
+
+Attempts at the extracted row, each a copy of the project with the nulling resistor (XRZP/XRZN, and the
+layout script's Rz chain) and Cc (XCCP/XCCN, and the script's Cc) changed together, drawn, extracted and
+run with `signoff sim signoff/sdm_int1.toml ota1_stb --corner ff_1v32_70c --at code=31` (2026-12-20):
+
+| Rz, um | Cc, um | pm_deg | ugf_mhz | result |
+|---|---|---|---|---|
+| 50 | 23.5 | 54.97 | 19.55 | as drawn |
+| 70 | 23.5 | 49.68 | 25.87 | worse: the zero moves below the output pole |
+| 60 | 23.5 | | | run stopped before it ended (its operating point stepped through failures) |
+| 40 | 23.5 | | | run stopped before it ended |
+| 50 and 40 | 25.5 | | | runs stopped before they ended |
+
+A larger Cc also lowers the unity-gain frequency, which already sits at 19 to 20 MHz on the extracted cell
+against the plan's 25 MHz. The output's capacitance (the ring dummies below) is the lever that costs
+neither.
+
 ## Open points
 
 - ota1_pm misses at ff_1v32_70c, code 31 (54.97 deg), and tt at code 31 gives no value within the
