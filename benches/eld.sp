@@ -71,7 +71,9 @@ Cv2p v2p 0 30f
 Cv2n v2n 0 30f
 
 .ic v(xcmp.la)=0 v(xcmp.lb)={vdd}
-.options method=gear reltol=1e-4
+* 1 pA/V from every node to ground: with the whole reference in the deck the operating point at ss_1v08_0c
+* fails without it (doc/notes/stability-benches-operating-point.md)
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(clk) i(vm1p) v(q) v(v2p) v(v2n) v(vdd)
 tran 0.2n 2.9u
