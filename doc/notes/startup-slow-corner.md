@@ -51,3 +51,10 @@ read 2.77 % at ss where the branch's base read 1.43 %. R1 and R2 are unchanged. 
 lower over the 36 to 40 us window, while over 38 to 40 us both runs give 11.30 pF for C1 (within 0.02 %). Over
 2 us windows the estimate swings between 9.3 and 11.3 pF in both runs, so the figure depends on where the window
 falls; ready now comes 3.5 us earlier at ss. Not traced further.
+
+## In the CI run of 2026-12-20
+
+After the merge with the other blocks' work (commit 1ac7d2e) startup read 26.22 us at tt, 11.30 us at
+ss_1v08_0c and 7.19 us at ff_1v32_70c (the ff deck ran through this time). At tt the biases were settled within
+4.35 us; the two OTA output common modes settled last, at 26.2 us, after ready. The difference from the 8.75 us
+above is not traced yet, and the row stays open.

@@ -1,0 +1,35 @@
+# The search finds one code low at tt
+
+**Seen.** In the CI run of 2026-12-20 (commit 1ac7d2e, schematic) the whole-chip search found code 15 at tt,
+where the sign-off run of 2026-12-19 found 16. The residual RC error rose from 0.16 to 2.19 % at tt, and at
+ff_1v32_70c the search found 29 with 2.81 % (30 and 0.53 % before). Two of the five tt mismatch samples found
+code 14 and missed rc_trim_mismatch (3.74 and 3.69 % against 3 %).
+
+**What was measured.** The cal bench prints the replica's held output at each decision. At tt the first
+decision (code 16 on trial) read -3.3 mV, so bit 4 was cleared. The replica alone (rep_trip, ideal bias, code
+16) reads +3.5 mV, and its comparator trips at +0.13 mV (make rep_sweep), so the whole chip moves the held
+output by about -7 mV, close to one LSB of the search.
+
+**What was tried** (cal at tt, nominal sample, copies of the project, 2026-12-20):
+
+| change to the present design | code | held output at the first decision, mV |
+|---|---|---|
+| none (CI run) | 15 | -3.27 |
+| sdm_ref of the first cut | 15 | -3.30 |
+| sdm_int1 of the first cut | 15 | -3.36 |
+| sdm_int2 of the first cut | 15 | -3.28 |
+| sdm_rep of the first cut (bank written with m=) | 16 | +5.46 |
+
+**Cause.** The replica's bank written as one cap_cmim instance a unit (review C6). The kit's cap_cmim is a
+subcircuit with a 55 mOhm resistor in series with the capacitor, so each instance adds an internal node, and
+the whole-chip decks' `cshunt=1e-15` puts 1 fF on every node: 77 fF more on each of the replica's summing nodes,
+about three times the parasitic that its preload ladder was set to absorb. The replica alone (rep_trip) runs
+without cshunt, which is why it read the same held output with either form of the bank.
+
+**Fix.** The replica's bank is written with m= again, as in the first cut (cal at tt: code 16, 0.12 %, one run
+of 2026-12-20 on a copy). The tt mismatch samples and the other corners were not rerun in this state. The cost
+is that the replica's units share one mismatch draw a weight again (review C6 stays open for the replica). A
+fix that keeps one instance a unit must take cshunt out of the whole-chip decks, which were kept because they
+finish with it, or put the 1 fF on nets rather than nodes. The main banks of sdm_int1 and sdm_int2 carry the same
+77 fF a side on their summing nodes in the whole-chip decks; there it adds to the OTA's input capacitance at a
+virtual ground and leaves R*C as it is.
