@@ -33,3 +33,8 @@ fix that keeps one instance a unit must take cshunt out of the whole-chip decks,
 finish with it, or put the 1 fF on nets rather than nodes. The main banks of sdm_int1 and sdm_int2 carry the same
 77 fF a side on their summing nodes in the whole-chip decks; there it adds to the OTA's input capacitance at a
 virtual ground and leaves R*C as it is.
+
+**Under mismatch after the fix.** `signoff sim signoff/sdm.toml cal --corner tt --samples 5` (2026-12-20):
+nominal code 16 (0.12 %); samples 1 to 4 found 18, 16, 15 and 17 (3.16, 0.51, 1.78 and 1.00 %); sample 5 had
+not finished when the session stopped. Sample 1 misses the 3 % row. With one mismatch draw a unit in the main
+banks the search's budget (review C7) does not hold at tt, so rc_trim_mismatch stays open.

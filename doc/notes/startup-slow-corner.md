@@ -56,5 +56,6 @@ falls; ready now comes 3.5 us earlier at ss. Not traced further.
 
 After the merge with the other blocks' work (commit 1ac7d2e) startup read 26.22 us at tt, 11.30 us at
 ss_1v08_0c and 7.19 us at ff_1v32_70c (the ff deck ran through this time). At tt the biases were settled within
-4.35 us; the two OTA output common modes settled last, at 26.2 us, after ready. The difference from the 8.75 us
-above is not traced yet, and the row stays open.
+4.35 us; the two OTA output common modes settled last, at 26.2 us, after ready. The cause was the replica's bank written as one
+instance a unit, whose internal nodes took the deck's cshunt (search-code-one-low.md). With the bank written
+with m= again, tt read 8.71 us (signoff sim startup --corner tt, 2026-12-20).
