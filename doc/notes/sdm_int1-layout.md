@@ -154,7 +154,7 @@ ota1_stb on the extracted cell, one `signoff sim signoff/sdm_int1.toml ota1_stb 
 | corner | code | pm_deg | ugf_mhz | cm_pm_deg | dc_gain_db | idd_ua |
 |---|---|---|---|---|---|---|
 | tt | 0 | 62.39 | 20.25 | 71.23 | 66.12 | 59.67 |
-| tt | 31 | no value | | | | |
+| tt | 31 | 58.49 (CI run of 2026-12-20, with rshunt in the bench) | 21.09 | 53.62 | | |
 | ff_1v32_70c | 0 | 58.94 | 18.80 | 64.57 | 64.59 | 67.44 |
 | ff_1v32_70c | 31 | 54.97 | 19.55 | 49.76 | 64.57 | 66.91 |
 
@@ -191,8 +191,8 @@ neither.
 
 ## Open points
 
-- ota1_pm misses at ff_1v32_70c, code 31 (54.97 deg), and tt at code 31 gives no value within the
-  bench's 30 minutes (see above).
+- ota1_pm misses at ff_1v32_70c, code 31 (54.97 deg, also in the CI run of 2026-12-20). tt at code 31 gave
+  no value within 30 minutes until the bench set rshunt; the CI run read 58.49 deg there.
 - The 40 ring dummies of each bank side have both plates on the output, so they hold 40 of the 121 unit
   plates on it. By area that is about a third of the output's 240 fF to vss (an estimate, not extracted
   apart). Taking the ring dummies onto vss needs the Metal5 row strips cut at the ring and the rows
