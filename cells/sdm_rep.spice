@@ -99,26 +99,99 @@ XBN sn vop lvm c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd vss sdm_rep_bank ; Cn
 * One side of the Cr bank: Cu = 50.4 fF (5.74 um square) = Cnom/62, Cfix = 46 Cu. An off unit's top plate is
 * parked at vref/2 (lvm, the summing nodes' DC level here), so its off gate sees no Vds.
 .subckt sdm_rep_bank s out park c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd vss
-* Written with m= on purpose: as one instance a unit, each unit's internal node takes the whole-chip decks' 1 fF
-* of cshunt, 77 fF a side on the summing node, which moved the search one code low (doc/notes/search-code-one-low.md)
-XCF s out cap_cmim w=5.74u l=5.74u m=46                      ; Cfix = 46 Cu
-XC4 t4 out cap_cmim w=5.74u l=5.74u m=16                     ; weight 16 Cu
+* One cap_cmim instance a unit, so that each unit draws its own mismatch. The kit's cap_cmim puts its internal
+* node (55 mOhm) on its first pin, and the whole-chip decks' cshunt puts 1 fF on every node: the first pin is the
+* OTA output, where 77 fF a side leave the held output as it is; on the summing node they moved the search one
+* code low (doc/notes/search-code-one-low.md).
+XCF_1 out s cap_cmim w=5.74u l=5.74u                         ; Cfix = 46 Cu
+XCF_2 out s cap_cmim w=5.74u l=5.74u
+XCF_3 out s cap_cmim w=5.74u l=5.74u
+XCF_4 out s cap_cmim w=5.74u l=5.74u
+XCF_5 out s cap_cmim w=5.74u l=5.74u
+XCF_6 out s cap_cmim w=5.74u l=5.74u
+XCF_7 out s cap_cmim w=5.74u l=5.74u
+XCF_8 out s cap_cmim w=5.74u l=5.74u
+XCF_9 out s cap_cmim w=5.74u l=5.74u
+XCF_10 out s cap_cmim w=5.74u l=5.74u
+XCF_11 out s cap_cmim w=5.74u l=5.74u
+XCF_12 out s cap_cmim w=5.74u l=5.74u
+XCF_13 out s cap_cmim w=5.74u l=5.74u
+XCF_14 out s cap_cmim w=5.74u l=5.74u
+XCF_15 out s cap_cmim w=5.74u l=5.74u
+XCF_16 out s cap_cmim w=5.74u l=5.74u
+XCF_17 out s cap_cmim w=5.74u l=5.74u
+XCF_18 out s cap_cmim w=5.74u l=5.74u
+XCF_19 out s cap_cmim w=5.74u l=5.74u
+XCF_20 out s cap_cmim w=5.74u l=5.74u
+XCF_21 out s cap_cmim w=5.74u l=5.74u
+XCF_22 out s cap_cmim w=5.74u l=5.74u
+XCF_23 out s cap_cmim w=5.74u l=5.74u
+XCF_24 out s cap_cmim w=5.74u l=5.74u
+XCF_25 out s cap_cmim w=5.74u l=5.74u
+XCF_26 out s cap_cmim w=5.74u l=5.74u
+XCF_27 out s cap_cmim w=5.74u l=5.74u
+XCF_28 out s cap_cmim w=5.74u l=5.74u
+XCF_29 out s cap_cmim w=5.74u l=5.74u
+XCF_30 out s cap_cmim w=5.74u l=5.74u
+XCF_31 out s cap_cmim w=5.74u l=5.74u
+XCF_32 out s cap_cmim w=5.74u l=5.74u
+XCF_33 out s cap_cmim w=5.74u l=5.74u
+XCF_34 out s cap_cmim w=5.74u l=5.74u
+XCF_35 out s cap_cmim w=5.74u l=5.74u
+XCF_36 out s cap_cmim w=5.74u l=5.74u
+XCF_37 out s cap_cmim w=5.74u l=5.74u
+XCF_38 out s cap_cmim w=5.74u l=5.74u
+XCF_39 out s cap_cmim w=5.74u l=5.74u
+XCF_40 out s cap_cmim w=5.74u l=5.74u
+XCF_41 out s cap_cmim w=5.74u l=5.74u
+XCF_42 out s cap_cmim w=5.74u l=5.74u
+XCF_43 out s cap_cmim w=5.74u l=5.74u
+XCF_44 out s cap_cmim w=5.74u l=5.74u
+XCF_45 out s cap_cmim w=5.74u l=5.74u
+XCF_46 out s cap_cmim w=5.74u l=5.74u
+XC4_1 out t4 cap_cmim w=5.74u l=5.74u                        ; weight 16 Cu
+XC4_2 out t4 cap_cmim w=5.74u l=5.74u
+XC4_3 out t4 cap_cmim w=5.74u l=5.74u
+XC4_4 out t4 cap_cmim w=5.74u l=5.74u
+XC4_5 out t4 cap_cmim w=5.74u l=5.74u
+XC4_6 out t4 cap_cmim w=5.74u l=5.74u
+XC4_7 out t4 cap_cmim w=5.74u l=5.74u
+XC4_8 out t4 cap_cmim w=5.74u l=5.74u
+XC4_9 out t4 cap_cmim w=5.74u l=5.74u
+XC4_10 out t4 cap_cmim w=5.74u l=5.74u
+XC4_11 out t4 cap_cmim w=5.74u l=5.74u
+XC4_12 out t4 cap_cmim w=5.74u l=5.74u
+XC4_13 out t4 cap_cmim w=5.74u l=5.74u
+XC4_14 out t4 cap_cmim w=5.74u l=5.74u
+XC4_15 out t4 cap_cmim w=5.74u l=5.74u
+XC4_16 out t4 cap_cmim w=5.74u l=5.74u
 XMN4 s c4l t4 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u                                       ; TG NMOS; Ron*16Cu well under Ts/100 at ss_1v08_0c
 XMP4 s c4b t4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u                                       ; TG PMOS (the NMOS carries the 0.25 V node)
 XMK4 t4 c4b park vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                                   ; parking switch to vref/2, weak on purpose
-XC3 t3 out cap_cmim w=5.74u l=5.74u m=8                      ; weight 8 Cu
+XC3_1 out t3 cap_cmim w=5.74u l=5.74u                        ; weight 8 Cu
+XC3_2 out t3 cap_cmim w=5.74u l=5.74u
+XC3_3 out t3 cap_cmim w=5.74u l=5.74u
+XC3_4 out t3 cap_cmim w=5.74u l=5.74u
+XC3_5 out t3 cap_cmim w=5.74u l=5.74u
+XC3_6 out t3 cap_cmim w=5.74u l=5.74u
+XC3_7 out t3 cap_cmim w=5.74u l=5.74u
+XC3_8 out t3 cap_cmim w=5.74u l=5.74u
 XMN3 s c3l t3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u                                       ; TG NMOS, scaled down with the weight
 XMP3 s c3b t3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u                                       ; TG PMOS (the NMOS carries the 0.25 V node)
 XMK3 t3 c3b park vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                                   ; parking switch to vref/2, weak on purpose
-XC2 t2 out cap_cmim w=5.74u l=5.74u m=4                      ; weight 4 Cu
+XC2_1 out t2 cap_cmim w=5.74u l=5.74u                        ; weight 4 Cu
+XC2_2 out t2 cap_cmim w=5.74u l=5.74u
+XC2_3 out t2 cap_cmim w=5.74u l=5.74u
+XC2_4 out t2 cap_cmim w=5.74u l=5.74u
 XMN2 s c2l t2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u                                   ; TG NMOS, scaled down with the weight
 XMP2 s c2b t2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u                                   ; TG PMOS (the NMOS carries the 0.25 V node)
 XMK2 t2 c2b park vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                                   ; parking switch to vref/2, weak on purpose
-XC1 t1 out cap_cmim w=5.74u l=5.74u m=2                      ; weight 2 Cu
+XC1_1 out t1 cap_cmim w=5.74u l=5.74u                        ; weight 2 Cu
+XC1_2 out t1 cap_cmim w=5.74u l=5.74u
 XMN1 s c1l t1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u                                   ; TG NMOS, scaled down with the weight
 XMP1 s c1b t1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u                                   ; TG PMOS (the NMOS carries the 0.25 V node)
 XMK1 t1 c1b park vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                                   ; parking switch to vref/2, weak on purpose
-XC0 t0 out cap_cmim w=5.74u l=5.74u m=1                      ; weight 1 Cu
+XC0_1 out t0 cap_cmim w=5.74u l=5.74u                        ; weight 1 Cu
 XMN0 s c0l t0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u                                   ; TG NMOS, scaled down with the weight
 XMP0 s c0b t0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u                                   ; TG PMOS (the NMOS carries the 0.25 V node)
 XMK0 t0 c0b park vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                                   ; parking switch to vref/2, weak on purpose
