@@ -103,8 +103,8 @@ supply (0.973 to 0.986 V rising and 53.8 to 57.7 mV of hysteresis once the rows 
 operating point at ss_1v08_0c (loop_delay 0.10 to 0.46 % with rshunt); and rc_trim_mismatch, where one cal
 sample stopped at a clock edge and two others found code 14 (3.74 and 3.69 %), stands open in
 signoff/pending. The search found one code low in that run (code 15 at tt): the replica's bank, written as one
-instance a unit, took 77 fF of the decks' cshunt on each summing node; it is written with m= again, which gave
-code 16 and 0.12 % at tt on a copy (doc/notes/search-code-one-low.md). sdm_int1.toml ended SIGNOFF OPEN: DRC 0 errors, LVS match, its planted fault caught, and the
+instance a unit, took 77 fF of the decks' cshunt on each summing node. Its units now have the kit's internal node
+on the OTA output, which gave code 16 and 0.12 % at tt (doc/notes/search-code-one-low.md). sdm_int1.toml ended SIGNOFF OPEN: DRC 0 errors, LVS match, its planted fault caught, and the
 extracted ota1_pm 0.03 deg short at ff_1v32_70c, code 31.
 
 Other figures of the same run:

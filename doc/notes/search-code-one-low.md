@@ -26,15 +26,17 @@ the whole-chip decks' `cshunt=1e-15` puts 1 fF on every node: 77 fF more on each
 about three times the parasitic that its preload ladder was set to absorb. The replica alone (rep_trip) runs
 without cshunt, which is why it read the same held output with either form of the bank.
 
-**Fix.** The replica's bank is written with m= again, as in the first cut (cal at tt: code 16, 0.12 %, one run
-of 2026-12-20 on a copy). The tt mismatch samples and the other corners were not rerun in this state. The cost
-is that the replica's units share one mismatch draw a weight again (review C6 stays open for the replica). A
-fix that keeps one instance a unit must take cshunt out of the whole-chip decks, which were kept because they
-finish with it, or put the 1 fF on nets rather than nodes. The main banks of sdm_int1 and sdm_int2 carry the same
-77 fF a side on their summing nodes in the whole-chip decks; there it adds to the OTA's input capacitance at a
-virtual ground and leaves R*C as it is.
+**First fix.** The replica's bank was written with m= again, as in the first cut (cal at tt: code 16, 0.12 %,
+one run of 2026-12-20 on a copy). That cost the replica one mismatch draw a weight (review C6), and in the next
+CI run rep_stb found no operating point at ss_1v08_0c (stability-benches-operating-point.md).
 
-**Under mismatch after the fix.** `signoff sim signoff/sdm.toml cal --corner tt --samples 5` (2026-12-20):
-nominal code 16 (0.12 %); samples 1 to 4 found 18, 16, 15 and 17 (3.16, 0.51, 1.78 and 1.00 %); sample 5 had
-not finished when the session stopped. Sample 1 misses the 3 % row. With one mismatch draw a unit in the main
-banks the search's budget (review C7) does not hold at tt, so rc_trim_mismatch stays open.
+**Fix.** Each unit is again its own cap_cmim instance, now with its first pin (the side of the kit's 55 mOhm
+resistor and internal node) on the OTA output. The 77 fF of cshunt a side then sit on the output, which the OTA
+drives, and the held output does not move. Cal at tt, nominal sample: code 16, 0.12 %, held output +5.74 mV at
+the first decision (+5.46 with m=), ready at 24.32 us; startup at tt 8.71 us (signoff sim cal and startup, tt,
+schematic, 2026-12-20). The main banks of sdm_int1 and sdm_int2 carry their 77 fF a side on the summing nodes,
+where it adds to the OTA's input capacitance at a virtual ground and leaves R*C as it is.
+
+**Under mismatch.** `signoff sim signoff/sdm.toml cal --corner tt --samples 5` on the fixed bank (2026-12-20):
+codes 18, 16, 16, 17 and 15 (3.23, 0.63, 0.60, 1.02 and 2.92 %). Sample 1 misses the 3 % row and sample 5 keeps
+0.08 % of margin. What moves the search under mismatch is in search-budget-under-mismatch.md.

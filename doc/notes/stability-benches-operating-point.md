@@ -29,3 +29,12 @@ leakage, which leaves the margins unchanged where the operating point converged 
 from where the DC loop puts it, and writes no loop-gain table when it exceeds 1 mV, so a wrong operating point
 gives no margin instead of a false one. On the extracted cell rshunt did not remove every stepping failure: a trial
 copy with a 40 um nulling resistor, at ff_1v32_70c and code 31, had logged 8 before it was stopped.
+
+**Again, with the replica's bank written with m=.** In the CI run of 2026-12-20 on commit 8e46952, rep_stb at
+ss_1v08_0c failed every stepping at both codes even with rshunt, and op_err_mv read 105.9, so the bench wrote
+no table and rep_pm gave no value. Only the replica's bank had changed (m= in place of one instance a unit). On
+copies of the op: itl1 = 2000, gminsteps = 100 with srcsteps = 100, pivrel = 1e-2, .nodeset on the outputs and
+summing nodes, and no rshunt all failed; the earlier bank (one instance a unit) converged through source
+stepping. With the bank back to one instance a unit (first pin on the output) rep_stb at ss_1v08_0c reads 74.3
+and 68.8 deg DM, 58.5 and 58.7 deg CM at codes 0 and 31, and tt and ff_1v32_70c read as before (59.5 deg
+worst, at ff code 31) (signoff sim rep_stb, schematic, 2026-12-20).

@@ -1,0 +1,43 @@
+# The search's budget under mismatch
+
+**Seen.** With every bank unit drawing its own mismatch (review C6), the start-up search at tt misses
+rc_trim_mismatch in one of five samples. `signoff sim signoff/sdm.toml cal --corner tt --samples 5`
+(schematic, 2026-12-20, replica bank one instance a unit with its first pin on the output):
+
+| run | code | rc_err_pct | held output at the first decision, mV |
+|---|---|---|---|
+| nominal | 16 | 0.12 | +5.74 |
+| sample 1 | 18 | 3.23 | +15.79 |
+| sample 2 | 16 | 0.63 | +4.61 |
+| sample 3 | 16 | 0.60 | +1.84 |
+| sample 4 | 17 | 1.02 | +10.73 |
+| sample 5 | 15 | 2.92 | -1.33 |
+
+One code of the search moves the held output by about 7 mV at tt (the nominal run's five decisions read
++5.74, -47.06, -22.17, -8.66 and -1.55 mV at trial codes 16, 24, 20, 18 and 17). The measurement copies of
+sdm_int1 and sdm_int2 read R and C within 0.2 % of their nominal values at the found code, so the error is the
+replica's decision: its held output moves by -7 to +10 mV (6.3 mV rms) from sample to sample, which is one to
+one and a half codes.
+
+**Replica alone.** rep_trip runs the replica with ideal bias at code 16. Its held output over five samples
+moves by +1.3, +5.9, +0.3, 0.0 and +0.5 mV from the nominal +3.55 mV (2.7 mV rms; signoff sim rep_trip, tt,
+samples 5, schematic, 2026-12-20). The whole-chip samples spread more than that, which five samples a bench
+cannot settle; the cal bench adds the real reference and the main blocks around the replica.
+
+**Attempts** (rep_trip at tt, five samples, on copies of the project, 2026-12-20):
+
+| change to sdm_rep_ota | nominal held, mV | samples, mV | rms move, mV |
+|---|---|---|---|
+| none | 3.55 | 4.82, 9.45, 3.85, 3.56, 4.04 | 2.7 |
+| input pair 4 x area (120u/1u) | 7.22 | 4.42, 10.98, 6.13, 5.10, 9.36 | 2.5 |
+| first-stage loads and CMFB diodes 4 x area (12u/4u, 4u/4u) | 3.51 | 6.00, 7.75, 4.87, 4.26, 4.18 | 2.5 |
+
+Neither halved the spread, as a pair- or load-dominated offset would. The larger pair also moves the nominal
+held output by 3.7 mV, half a code, through its gate capacitance on the summing nodes. Neither change was kept.
+
+**Cause.** Not found. The OTA's offset (three times Vos on the held output) is not the main term by the trials
+above. The comparator's trip is outside these figures, because the held output is read at its inputs.
+
+**Open.** rc_trim_mismatch stays listed with 3.23 % at tt sample 1. The levers not yet tried are a longer
+window (more held output a code against the same offsets) and a per-term breakdown of the held output in one
+sample, with the mismatch of one group of devices at a time.
