@@ -52,6 +52,9 @@ Cs1n s1n 0 50f
 * the opened copy is wired as the cell is. It hangs on int1's outputs too; it loads nothing that this loop sees.
 XREF2 vref en filt ib1r ib2r ibrr nb1r pb1r nb2r pb2r ncasr pcasr vcmr bias_okr vdd 0 sdm_ref
 XREF v1p v1n ropr ronr s2pr s2nr code4 code3 code2 code1 code0 vcmr ib2r en vdd 0 sdm_int2
+* 1 pA/V from every node to ground: without it gmin and source stepping fail at code 31 with the whole
+* reference in the deck, and the operating point comes from the transient fallback
+.options rshunt=1e12
 .control
 op
 let idd = i(vm2)*1e6

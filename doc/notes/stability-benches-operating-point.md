@@ -38,3 +38,9 @@ summing nodes, and no rshunt all failed; the earlier bank (one instance a unit) 
 stepping. With the bank back to one instance a unit (first pin on the output) rep_stb at ss_1v08_0c reads 74.3
 and 68.8 deg DM, 58.5 and 58.7 deg CM at codes 0 and 31, and tt and ff_1v32_70c read as before (59.5 deg
 worst, at ff code 31) (signoff sim rep_stb, schematic, 2026-12-20).
+
+**ota2_stb.** At code 31, tt and ss_1v08_0c failed every stepping and took the transient fallback; its
+op_match_mv (the opened copy against the closed cell) still read 0.01 and 0.23 mV. With `rshunt=1e12` ss
+converges directly (op_match_mv 0.001; ota2_pm 69.76 against 69.60 deg, ota2_cm_pm 57.97 against 58.35 deg),
+while tt still falls back to the transient operating point with the same figures (64.39 and 58.07 deg)
+(signoff sim ota2_stb, code 31, schematic, 2026-12-20).
