@@ -19,6 +19,20 @@ sdm_int1 and sdm_int2 read R and C within 0.2 % of their nominal values at the f
 replica's decision: its held output moves by -7 to +10 mV (6.3 mV rms) from sample to sample, which is one to
 one and a half codes.
 
+At the other two corners (`make cal_mismatch CORNER=ss_1v08_0c SAMPLES=5` and the same at ff_1v32_70c,
+schematic, 2026-12-20):
+
+| corner | nominal | sample 1 | sample 2 | sample 3 | sample 4 | sample 5 |
+|---|---|---|---|---|---|---|
+| ss_1v08_0c, code | 6 | 7 | 6 | 5 | 6 | 5 |
+| ss_1v08_0c, rc_err_pct | 0.41 | 2.97 | 0.97 | 1.67 | 0.71 | 2.04 |
+| ff_1v32_70c, code | 30 | 31 | 30 | 30 | 31 | 29 |
+| ff_1v32_70c, rc_err_pct | 1.29 | 1.90 | 0.39 | 1.79 | 0.96 | 1.11 |
+
+Every sample there is within 3 %, but ss sample 1 keeps only 0.03 % of margin against the 0.5 % we aim at. At
+ff_1v32_70c the nominal search ends at code 30 with R*C 1.3 % short, so two samples sit on the top code and the
+range has about one code left at that corner.
+
 **Replica alone.** rep_trip runs the replica with ideal bias at code 16. Its held output over five samples
 moves by +1.3, +5.9, +0.3, 0.0 and +0.5 mV from the nominal +3.55 mV (2.7 mV rms; signoff sim rep_trip, tt,
 samples 5, schematic, 2026-12-20). The whole-chip samples spread more than that, which five samples a bench
