@@ -260,6 +260,57 @@ proc smallmos {name gen w l nets x y} {
     return [list $x $y [expr {$bx2 + 0.6}] $by2]
 }
 
+# Input pair unit: two fingers with the drain strip between them, so that the drain sees the guard
+# ring only past the source strips. Its bar sits near the cell's edge next to the pair's track gap (the
+# top in row 0, the bottom in row 1) and covers only its own strip, so that neither the drain drop nor the
+# source strap runs over the other net.
+proc pairunit {name w nets x y row} {
+    lassign $nets ndrain ngate
+    set cell [devcell sg13_lv_pmos w $w l 2 nf 2 guard 1 conn_gates 1 viagate 0]
+    set bb [place $name $cell $x $y]
+    lassign $bb bx1 by1 bx2 by2
+    set dir $::rowdir
+    lassign [pinxy $name D0] xs yc
+    lassign [pinxy $name S1] xd
+    set xs2 [expr {2 * $xd - $xs}]
+    set reach [expr {$w / 2.0 - 0.75}]
+    set sgn [expr {$row == 0 ? 1 : -1}]
+    set ydrain [expr {$yc + $sgn * $reach}]
+    set ysource [expr {$yc - $sgn * $reach}]
+
+    # drain in the middle, sources outside
+    rect via2 [expr {$xd - 0.1}] [expr {$ydrain - 0.13}] [expr {$xd + 0.1}] [expr {$ydrain + 0.13}]
+    hwire m3 $ydrain [expr {$xd - 0.6}] [expr {$xd + 0.6}] 0.3
+    addpin $ndrain $xd $xd $ydrain $dir
+    foreach xv [list $xs $xs2] {
+        rect via2 [expr {$xv - 0.1}] [expr {$ysource - 0.13}] [expr {$xv + 0.1}] [expr {$ysource + 0.13}]
+    }
+    hwire m3 $ysource [expr {$bx1 + 0.3}] [expr {$bx2 - 0.3}] 0.3
+
+    # gate through a via of its own, its drop beside the cell
+    lassign [pinxy $name G] xg yg
+    set xg [expr {($xs + $xd) / 2.0}]
+    rect m1 [expr {$xg - 0.15}] [expr {$yg - 0.11}] [expr {$xg + 0.15}] [expr {$yg + 0.11}]
+    rect via1 [expr {$xg - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.1}] [expr {$yg + 0.1}]
+    rect m2 [expr {$xg - 0.1}] [expr {$yg - 0.145}] [expr {$xg + 0.1}] [expr {$yg + 0.6}]
+    set yg [expr {$yg + 0.45}]
+    via2on $xg $yg
+    hwire m3 $yg [expr {$bx1 + 0.3}] [expr {$bx2 + 1.1}] 0.3
+    addpin $ngate [expr {$bx2 + 0.5}] [expr {$bx2 + 1.0}] $yg $dir
+
+    # ring tapped at its corner, sources strapped to it over their own strip
+    lassign [pinxy $name B] xb yb
+    set xb [expr {$bx1 + 0.45}]
+    via 1 $xb $yb
+    via2on $xb $yb
+    hwire m3 $yb [expr {$bx1 - 1.6}] [expr {$bx2 - 0.3}] 0.3
+    lappend ::drops [list $xs [expr {min($ysource, $yb)}] [expr {max($ysource, $yb)}]]
+    via 3 $xs $ysource
+    via 3 $xs $yb
+    vwire m4 $xs $yb $ysource 0.3
+    return [list $bx1 $by1 $bx2 $by2 $yb]
+}
+
 # MIM capacitor: bottom plate reached on Metal5, top plate on TopMetal1 brought out beside the plate.
 proc mim {name w top bottom x y side} {
     set cell [devcell cap_cmim w $w l $w]
@@ -417,18 +468,37 @@ set exits {}
 proc bank {side x0 y0 snet outnet} {
     global pitch bankcols exits
     set cell [devcell cap_cmim w 11.54 l 11.54]
-    set wnet [dict create F $snet A ${side}_t4 B ${side}_t3 C ${side}_t2 D ${side}_t1 E ${side}_t0 X $outnet]
+    set wnet [dict create F $snet A ${side}_t4 B ${side}_t3 C ${side}_t2 D ${side}_t1 E ${side}_t0 X vss]
     set span [expr {10 * $pitch + 12.74}]
 
-    # bottom plates: Metal5 along each row and round the edge, none under the top-plate bridges,
-    # which would otherwise add about 1 % of fixed capacitance between summing node and output
+    # Bottom plates of the inner units: Metal5 along each row, the rows joined in the corners between
+    # units, so that no Metal5 lies under the top-plate bridges (that would add about 1 % of fixed
+    # capacitance between summing node and output). The ring and the two inner dummy pairs are cut off
+    # onto vss, which takes 44 unit plates off the output.
+    for {set j 1} {$j <= 9} {incr j} {
+        set ilo [expr {$j >= 8 ? 2 : 1}]
+        set ihi [expr {$j <= 2 ? 8 : 9}]
+        set yb [expr {$y0 + $j * $pitch}]
+        rect m5 [expr {$x0 + $ilo * $pitch}] $yb [expr {$x0 + $ihi * $pitch + 12.74}] [expr {$yb + 12.74}]
+        rect m5 $x0 $yb [expr {$x0 + ($ilo - 1) * $pitch + 12.74}] [expr {$yb + 12.74}]
+        rect m5 [expr {$x0 + ($ihi + 1) * $pitch}] $yb [expr {$x0 + $span}] [expr {$yb + 12.74}]
+    }
+    for {set j 1} {$j < 9} {incr j} {
+        for {set i 2} {$i < 8} {incr i} {
+            rect m5 [expr {$x0 + $i * $pitch + 12.74}] [expr {$y0 + $j * $pitch + 12.74}] [expr {$x0 + ($i + 1) * $pitch}] [expr {$y0 + ($j + 1) * $pitch}]
+        }
+    }
+
+    # Ring rows and the edge, on vss, open at the gap beside the top-right corner, where the output
+    # leaves on Metal4
+    set xgap [expr {$x0 + 9 * $pitch + 12.74 + 0.63}]
     rect m5 [expr {$x0 - 2.2}] [expr {$y0 - 2.2}] [expr {$x0 + $span + 2.2}] $y0
-    rect m5 [expr {$x0 - 2.2}] [expr {$y0 + $span}] [expr {$x0 + $span + 2.2}] [expr {$y0 + $span + 2.2}]
     rect m5 [expr {$x0 - 2.2}] [expr {$y0 - 2.2}] $x0 [expr {$y0 + $span + 2.2}]
     rect m5 [expr {$x0 + $span}] [expr {$y0 - 2.2}] [expr {$x0 + $span + 2.2}] [expr {$y0 + $span + 2.2}]
-    for {set j 0} {$j <= 10} {incr j} {
-        rect m5 $x0 [expr {$y0 + $j * $pitch}] [expr {$x0 + $span}] [expr {$y0 + $j * $pitch + 12.74}]
-    }
+    rect m5 $x0 $y0 [expr {$x0 + $span}] [expr {$y0 + 12.74}]
+    set ytop [expr {$y0 + 10 * $pitch}]
+    rect m5 [expr {$x0 - 2.2}] $ytop [expr {$xgap - 0.63}] [expr {$y0 + $span + 2.2}]
+    rect m5 [expr {$xgap + 0.63}] $ytop [expr {$x0 + $span + 2.2}] [expr {$y0 + $span + 2.2}]
     for {set i 0} {$i <= 10} {incr i} {
         for {set j 0} {$j <= 10} {incr j} {
             set xc($i,$j) [expr {$x0 + $i * $pitch + 6.37}]
@@ -474,7 +544,7 @@ proc bank {side x0 y0 snet outnet} {
         }
     }
 
-    # ring of dummies, shorted to the bottom-plate sheet beyond the array's edge
+    # ring of dummies, both plates on the edge
     for {set i 0} {$i <= 10} {incr i} {
         for {set j 0} {$j <= 10} {incr j} {
             if {$i > 0 && $i < 10 && $j > 0 && $j < 10} continue
@@ -496,9 +566,14 @@ proc bank {side x0 y0 snet outnet} {
         }
     }
 
-    # the output leaves from the top-right corner dummy, the one nearest the OTA
+    # The output leaves from the top-right inner unit, the one nearest the OTA, on Metal4 through the
+    # gap in the ring. The ring goes to vss from its corner dummy.
+    set xv [expr {$x0 + 9 * $pitch + 12.44}]
+    sq via4 $xv $yc(9,9) 0.26
+    hwire m4 $yc(9,9) [expr {$xv - 0.2}] [expr {$xgap + 0.15}] 0.4
+    addpin $outnet $xgap $xgap $yc(9,9) up m4
     via 6 $xc(10,10) $yc(10,10)
-    lappend exits [list $outnet $xc(10,10) $yc(10,10)]
+    lappend exits [list vss.up $xc(10,10) $yc(10,10)]
 }
 
 bank bp $bankp_x $bank_y s1p von
@@ -560,21 +635,25 @@ set x [expr {$bankp_x + 2.0}]
 set x [chains XRI 1.0 38.655 2.5 [expr {$x + 1.0}] $rowb_y {{10 vip s1p} {10 vin s1n}} bottom vss]
 set x [expr {$x + 2.0}]
 
-# Input pair: single-finger devices in two rows, ABAB over BABA, a dummy at each end of each row.
-# Sources, dummies and rings are joined on the ring bar of each row, so that tail leaves the pair by one
-# drop a row instead of two to four a finger beside the drains and gates.
+# Input pair: two-finger units in two rows, ABAB over BABA, a dummy at each end of each row. Six units of
+# 12.5 um fingers a side give the schematic's 150 um. Row 1 is shifted so that its gate drops pass
+# between the cells of row 0. Sources, dummies and rings are joined on the ring bar of each row, so that
+# tail leaves the pair by one drop a row.
 set pair_x $x
-foreach rowname {0 1} pattern {{D A B A B A B A B A B D} {D B A B A B A B A B A D}} {
-    set x [expr {$pair_x + $rowname * 4.3}]
+set pair_cell 14.6
+set pair_gap 7.0
+foreach rowname {0 1} pattern {{D A B A B A B D} {D B A B A B A D}} {
+    set x [expr {$pair_x + $rowname * 1.6}]
+    set y [expr {$rowb_y + $rowname * ($pair_cell + $pair_gap)}]
     set k 0
     set first ""
     foreach f $pattern {
+        set name XP_${rowname}_$k
         switch $f {
-            A { set nets {x1p s1p tail tail} }
-            B { set nets {x1n s1n tail tail} }
-            D { set nets {tail tail tail tail} }
+            A { set bb [pairunit $name 12.5 {x1p s1p} $x $y $rowname] }
+            B { set bb [pairunit $name 12.5 {x1n s1n} $x $y $rowname] }
+            D { set bb [mos $name sg13_lv_pmos 12.5 2 2 {tail tail tail tail} $x $y 1] }
         }
-        set bb [mos XP_${rowname}_$k sg13_lv_pmos 15 2 1 $nets $x [expr {$rowb_y + $rowname * 21.0}] 1]
         if {$first eq ""} { set first [lindex $bb 0] }
         set ytap [lindex $bb 4]
         set x [expr {[lindex $bb 2] + 4.0}]
@@ -669,8 +748,8 @@ mim XCLB 36.5 lb vss $x [expr {$rowb_y + 3.0}] down
 
 # x1p and x1n do not enter the channel: they run on Metal5 over the row, between the two rows of the
 # pair, with tail between them as a shield, so that their tracks are short and apart.
-set pair_gap [expr {$rowb_y + 19.4}]
-set local [dict create x1p [expr {$pair_gap - 2.5}] tail $pair_gap x1n [expr {$pair_gap + 2.5}]]
+set gap_bottom [expr {$rowb_y + $pair_cell}]
+set local [dict create x1p [expr {$gap_bottom + 1.0}] tail [expr {$gap_bottom + 3.5}] x1n [expr {$gap_bottom + 6.0}]]
 
 set supplies {vdd vss}
 set split {}
