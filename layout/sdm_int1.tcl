@@ -262,8 +262,8 @@ proc smallmos {name gen w l nets x y} {
 
 # Input pair unit: two fingers with the drain strip between them, so that the drain sees the guard
 # ring only past the source strips. Its bar sits near the cell's edge next to the pair's track gap (the
-# top in row 0, the bottom in row 1) and covers only its own strip, so that neither the drain drop nor the
-# source strap runs over the other net.
+# top in row 0, the bottom in row 1) and covers only its own strip, so that the drain drop runs along no
+# finger and the source strap crosses no drain bar.
 proc pairunit {name w nets x y row} {
     lassign $nets ndrain ngate
     set cell [devcell sg13_lv_pmos w $w l 2 nf 2 guard 1 conn_gates 1 viagate 0]

@@ -36,20 +36,22 @@ vss) close the row.
 
 ### Wiring of the sensitive nets
 
-- x1p and x1n never enter the channel. Each has a Metal5 track over the row, along the gap between the two
-  rows of the pair (5 um apart, with tail between them), from the pair to Rz.
+- x1p and x1n never enter the channel. Each has a Metal5 track over the row, along the 7 um gap between
+  the two rows of the pair (5 um apart, with tail between them), from the pair to Rz.
+- Each pair unit has its drain bar near the cell edge next to that gap, over the drain strip only, so that
+  the drain drops are 3 to 8 um long and run along no finger. The gate drops run down beside the cells.
 - The pair's sources, dummies and n-tap rings are strapped on Metal4 to one ring bar a row, so that tail
   leaves the pair by one drop a row instead of two to four a finger beside the drains and gates. The
   OTA's other devices strap their source to the ring bar wherever source and bulk are one net.
 - The summing nodes and outputs sit in one fixed group of tracks (s1p vcm s1n enb ib1 vop vcms von), so
   that no summing node runs beside an output, with 1.5 um spaces to their neighbours instead of 0.5 um.
 - The Rg arm chains that end on the summing nodes and the CM sense chains come first beside the n-side
-  bank, and each chain starts with its summing-node or output end. Each bank's output leaves from its
-  top-right corner dummy, the one nearest the OTA.
+  bank, and each chain starts with its summing-node or output end. Each bank's output leaves its top-right
+  inner unit, the one nearest the OTA, on Metal4 through a gap in the dummy ring.
 - The code and enable inputs are a few um long each and far apart, so they share one track.
 
 The OTA's remaining internal nets (zp, zn, vcmc, cd2, ctail, lb) still use channel tracks, at the top
-of the channel beside row B. They are short except lb (278 um, to XCLB) and vcmc (192 um).
+of the channel beside row B. They are short except lb (to XCLB) and vcmc.
 
 ## Matching
 
@@ -63,10 +65,14 @@ of the channel beside row B. They are short except lb (278 um, to XCLB) and vcmc
   | parts | F7 X2 | F9 | F7 C2 | A8 D1 | B4 E1 B4 | D1 A8 | C2 F7 | F9 | X2 F7 |
 
   Top plates join on TopMetal1 strips (3 um bridges between units) and leave each part on TopMetal2.
-  Bottom plates join on Metal5 along each row and round the edge, with no Metal5 under the bridges.
-  Dummies have both plates on the output. Every unit is its own cap_cmim instance.
-- **Input pair.** 20 single 15/2 um fingers in two rows, ABAB over BABA, with a dummy at each row end (all
-  terminals on tail). Each finger has its own n-tap ring on tail.
+  The inner units' bottom plates join on Metal5 along each row, and the rows are joined by Metal5 in the
+  corners between units, so that no Metal5 lies under the bridges. The 40 ring dummies and the four inner
+  dummies have both plates on vss, on their own Metal5 round the edge, which goes to the vss track from
+  the top-right corner dummy. Every unit is its own cap_cmim instance.
+- **Input pair.** 12 units of two 12.5/2 um fingers in two rows, ABAB over BABA, with a dummy unit at
+  each row end (all terminals on tail). Row 1 is shifted by 1.6 um against row 0. Each unit has its drain
+  strip between its two sources and its own n-tap ring on tail. LVS merges the 12 fingers a side into the
+  schematic's w = 150u, l = 2u.
 - **Fixed loads.** XM3A and XM4A are drawn as two single 6/12 um fingers each, in a common-centroid
   square (A B over B A). LVS merges each pair of fingers into the schematic's ng = 2 device. XM3B and
   XM4B stand side by side below the first-stage nodes.
@@ -103,77 +109,109 @@ after both changes:
 
 ## Results
 
-`signoff run signoff/sdm_int1.toml --only drc`, `--only lvs` and `--only faults`, and
-`signoff extract signoff/sdm_int1.toml`, on the drawn cell:
+`signoff run signoff/sdm_int1.toml -j 2` of 2026-12-20 on commit 3615f91 (extracted):
 
 | check | result | time |
 |---|---|---|
-| drc (kit KLayout deck) | 0 errors; density and antenna rules not run | 18 to 35 s |
-| lvs (Magic, netgen) | match | 5 to 7 s |
-| extraction (capacitance only) | 5.46 pF of wiring (sum of the C elements) | 5 s |
-| faults | bank_unit_wrong_side caught by lvs | 22 s |
+| drc (kit KLayout deck) | 0 errors; density and antenna rules not run | 170 s (loaded machine) |
+| lvs (Magic, netgen) | match | 8 s |
+| pex (capacitance only) | 5.17 pF of wiring (sum of the C elements) | 7 s |
+| spec | ota1_pm met at all six runs, 58.96 to 69.02 deg | 1226 s |
+| faults | bank_unit_wrong_side caught by lvs | 21 s |
 
-The whole `make layout` was not run, since its spec row simulates both codes at all three corners.
+That run ended SIGNOFF FAIL only because signoff/pending still held the ota1_pm row, which is removed now.
 
 ### Wiring capacitance
 
-Per-net totals on the extracted netlist (`signoff extract signoff/sdm_int1.toml`, tt), each the sum of
-the C elements on the net (to ground and coupling). Before is the cell as drawn up to commit a5fbe88,
-with its schematic (XM3 and XM4 alone, Cc 21.5 um), extracted in the same way. After is this layout.
+Per-net totals on the extracted netlist (`signoff extract signoff/sdm_int1.toml`), each the sum of the C
+elements on the net (to ground and coupling). The first column is the cell as drawn up to commit a5fbe88,
+with its schematic (XM3 and XM4 alone, Cc 21.5 um). The second is commit fd09d68 (single-finger pair,
+ring dummies on the outputs), the third this layout (commit 3615f91).
 
-| net | before, fF | after, fF | largest parts after, fF |
-|---|---|---|---|
-| x1p | 176.5 | 89.3 | tail 44.4, vss 19.1, s1p 14.6, x1n 4.0 |
-| x1n | 189.3 | 94.6 | tail 45.4, vss 19.5, s1n 14.4, x1p 4.0 |
-| vop | 491.4 | 449.8 | vss 239.1, s1n 102.5, bn_t4 30.2 |
-| von | 500.5 | 456.3 | vss 241.3, s1p 102.7, bp_t4 30.1 |
-| s1p | 569.1 | 502.8 | von 102.7, vss 89.6, tail 68.6, bp_t4 57.0 |
-| s1n | 589.6 | 533.7 | vop 102.5, vss 86.8, tail 68.6, bn_t4 56.9 |
-| tail | 357.2 | 252.7 | s1n 68.6, s1p 68.6, x1n 45.4, x1p 44.4 |
-| ib1 | 134.7 | 145.1 | vdd 80.3, vss 18.4, enb 18.4 |
-| vcmc | 63.0 | 48.2 | vss 21.9, ctail 9.8, von 7.0 |
-| vcms | 74.4 | 34.0 | vss 16.3, ctail 3.7 |
-| zp / zn | 14.1 / 14.6 | 17.2 / 20.3 | |
-| cd2 / ctail | 30.3 / 35.2 | 25.3 / 38.9 | |
-| lb | | 149.1 | vss 108.4 |
-| all nets | 5586.6 | 5461.9 | |
+| net | a5fbe88, fF | fd09d68, fF | 3615f91, fF | largest parts in 3615f91, fF |
+|---|---|---|---|---|
+| x1p | 176.5 | 89.3 | 47.2 | vss 15.8, s1p 10.7, tail 10.4, x1n 3.6 |
+| x1n | 189.3 | 94.6 | 52.1 | vss 16.3, tail 10.8, s1n 10.6, lb 6.4 |
+| vop | 491.4 | 449.8 | 334.0 | vss 157.8, s1n 72.8, bn_t4 27.1 |
+| von | 500.5 | 456.3 | 332.6 | vss 160.2, s1p 72.5, bp_t4 27.0 |
+| s1p | 569.1 | 502.8 | 480.6 | vss 109.3, von 72.5, tail 58.3, bp_t4 57.0 |
+| s1n | 589.6 | 533.7 | 513.2 | vss 108.5, vop 72.8, tail 58.8, bn_t4 56.9 |
+| tail | 357.2 | 252.7 | 151.8 | s1n 58.8, s1p 58.3, x1n 10.8, x1p 10.4 |
+| ib1 | 134.7 | 145.1 | 147.8 | vdd 80.2, enb 20.1, vss 18.8 |
+| vcmc | 63.0 | 48.2 | 48.0 | vss 22.2, ctail 9.8 |
+| vcms | 74.4 | 34.0 | 35.1 | vss 17.0 |
+| zp / zn | 14.1 / 14.6 | 17.2 / 20.3 | 17.1 / 20.3 | |
+| cd2 / ctail | 30.3 / 35.2 | 25.3 / 38.9 | 23.3 / 39.1 | |
+| lb | | 149.1 | 149.2 | vss 108.6 |
+| all nets | 5586.6 | 5461.9 | 5169.9 | |
 
-Most of what x1p, x1n and tail still carry is inside the pair's own device cells. We extracted the pair
-alone (its two rows and Rin, no channel) with Magic. Each 15/2 um finger cell holds 3.9 fF from gate
-to bulk and 2.4 fF from drain to bulk (its guard ring and n-well), which makes 34 fF of x1p to tail and
-52 fF of s1p to tail over the pair. The outputs are held by the bank. Wider spaces beside the output
-tracks (2 um instead of 1.5 um, in a trial not kept) moved them by under 2 fF, so most of their 240 fF
-to vss is the bank's Metal5 bottom-plate sheet. Each unit's own plate edge gives about 1.1 fF to the
-summing node (about 100 fF a side, in parallel with C1).
+The ring dummies on vss took 81 fF of each output's capacitance to vss and 30 fF of its coupling to the
+opposite summing node. Their plates now face the summing nodes' exits and edge units, which added about
+27 fF from each summing node to vss. Each unit's own plate edge gives about 1.1 fF to the summing node.
 
 ### Phase margin
 
-ota1_stb on the extracted cell, one `signoff sim signoff/sdm_int1.toml ota1_stb --samples 0` a corner
-(`--at code=0` and `--at code=31` at ff_1v32_70c, one run each), on this layout:
+ota1_stb on the extracted cell, from the signoff run above (commit 3615f91):
 
 | corner | code | pm_deg | ugf_mhz | cm_pm_deg | dc_gain_db | idd_ua |
 |---|---|---|---|---|---|---|
-| tt | 0 | 62.39 | 20.25 | 71.23 | 66.12 | 59.67 |
-| tt | 31 | 58.49 (CI run of 2026-12-20, with rshunt in the bench) | 21.09 | 53.62 | | |
-| ff_1v32_70c | 0 | 58.94 | 18.80 | 64.57 | 64.59 | 67.44 |
-| ff_1v32_70c | 31 | 54.97 | 19.55 | 49.76 | 64.57 | 66.91 |
+| tt | 0 | 66.60 | 21.12 | 68.73 | 66.13 | 59.68 |
+| tt | 31 | 62.87 | 22.05 | 54.20 | 66.12 | 59.27 |
+| ss_1v08_0c | 0 | 69.02 | 21.99 | 61.34 | 66.50 | 52.65 |
+| ss_1v08_0c | 31 | 64.42 | 24.00 | 56.93 | 66.32 | 51.96 |
+| ff_1v32_70c | 0 | 62.83 | 19.53 | 65.84 | 64.59 | 67.45 |
+| ff_1v32_70c | 31 | 58.96 | 20.34 | 50.67 | 64.58 | 68.06 |
 
-The row misses at ff_1v32_70c, code 31, by 0.03 deg. On the schematic the same bench read 65.74 deg at
-tt, code 31 (`--schematic --at code=31`). Before this layout, the same bench on the extracted cell of
-commit a5fbe88 read 48.7 deg at tt, code 0 (62.9 deg on the schematic). That run is not repeated here.
+The layout of commit fd09d68 read 62.39 and 58.49 deg at tt, 64.45 and 59.80 at ss_1v08_0c, and 58.95 and
+54.97 at ff_1v32_70c, codes 0 and 31 (CI run of 2026-12-20, extracted), so the row missed at ff_1v32_70c,
+code 31. The schematic reads 61.9 deg there. At code 31 every corner's operating point still falls back
+through gmin and source stepping to a transient one, and those three runs took 9 to 11 minutes each in the
+run above (code 0: 2 minutes).
 
-The tt run at code 31 gave no value. Its operating points did not converge directly: the op and the
-first ac analysis each fell through dynamic gmin, true gmin and source stepping to a transient op,
-which succeeded (out_cm 0.612 V, out_diff 8 uV), and the run was stopped at the bench's 30 minutes
-during the next one. The ff_1v32_70c run at code 31 took the same path and ended in 22 minutes. At
-code 0 both corners converged by dynamic gmin stepping. The schematic at tt, code 31, converged
-directly and took about 6 minutes. The extracted cell of commit a5fbe88, with its own schematic, failed
-dynamic and true gmin stepping at tt, code 31, in the same way (that run was stopped after 9 minutes),
-so the slow operating point does not come from this layout.
+### What moved the phase margin
+
+To find which parasitics cost the margin, we ran the deck that signoff wrote for ff_1v32_70c, code 31, on
+the extracted cell of fd09d68 by hand in ngspice, with chosen C elements of the opened cell scaled. The
+closed copy of sdm_int1 that only serves op_match_mv was left out, which made a run take about 70 s. The
+unchanged deck read 54.97 deg, as in signoff.
+
+| C elements of the extracted cell (fd09d68) | pm_deg |
+|---|---|
+| as extracted | 54.97 |
+| every C element removed | 64.30 |
+| all on x1p and x1n removed (89 and 95 fF) | 61.22 |
+| all on x1p and x1n halved | 58.05 |
+| x1p and x1n to tail removed (44 and 45 fF) | 57.43 |
+| x1p to s1p and x1n to s1n removed (15 fF each) | 56.46 |
+| x1p and x1n to vss removed (19 fF each) | 56.00 |
+| all on s1p and s1n removed | 57.15 |
+| outputs to vss removed (240 fF each) | 56.29 |
+| outputs to vss at two thirds (the ring dummies' share by area) | 55.43 |
+| s1p to von and s1n to vop removed (103 fF each) | 55.01 |
+| zp and zn removed | 54.87 |
+
+A femtofarad on a first-stage node is worth about ten on an output, and one to the node's own summing node
+about twice one to tail or vss. About half of x1p's 44 fF to tail sat in the pair's guard rings. The kit's
+15/2 um single-finger cell, extracted alone with Magic, holds 2.44 fF from drain to its guard ring, 0.42 fF
+from drain to substrate, 0.84 fF from drain to gate and 0.52 fF from drain to source. In the kit's
+two-finger cell the middle strip holds only 0.49 fF to the ring, since the outer strips stand between.
+The pair is therefore drawn as two-finger units with the drain in the middle, and the drain bars sit next
+to the track gap, so that no drain drop runs along a finger. Five two-finger units a side (15 um) cannot
+share a centroid in two rows, so the fingers are 12.5 um and there are six units a side.
+
+Each step on ff_1v32_70c, both codes (`signoff sim signoff/sdm_int1.toml ota1_stb --corner ff_1v32_70c
+--samples 0`, 2026-12-20, extracted):
+
+| layout | x1p, fF | vop, fF | pm_deg, code 0 | pm_deg, code 31 |
+|---|---|---|---|---|
+| fd09d68 | 89.3 | 449.8 | 58.95 | 54.97 |
+| two-finger pair units | 47.2 | 454.6 | 62.40 | 58.60 |
+| and ring dummies on vss (3615f91) | 47.2 | 334.0 | 62.83 | 58.96 |
 
 ### Compensation trials on the extracted cell
 
-Attempts at the extracted row, each a copy of the project with the nulling resistor (XRZP/XRZN, and the
+These trials were made on the layout of fd09d68, before the pair was redrawn. Attempts at the extracted
+row, each a copy of the project with the nulling resistor (XRZP/XRZN, and the
 layout script's Rz chain) and Cc (XCCP/XCCN, and the script's Cc) changed together, drawn, extracted and
 run with `signoff sim signoff/sdm_int1.toml ota1_stb --corner ff_1v32_70c --at code=31` (2026-12-20):
 
@@ -185,25 +223,19 @@ run with `signoff sim signoff/sdm_int1.toml ota1_stb --corner ff_1v32_70c --at c
 | 40 | 23.5 | | | run stopped before it ended |
 | 50 and 40 | 25.5 | | | runs stopped before they ended |
 
-A larger Cc also lowers the unity-gain frequency, which already sits at 19 to 20 MHz on the extracted cell
-against the plan's 25 MHz. The output's capacitance (the ring dummies below) is the lever that costs
-neither.
+A larger Cc also lowers the unity-gain frequency, which sat at 19 to 20 MHz on that extracted cell
+against the plan's 25 MHz. Rz and Cc are left as they were.
 
 ## Open points
 
-- ota1_pm misses at ff_1v32_70c, code 31 (54.97 deg, also in the CI run of 2026-12-20). tt at code 31 gave
-  no value within 30 minutes until the bench set rshunt; the CI run read 58.49 deg there.
-- The 40 ring dummies of each bank side have both plates on the output, so they hold 40 of the 121 unit
-  plates on it. By area that is about a third of the output's 240 fF to vss (an estimate, not extracted
-  apart). Taking the ring dummies onto vss needs the Metal5 row strips cut at the ring and the rows
-  joined another way, which has not been drawn.
-- s1p to von and s1n to vop carry about 103 fF, about 0.85 % of C1 at code 16. This sits in parallel
+- ff_1v32_70c at code 31 keeps the least margin (58.96 deg). x1p and x1n still carry about 16 fF each to
+  vss, mostly along their Metal5 tracks over the fixed loads to Rz, and 3.6 fF to each other.
+- s1p to von and s1n to vop carry about 73 fF, about 0.6 % of C1 at code 16. This sits in parallel
   with the bank and is not in the replica. About 1.1 fF of it per unit is what Magic extracts between
   the two plates of a lone cap_cmim unit, next to the device itself. A single-unit extraction gave
   1.12 fF. We have not checked whether the kit's cap_cmim model already holds this edge capacitance.
-- Most of the remaining capacitance on x1p, x1n and tail is inside the pair's finger cells, each with
-  its own guard ring. One ring round each row may cut it. The ring's share has not been separated from
-  that of the n-well under the gate and drain, and no such pair has been drawn.
+- The pair's fingers are 12.5 um in the layout and 15 um in the schematic (ng = 10). LVS compares the
+  merged width only. The schematic rows ota1_stb and noise1 still simulate the 15 um fingers.
 - The replica (sdm_rep) and Rref (sdm_ref) are not drawn. To keep Rr/Rin, Cr/C1 and Rref/Rin, they must
   be drawn the same way (straight segments of the same width and length, units of the same size).
 - No density fill. Antenna rules are not run.
