@@ -184,8 +184,10 @@ XRP1B5 vdd spr1b vss rppd w=0.5e-6 l=98.74e-6 b=7
 XRP1B6 vdd spr1b vss rppd w=0.5e-6 l=98.74e-6 b=7
 XRP1B7 vdd spr1b vss rppd w=0.5e-6 l=98.74e-6 b=7
 XMPR1B pr1bd pr1g spr1b vdd sg13_lv_pmos w=70e-6 l=10e-6 ng=7 as=10.5e-12 ad=10.5e-12 ps=80e-6 pd=80e-6
-* joins the booster's drain to pr1 while filt = 0 (4.3 uA, 1 u / 0.13 u: a few mV)
-XSP1B pr1bd byn pr1 vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+* joins the booster's drain to pr1 while filt = 0. At 1 u it dropped 13 mV at ss_1v08_0c with res and cap bcs,
+* which moved DAC1's PMOS current by 0.51 % when the booster left; at 10 u its leakage at ff_1v32_70c moved it 1.1 %.
+* 4 u keeps both under 0.2 % at every corner.
+XSP1B pr1bd byn pr1 vss sg13_lv_nmos w=4e-6 l=0.13e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
 XRS1B1 ss1b vss vss rppd w=0.5e-6 l=78.81e-6 b=7
 XRS1B2 ss1b vss vss rppd w=0.5e-6 l=78.81e-6 b=7
 XRS1B3 ss1b vss vss rppd w=0.5e-6 l=78.81e-6 b=7
@@ -194,7 +196,7 @@ XRS1B5 ss1b vss vss rppd w=0.5e-6 l=78.81e-6 b=7
 XRS1B6 ss1b vss vss rppd w=0.5e-6 l=78.81e-6 b=7
 XRS1B7 ss1b vss vss rppd w=0.5e-6 l=78.81e-6 b=7
 XMS1B pr1sd nr1g ss1b vss sg13_lv_nmos w=70e-6 l=20e-6 ng=7 as=10.5e-12 ad=10.5e-12 ps=80e-6 pd=80e-6
-XSS1B pr1sd byn pr1 vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+XSS1B pr1sd byn pr1 vss sg13_lv_nmos w=4e-6 l=0.13e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6 ; as XSP1B
 * the booster's drains would float while filt = 1 (both of their devices off): held at vdd / vss
 XPU3 pr1bd byn vdd vdd sg13_lv_pmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 XPD3 pr1sd nor1 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6

@@ -7,7 +7,8 @@ the opposite passives (ss_1v08_0c_rc_bcs, ff_1v32_70c_rc_wcs). We ran each block
 six corners, outside CI.
 
 **dac_filter_shift failed at ss_1v08_0c_rc_bcs, 0.513 % against at most 0.5 % (schematic).** Every other row
-met at every crossed corner.
+met at every crossed corner. The miss came from two switches of the pb1 start-up booster in sdm_ref, which are
+now wider (0.063 % there).
 
 ## Runs
 
@@ -58,8 +59,17 @@ the replica's, and pr1 sits 2.2 mV higher than with filt = 1. At ss_1v08_0c the 
 resistors raise every bias current (DAC1's PMOS carry 2.63 uA here against 2.18 uA at ss_1v08_0c), so more current
 crosses the switches. On a copy with both switches 10 u wide the shift fell to 0.002 %.
 
-We have not changed sdm_ref. The booster also sets the start-up, so a change would need startup, loop and cal
-again at the locked corners. The miss stays listed. The project's own dac_filter_shift row in signoff/sdm.toml
+**Fix.** Both switches are now 4 u / 0.13 u. At 10 u the drop was gone, but their leakage at ff_1v32_70c moved
+DAC1's PMOS current by 1.10 % between filt = 1 and filt = 0, so 10 u was not kept. A 10 u / 0.5 u pair read
+9.6 % there and was dropped as well. With 4 u, shift_pct reads (`signoff sim ... dacfilt --samples 0`,
+schematic, 2026-12-20):
+
+| corner | tt | ss_1v08_0c | ff_1v32_70c | sf | fs | ss_1v32_70c | ff_1v08_0c | ss_1v08_0c_rc_bcs | ff_1v32_70c_rc_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| shift_pct, % | 0.084 | 0.020 | 0.077 | 0.125 | 0.058 | 0.034 | 0.164 | 0.063 | 0.160 |
+
+The booster also sets the start-up. startup at tt was rerun with the change. loop and cal at the locked corners
+come from the CI run that follows the change. The project's own dac_filter_shift row in signoff/sdm.toml
 already covers every corner in sweeps/sdm_sweeps.toml, so `make crossed` judges this case again and we added no
 row.
 
