@@ -54,4 +54,7 @@ above. The comparator's trip is outside these figures, because the held output i
 
 **Open.** rc_trim_mismatch stays listed with 3.23 % at tt sample 1. The levers not yet tried are a longer
 window (more held output a code against the same offsets) and a per-term breakdown of the held output in one
-sample, with the mismatch of one group of devices at a time.
+sample. Such a breakdown cannot use the kit's per-instance `mm_ok=0`: with it the device skips its random
+draws, so every device expanded after it takes other draws than in the full sample (two lv NMOS in series, tt,
+seed 1: the second read 19.28 uA with the first at mm_ok = 1 and 16.38 uA with it at 0). A breakdown must keep
+every draw, for example by zeroing one of the kit's global mismatch parameters at a time.
