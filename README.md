@@ -56,8 +56,8 @@ mean resolves steps of 0.78125 %FS and reads 0 or 0.78125 %FS for a perfect loop
 
 ## Results
 
-All figures below come from one CI run: `bash .ci/run` on a clean clone of commit 1ac7d2e with an empty HOME,
-on this machine (8 cores), 2026-12-20: 4,044 s wall and 460 min of CPU. The tables are signoff's own
+All figures below come from one CI run: `bash .ci/run` on a clean clone of commit 90eb3c5 with an empty HOME,
+on this machine (8 cores), 2026-12-20: 4,751 s wall and 525 min of CPU. The tables are signoff's own
 (build/signoff/sdm/spec/table.md and build/signoff/sdm_int1/spec/table.md of that run). Every modulator figure
 is **schematic** (junction areas and estimated wire loads); the last row is the drawn sdm_int1, **extracted**
 (capacitance only). "Not measured" means that at least one run gave no value (signoff/pending has each case).
@@ -68,20 +68,20 @@ No figure is from a model: the model is not built yet.
 | Bit-stream mean of 256 bits after 64 settling cycles against the DC input, at typical (transistors, after calibration) | at most 2.5 | 0.78125 | %FS | tt vin_fs=-0.5 | 0 | 0.78125 | met on the schematic |
 | Bit-stream mean of 256 bits after 64 settling cycles against the DC input, every corner (transistors, after calibration) | at most 2.5 |  | %FS |  |  |  | not measured |
 | Bit-stream mean error at +0.5 of full scale under mismatch (transistors, after calibration) | at most 2.5 |  | %FS |  |  |  | not measured |
-| Power from vdd at typical, 1.2 V, 27 C, reference excluded (transistors) | at most 170 | 155.75 | uW | tt vin_fs=0.0 | 155.72 | 155.75 | met on the schematic |
-| Residual RC error of both main integrators after the search (transistors with the logic) | at most 3 | 2.807 | % | ff_1v32_70c | 1.0462 | 2.807 | met on the schematic |
+| Power from vdd at typical, 1.2 V, 27 C, reference excluded (transistors) | at most 170 | 155.79 | uW | tt vin_fs=0.0 | 155.72 | 155.79 | met on the schematic |
+| Residual RC error of both main integrators after the search (transistors with the logic) | at most 3 | 1.5217 | % | ff_1v32_70c | 0.4917 | 1.5217 | met on the schematic |
 | Residual RC error after the search under mismatch (transistors with the logic) | at most 3 |  | % |  |  |  | not measured |
-| Residual RC error after the search, stretch goal (transistors with the logic) | at most 1.5 | 2.807 | % | ff_1v32_70c | 1.0462 | 2.807 | missed on the schematic (stretch) |
+| Residual RC error after the search, stretch goal (transistors with the logic) | at most 1.5 | 1.5217 | % | ff_1v32_70c | 0.4917 | 1.5217 | missed on the schematic (stretch) |
 | First OTA phase margin with its feedback network and the second integrator as load, at both ends of the bank | at least 55 | 61.873 | deg | ff_1v32_70c code=31 | 61.873 | 71.763 | met on the schematic |
 | First OTA common-mode feedback loop phase margin | at least 45 | 60.77 | deg | ff_1v32_70c code=31 | 60.77 | 78.367 | met on the schematic |
 | Second OTA phase margin with its feedback network and the comparator as load, at both ends of the bank | at least 55 | 58.238 | deg | ff_1v32_70c code=31 | 58.238 | 71.935 | met on the schematic |
-| Second OTA common-mode feedback loop phase margin | at least 45 | 55.559 | deg | ff_1v32_70c code=31 | 55.559 | 64.454 | met on the schematic |
+| Second OTA common-mode feedback loop phase margin | at least 45 | 55.559 | deg | ff_1v32_70c code=31 | 55.559 | 64.455 | met on the schematic |
 | Replica integrator OTA phase margin with its feedback network and comparator as load, at both ends of the bank | at least 55 | 59.518 | deg | ff_1v32_70c code=31 | 59.518 | 74.284 | met on the schematic |
 | Replica integrator OTA common-mode feedback loop phase margin | at least 45 | 52.62 | deg | ff_1v32_70c code=31 | 52.62 | 58.657 | met on the schematic |
 | Reference V-to-I loop phase margin (vref across the rppd reference resistor) | at least 45 | 67.114 | deg | ff_1v32_70c | 67.114 | 80.691 | met on the schematic |
-| Bias currents and OTA output common modes settle after a supply ramp | at most 20 | 26.221 | us | tt | 7.1884 | 26.221 | missed on the schematic |
-| Clock edge to DAC current half-step at 1 mV overdrive, as a share of the clock period | at most 5 |  | % |  |  |  | not measured |
-| Input-referred noise 20 Hz to 20 kHz at 70 C, first integrator with its resistors and DAC (.noise estimate) | at most 25 | 22.271 | uVrms | ss_1v08_0c temp=70 | 20.108 | 22.271 | met on the schematic |
+| Bias currents and OTA output common modes settle after a supply ramp | at most 20 | 11.321 | us | ss_1v08_0c | 7.1883 | 11.321 | met on the schematic |
+| Clock edge to DAC current half-step at 1 mV overdrive, as a share of the clock period | at most 5 | 0.46387 | % | ss_1v08_0c | 0.10394 | 0.46387 | met on the schematic |
+| Input-referred noise 20 Hz to 20 kHz at 70 C, first integrator with its resistors and DAC (.noise estimate) | at most 25 | 22.271 | uVrms | ss_1v08_0c temp=70 | 20.112 | 22.271 | met on the schematic |
 | SNDR in 20 kHz, -6 dBFS sine near 1 kHz, after calibration (model fitted at this corner) | at least 68 |  | dB |  |  |  | not measured |
 | SNDR in 20 kHz, -6 dBFS sine near 1 kHz, stretch goal (model) | at least 74 |  | dB |  |  |  | not measured (stretch) |
 | Model against transistors: bit-stream mean at -0.5, 0 and +0.5 of full scale | at most 1.5 |  | %FS |  |  |  | not measured |
@@ -90,32 +90,28 @@ No figure is from a model: the model is not built yet.
 | Worst setup slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 | 115.92 | ns | tt | 115.92 | 115.92 | met |
 | Worst hold slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 | 0.0694 | ns | tt | 0.0694 | 0.0694 | met |
 | Routing and DRC violations of the routed logic | at most 0 | 0 | count | tt | 0 | 0 | met |
-| DAC currents with the gate-line filters closed (filt = 1) within 0.5 % of their bypassed values, DC point with the kit's leakage | at most 0.5 | 0.3037 | % | ss_1v08_0c | 0.049463 | 0.3037 | met on the schematic |
-| Supply at which bias_ok's supply check rises, with the reference's real loads | at least 0.95, at most 1 |  | V |  |  |  | not measured |
+| DAC currents with the gate-line filters closed (filt = 1) within 0.5 % of their bypassed values, DC point with the kit's leakage | at most 0.5 | 0.083517 | % | tt | 0.020177 | 0.083517 | met on the schematic |
+| Supply at which bias_ok's supply check rises, with the reference's real loads | at least 0.95, at most 1 | 0.98596 | V | tt | 0.97332 | 0.98596 | met on the schematic |
 | Supply at which bias_ok's supply check rises, under mismatch | at least 0.95, at most 1 | 0.99047 | V | tt sample 2 | 0.98296 | 0.99047 | met on the schematic |
-| Rising less falling supply trip of bias_ok's supply check | at least 10 |  | mV |  |  |  | not measured |
-| Rising less falling supply trip of bias_ok's supply check, under mismatch | at least 10 | 56.407 | mV | tt sample 3 | 56.407 | 58.475 | met on the schematic |
-| First OTA phase margin with its feedback network and the second integrator as load, at both ends of the bank, extracted | at least 55 | 54.971 | deg | ff_1v32_70c code=31 | 54.971 | 64.449 | missed |
+| Rising less falling supply trip of bias_ok's supply check | at least 10 | 53.845 | mV | ff_1v32_70c | 53.845 | 57.72 | met on the schematic |
+| Rising less falling supply trip of bias_ok's supply check, under mismatch | at least 10 | 56.41 | mV | tt sample 3 | 56.41 | 58.476 | met on the schematic |
+| First OTA phase margin with its feedback network and the second integrator as load, at both ends of the bank, extracted | at least 55 | 58.959 | deg | ff_1v32_70c code=31 | 58.959 | 69.019 | met |
 
-That run ended SIGNOFF FAIL for sdm.toml on four items that the commits after it address, each rerun alone at
-the three corners (signoff sim, 2026-12-20): the supply-trip rows gave no value because their bench sets no
-supply (0.973 to 0.986 V rising and 53.8 to 57.7 mV of hysteresis once the rows say so); eld found no
-operating point at ss_1v08_0c (loop_delay 0.10 to 0.46 % with rshunt); and rc_trim_mismatch, where one cal
-sample stopped at a clock edge and two others found code 14 (3.74 and 3.69 %), stands open in
-signoff/pending. The search found one code low in that run (code 15 at tt): the replica's bank, written as one
-instance a unit, took 77 fF of the decks' cshunt on each summing node. Its units now have the kit's internal node
-on the OTA output, which gave code 16 and 0.12 % at tt (doc/notes/search-code-one-low.md). sdm_int1.toml ended SIGNOFF OPEN: DRC 0 errors, LVS match, its planted fault caught, and the
-extracted ota1_pm 0.03 deg short at ff_1v32_70c, code 31.
+sdm.toml ended SIGNOFF OPEN: every item that failed is in signoff/pending. Three whole-chip runs stopped with
+timestep too small at a clock edge (loop at ff_1v32_70c with vin_fs = 0 and at ss_1v08_0c with +0.5, loop
+mismatch sample 1, cal mismatch sample 3), and rc_trim_mismatch missed at tt sample 1 (3.23 %, code 18).
+sdm_int1.toml ended SIGNOFF PASS: DRC 0 errors, LVS match, its planted fault caught, and ota1_pm met on the
+extracted cell at every corner and code.
 
 Other figures of the same run:
 
 | figure | tt | ss_1v08_0c | ff_1v32_70c | bench |
 |---|---|---|---|---|
-| code found by the search | 15 | 5 | 29 | cal, loop |
-| R*C error of int1 after the search, % | -2.19 | -1.04 | -2.81 | cal |
+| code found by the search | 16 | 6 | 30 | cal, loop |
+| R*C error of int1 after the search, % | -0.65 | 0.49 | -1.52 | cal |
 | power, uW | 155.7 | 123.8 | 194.3 | loop |
-| loop run, CPU s / accepted timepoints (eight at once) | 1,677 / 71,314 at vin_fs = +0.5 | | | loop |
-| extracted ota1_stb pm_deg, codes 0 / 31 | 62.4 / 58.5 | 64.4 / 59.8 | 58.9 / 55.0 | ota1_stb (sdm_int1.toml) |
+| loop run, CPU s / accepted timepoints (eight at once) | 2,069 / 71,304 at vin_fs = +0.5 | | | loop |
+| extracted ota1_stb pm_deg, codes 0 / 31 | 66.6 / 62.9 | 69.0 / 64.4 | 62.8 / 59.0 | ota1_stb (sdm_int1.toml) |
 
 ## How it works
 
@@ -152,20 +148,21 @@ not met yet, with its measured figure, and every part of the specification not b
 
 `bash .ci/run` is what CI runs: it checks for every tool it uses, installs pytest, builds the logic's model and
 the drawn first integrator from source, runs the tests and `signoff run` on every configuration in signoff/, and
-prints the pending list. On a clean clone with an empty HOME, on 8 cores, it took 4,044 s
-(2026-12-20); loop runs take most of it (R14 in doc/design_review.rst), and a 2-core machine would need about
-four times as long.
+prints the pending list. On a clean clone with an empty HOME, on 8 cores, it took 4,751 s of wall time and
+31,518 s of CPU (2026-12-20). Loop runs take most of it (R14 in doc/design_review.rst). Since nearly all of it
+is single-threaded ngspice, a 2-core machine would need about 31,518 / 2 = 15,800 s (an estimate, not run),
+which is over the 100 minutes CI must land within.
 
 ## Make targets
 
 | target | what it does | cost on this machine (8 cores) |
 |---|---|---|
-| typical | whole modulator at tt, vin_fs -0.5, 0, +0.5, nominal sample, side by side | three loop runs side by side, about 1,700 s of CPU each |
-| cal CORNER=... | the search on transistors with the logic in d_cosim, nominal sample: code and residual RC error | one run, about 815 s of CPU at tt |
+| typical | whole modulator at tt, vin_fs -0.5, 0, +0.5, nominal sample, side by side | three loop runs side by side, about 2,100 s of CPU each |
+| cal CORNER=... | the search on transistors with the logic in d_cosim, nominal sample: code and residual RC error | one run, about 850 s of CPU at tt |
 | cal_mismatch CORNER=... SAMPLES=5 | the same for mismatch samples at one corner, side by side | one cal run a sample |
 | sim BENCH=... CORNER=... | one bench at one corner, nominal sample | a few seconds (dacfilt) to a loop run |
 | gds | draws sdm_int1 with Magic into build/layout/sdm_int1.gds | 10 s |
-| layout | gds, then `signoff run signoff/sdm_int1.toml` (DRC, LVS, extraction, extracted ota1_stb) | about 10 min: 40 s of DRC, LVS and extraction, then six extracted ota1_stb runs |
+| layout | gds, then `signoff run signoff/sdm_int1.toml` (DRC, LVS, extraction, extracted ota1_stb) | about 9 min: 25 s of DRC, LVS and extraction, then six extracted ota1_stb runs (515 s in CI) |
 | layout_png | redraws doc/sdm_int1_layout.png | a few seconds |
 | test | pytest | a few seconds |
 | logic_tb, logic_reset | the logic's Verilator bench and Icarus reset test | seconds |
