@@ -49,7 +49,21 @@ cannot settle; the cal bench adds the real reference and the main blocks around 
 Neither halved the spread, as a pair- or load-dominated offset would. The larger pair also moves the nominal
 held output by 3.7 mV, half a code, through its gate capacitance on the summing nodes. Neither change was kept.
 
-**Cause.** Not found. The OTA's offset (three times Vos on the held output) is not the main term by the trials
+**Comparator.** The replica comparator's own trip point under mismatch, `make rep_sweep JOBS=8` (replica
+alone, held output swept, five samples a corner, schematic, 2026-12-20):
+
+| corner | sample 1 | sample 2 | sample 3 | sample 4 | sample 5 |
+|---|---|---|---|---|---|
+| tt, mV | 0.38 | 3.37 | 0.88 | -0.13 | 3.13 |
+| ss_1v08_0c, mV | 0.12 | 1.37 | 0.62 | -0.13 | 1.37 |
+| ff_1v32_70c, mV | -0.87 | 7.38 | 0.63 | -1.62 | 6.38 |
+
+Four of fifteen are outside the budget's +/-2.25 mV, and the spread is widest at ff_1v32_70c, where one code of
+the search is about 8 mV of held output. The samples lean positive (mean +1.6 mV). The input pair is 32 um2,
+but the latch devices (4u/0.5u PMOS, 2u/0.5u NMOS) and the minimum-size reset switches are small, so their
+mismatch is the likely term. The comparator is not in the held-output figures above, so it adds to them.
+
+**Cause.** Not found for the held output. The OTA's offset (three times Vos on the held output) is not the main term by the trials
 above. The comparator's trip is outside these figures, because the held output is read at its inputs.
 
 **Open.** rc_trim_mismatch stays listed with 3.23 % at tt sample 1. The levers not yet tried are a longer
