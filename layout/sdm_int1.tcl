@@ -42,6 +42,25 @@ proc via {n x y} {
 }
 
 proc via2on {x y} { sq m3 $x $y 0.3; sq via2 $x $y 0.26 }
+
+# Gate contact of the script's own (the kit's Metal2 over long gate bars breaks M2.b): returns the y of the
+# Metal2 drop's top, where the caller lands via2
+proc gatevia {xg yg} {
+    rect m1 [expr {$xg - 0.15}] [expr {$yg - 0.11}] [expr {$xg + 0.15}] [expr {$yg + 0.11}]
+    rect via1 [expr {$xg - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.1}] [expr {$yg + 0.1}]
+    rect m2 [expr {$xg - 0.1}] [expr {$yg - 0.145}] [expr {$xg + 0.1}] [expr {$yg + 0.6}]
+    return [expr {$yg + 0.45}]
+}
+
+# Guard ring tapped at its corner, clear of the bottom gate contact, onto a Metal3 bar; returns the bar's y
+proc ringtap {name bx1 bx2} {
+    lassign [pinxy $name B] xb yb
+    set xb [expr {$bx1 + 0.45}]
+    via 1 $xb $yb
+    via2on $xb $yb
+    hwire m3 $yb [expr {$bx1 - 1.6}] [expr {$bx2 - 0.3}] 0.3
+    return $yb
+}
 proc via2head {x y} { sq m2 $x $y 0.5; sq m3 $x $y 0.3; sq via2 $x $y 0.26 }
 
 # DEVICE CELLS
@@ -172,10 +191,7 @@ proc mos {name gen w l nf nets x y {tied 0}} {
     lassign [pinxy $name G] xg yg
     if {$ownvia} {
         set xg [expr {($x0 + $x1) / 2.0}]
-        rect m1 [expr {$xg - 0.15}] [expr {$yg - 0.11}] [expr {$xg + 0.15}] [expr {$yg + 0.11}]
-        rect via1 [expr {$xg - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.1}] [expr {$yg + 0.1}]
-        rect m2 [expr {$xg - 0.1}] [expr {$yg - 0.145}] [expr {$xg + 0.1}] [expr {$yg + 0.6}]
-        set yg [expr {$yg + 0.45}]
+        set yg [gatevia $xg $yg]
     }
     via2on $xg $yg
     hwire m3 $yg [expr {$bx1 + 0.3}] [expr {$bx2 + 1.1}] 0.3
@@ -184,12 +200,8 @@ proc mos {name gen w l nf nets x y {tied 0}} {
     } else {
         addpin $ng [expr {$bx1 + 0.5}] [expr {$bx2 + 1.0}] $yg $dir
     }
-    # the ring is tapped at its corner, clear of the bottom gate contact
-    lassign [pinxy $name B] xb yb
-    set xb [expr {$bx1 + 0.45}]
-    via 1 $xb $yb
-    via2on $xb $yb
-    hwire m3 $yb [expr {$bx1 - 1.6}] [expr {$bx2 - 0.3}] 0.3
+    # bulk on the ring
+    set yb [ringtap $name $bx1 $bx2]
     if {$tied != 1} { addpin $nb [expr {$bx1 - 1.5}] [expr {$bx2 - 0.5}] $yb $dir m3 {0.5 1.0} }
     if {!$tied} { return $bb }
 
@@ -290,20 +302,13 @@ proc pairunit {name w nets x y row} {
     # gate through a via of its own, its drop beside the cell
     lassign [pinxy $name G] xg yg
     set xg [expr {($xs + $xd) / 2.0}]
-    rect m1 [expr {$xg - 0.15}] [expr {$yg - 0.11}] [expr {$xg + 0.15}] [expr {$yg + 0.11}]
-    rect via1 [expr {$xg - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.1}] [expr {$yg + 0.1}]
-    rect m2 [expr {$xg - 0.1}] [expr {$yg - 0.145}] [expr {$xg + 0.1}] [expr {$yg + 0.6}]
-    set yg [expr {$yg + 0.45}]
+    set yg [gatevia $xg $yg]
     via2on $xg $yg
     hwire m3 $yg [expr {$bx1 + 0.3}] [expr {$bx2 + 1.1}] 0.3
     addpin $ngate [expr {$bx2 + 0.5}] [expr {$bx2 + 1.0}] $yg $dir
 
     # ring tapped at its corner, sources strapped to it over their own strip
-    lassign [pinxy $name B] xb yb
-    set xb [expr {$bx1 + 0.45}]
-    via 1 $xb $yb
-    via2on $xb $yb
-    hwire m3 $yb [expr {$bx1 - 1.6}] [expr {$bx2 - 0.3}] 0.3
+    set yb [ringtap $name $bx1 $bx2]
     lappend ::drops [list $xs [expr {min($ysource, $yb)}] [expr {max($ysource, $yb)}]]
     via 3 $xs $ysource
     via 3 $xs $yb
