@@ -157,8 +157,8 @@ which is over the 100 minutes CI must land within.
 
 | target | what it does | cost on this machine (8 cores) |
 |---|---|---|
-| typical | whole modulator at tt, vin_fs -0.5, 0, +0.5, nominal sample, side by side | three loop runs side by side, about 2,100 s of CPU each |
-| cal CORNER=... | the search on transistors with the logic in d_cosim, nominal sample: code and residual RC error | one run, about 850 s of CPU at tt |
+| typical | whole modulator at tt, vin_fs -0.5, 0, +0.5, nominal sample, side by side | three loop runs side by side, about 2,100 s of CPU each (loop runs of the CI run of 2026-12-20) |
+| cal CORNER=... | the search on transistors with the logic in d_cosim, nominal sample: code and residual RC error | one run, 813 to 849 s of CPU at tt (signoff sim cal, 2026-12-20) |
 | cal_mismatch CORNER=... SAMPLES=5 | the same for mismatch samples at one corner, side by side | one cal run a sample |
 | sim BENCH=... CORNER=... | one bench at one corner, nominal sample | a few seconds (dacfilt) to a loop run |
 | gds | draws sdm_int1 with Magic into build/layout/sdm_int1.gds | 10 s |

@@ -68,10 +68,11 @@ schematic, 2026-12-20):
 |---|---|---|---|---|---|---|---|---|---|
 | shift_pct, % | 0.084 | 0.020 | 0.077 | 0.125 | 0.058 | 0.034 | 0.164 | 0.063 | 0.160 |
 
-The booster also sets the start-up. startup at tt was rerun with the change. loop and cal at the locked corners
-come from the CI run that follows the change. The project's own dac_filter_shift row in signoff/sdm.toml
-already covers every corner in sweeps/sdm_sweeps.toml, so `make crossed` judges this case again and we added no
-row.
+The booster also sets the start-up. startup at tt reads 8.60 us with the change (signoff sim, schematic,
+2026-12-20). In the CI run of commit 90eb3c5, which has the change, cal met at the three locked corners and
+every loop run that ran through met; two loop runs stopped at a clock edge (timestep-too-small-at-clock-edges.md).
+The project's own dac_filter_shift row in signoff/sdm.toml already covers every corner in
+sweeps/sdm_sweeps.toml, so `make crossed` judges this case again and we added no row.
 
 ## Operating points from the transient fallback
 

@@ -120,6 +120,8 @@ after both changes:
 | faults | bank_unit_wrong_side caught by lvs | 21 s |
 
 That run ended SIGNOFF FAIL only because signoff/pending still held the ota1_pm row, which is removed now.
+The CI run of commit 90eb3c5 (clean clone, 2026-12-20) ended SIGNOFF PASS for sdm_int1.toml with the same six
+margins (58.96 to 69.02 deg, extracted) in 515 s.
 
 ### Wiring capacitance
 
