@@ -67,3 +67,22 @@ other work 2,200 to 2,400 s. Two at once on a 2-core machine of this machine's s
 900 s each with two physical cores, and nearer 1,300 s if the two cores share one physical core, as the eight
 here appear to. That is an estimate from these runs, not a measurement. The bench's `minutes` (100) allows a
 machine three times slower for a run that needs all three attempts (5 ns, KLU, 4 ns).
+
+## What a run costs, and what two cores would take (2026-12-20)
+
+The loop deck's first 10 us at tt, vin_fs = +0.5 (the CI run's deck of commit 90eb3c5 with its tran line
+ending at 10u, ngspice by hand with signoff's .spiceinit, one thread) took 95 s of CPU alone, 125 and 131 s
+two at once, and 92 to 97 s each eight at once. So a run's CPU hardly depends on how many run beside it on
+this machine, and the spread between those runs (about 30 %) is the host's, not ours. The CI's loop runs
+(1,821 to 2,308 s each) are therefore what a run costs, and a 2-core machine of this speed needs about half of
+CI's CPU as wall time: 31,518 s / 2, about 263 min, against 100. This is an estimate, not a 2-core run.
+
+The same piece with ngspice's default of threads (no num_threads = 1) took 58 s of wall time and 114 s of CPU:
+two threads, less wall time and more CPU, so threads do not help a 2-core machine that runs two decks at once.
+KLU took 92 s against 102 s for the default solver side by side (10 %).
+
+Of the 95 s, 78 s went to loading the matrix (device evaluation), 8 s to factoring and 2 s to solving, for
+18,447 iterations on 4,274 accepted timepoints: about 4.2 ms an iteration for 1,053 device instances (484
+PSP103 MOS, 87 rppd, 482 cap_cmim). The run alone at 607 s in the first part of this note was the circuit of
+2026-12-19 at 9.3 ms a timepoint; today's circuit takes about 22 ms a timepoint. Without a cheaper step grid
+(above), only fewer devices to evaluate would bring CI near 100 min on two cores, and R14 stays open.

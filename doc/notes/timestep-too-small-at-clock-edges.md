@@ -43,11 +43,16 @@ its run folder (run.log and the post script's output) but no value in signoff, a
 reason. The stopped attempt's output could be sent to a file of its own (`tran ... >& file`) so that the log
 holds only the attempt that made the figures; that would hide a stop from signoff, so the decks do not do it.
 
-**Reproducer.** `signoff sim signoff/sdm.toml loop --corner ff_1v32_70c --samples 0 --at vin_fs=-0.5` stops
-with numerics 1 at 12.2098 us, after 151 s of CPU on the shared machine, then goes on with KLU. A copy of
-benches/loop.sp with the three tran lines ending at 13u and `set tdone = 12.99u` should stop at the same
-point, since the grid up to it does not depend on the end time (the sample 3 run below, whose end time
-differed by 0.5 ns, stopped where the 2026-12-19 run had); that copy was not run.
+**Reproducer.** The ff_1v32_70c, vin_fs=-0.5 stop at 12.2098 us belonged to the circuit of 2026-12-19; the
+same run went through in the CI run of commit 90eb3c5. The smallest stop we have run twice is the cal deck at
+tt, mismatch sample 3, on the cells of commit 90eb3c5 (the CI run's run folder cal/tt_sample_3). Its deck
+as signoff wrote it, and a copy whose tran line ends at 17u instead of 40u, both stopped with `Timestep too
+small; time = 1.68972e-05, timestep = 6.25e-21: cause unrecorded` after 234 and 235 s of CPU (ngspice run
+by hand on that folder with signoff's .spiceinit, one thread, 2026-12-20). So the grid up to the stop does
+not depend on the end time, and a 17 us deck is the reproducer. To make it again: check out 90eb3c5, `make
+cosim`, `signoff sim signoff/sdm.toml cal --corner tt --samples 3 --out build/repro`, then run the sample 3
+folder's run.sp with its tran line ending at 17u. Any change of the cells moves the stop, so on a later
+commit the same command may run through.
 
 ## Runs of 2026-12-20
 
