@@ -83,6 +83,7 @@ KLU took 92 s against 102 s for the default solver side by side (10 %).
 
 Of the 95 s, 78 s went to loading the matrix (device evaluation), 8 s to factoring and 2 s to solving, for
 18,447 iterations on 4,274 accepted timepoints: about 4.2 ms an iteration for 1,053 device instances (484
-PSP103 MOS, 87 rppd, 482 cap_cmim). The run alone at 607 s in the first part of this note was the circuit of
-2026-12-19 at 9.3 ms a timepoint; today's circuit takes about 22 ms a timepoint. Without a cheaper step grid
+PSP103 MOS, 87 rppd, 482 cap_cmim). The run alone at 607 s in the first part of this note was an earlier circuit
+(148.4 us deck, before every bank unit became its own instance) at 9.3 ms a timepoint; today's circuit takes
+about 22 ms a timepoint. Without a cheaper step grid
 (above), only fewer devices to evaluate would bring CI near 100 min on two cores, and R14 stays open.
