@@ -93,3 +93,19 @@ those of the deck of main.
 
 Numerics 3 of the two runs marked "default solver" had a fault since mended: the reset before it dropped KLU,
 so it ran with the default solver on the 4 ns grid.
+
+## rshunt = 1e12 on the stopped runs of the CI run of commit 90eb3c5
+
+A 1 TOhm shunt from every node to ground (`.options rshunt=1e12` beside the deck's options) ran the 17 us
+reproducer above through, and so did KLU (220 s of CPU against 235). On the CI run's three stopped loop decks,
+run by hand with the same change (2026-12-20, schematic, one thread each):
+
+| run | numerics 1 in CI | with rshunt = 1e12 |
+|---|---|---|
+| ff_1v32_70c, vin_fs = 0 | 105.764 us | 105.764 us, the same point |
+| ss_1v08_0c, vin_fs = +0.5 | 102.446 us | ran through: code 6, ready 30.570 us, 0.78125 %FS, 123.8 uW, 2,332 s |
+| tt sample 1, vin_fs = +0.5 | 54.788 us | 152.053 us |
+
+The shunt moves a stop or removes it, as every change of numerics does, and leaves one exactly in place, so
+it is not a fix and the decks do not carry it. The ss run's code and ready time equal those of the CI's other
+two ss_1v08_0c inputs (code 6, 30.570 and 30.961 us).
