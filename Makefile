@@ -13,7 +13,7 @@ RTL     := rtl/sdm_cal_cosim.v rtl/sdm_cal.sv
 
 .PHONY: all cosim typical cal cal_mismatch crossed rep_sweep slowramp sim test signoff lint clean logic_tb logic_reset
 
-all: cosim
+all: cosim pex
 
 # CALIBRATION LOGIC FOR D_COSIM
 # Each build runs in a folder of its own and the library is renamed into place, so that two targets started
@@ -28,7 +28,7 @@ $(COSIM): $(RTL)
 
 # WHOLE MODULATOR AND SEARCH, NOMINAL SAMPLE
 # The three inputs run side by side; one line each gives the input and the bit-stream mean.
-typical: cosim
+typical: cosim pex
 	@set -o pipefail; signoff sim $(CONFIG) loop --corner tt --samples 0 -j 3 --out build/typical \
 	  | awk '/^loop tt vin_fs=/ { \
 	      vin = $$3; sub(/^vin_fs=/, "", vin); sub(/:$$/, "", vin); mean = "?"; err = "?"; \
@@ -38,11 +38,11 @@ typical: cosim
 	      printf "vin_fs = %5s   bits_mean = %9s   error = %s %%FS\n", vin, mean, err; n++ } \
 	    END { if (n != 3) { print "typical: " n + 0 " of 3 runs gave a value"; exit 1 } }'
 
-cal: cosim
+cal: cosim pex
 	signoff sim $(CONFIG) cal --corner $(CORNER) --samples 0 --out build/cal-$(CORNER)
 
 # Mismatch samples of the search at one corner: make cal_mismatch CORNER=ff_1v32_70c SAMPLES=5
-cal_mismatch: cosim
+cal_mismatch: cosim pex
 	signoff sim $(CONFIG) cal --corner $(CORNER) --samples $(SAMPLES) -j $(SAMPLES) --out build/cal-mismatch-$(CORNER)
 
 # RUNS OUTSIDE CI, RECORDED IN DOC/NOTES
@@ -63,7 +63,7 @@ slowramp: cosim
 	signoff sim $(SWEEPS) slowramp --corner tt --samples 0 -j 1 --out build/slowramp
 
 # One bench at one corner while designing: make sim BENCH=ota1_stb CORNER=tt
-sim: cosim
+sim: cosim pex
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --out build/sim-$(BENCH)-$(CORNER)
 
 test:
@@ -89,7 +89,7 @@ build/logic_reset/tb.vvp: tb/sdm_cal_reset_tb.sv rtl/sdm_cal.sv
 lint:
 	verilator --lint-only -Wall --top-module sdm_cal_cosim $(RTL)
 
-signoff: cosim gds
+signoff: cosim pex
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
@@ -101,7 +101,7 @@ clean:
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_GDS := build/layout/sdm_int1.gds
 
-.PHONY: gds layout layout_png
+.PHONY: gds pex layout layout_png
 
 gds: $(LAYOUT_GDS)
 $(LAYOUT_GDS): layout/sdm_int1.tcl layout/extblock.py
@@ -110,6 +110,18 @@ $(LAYOUT_GDS): layout/sdm_int1.tcl layout/extblock.py
 	@if grep -q "^Error" build/layout/magic.log || ! test -f $@; then tail -n 30 build/layout/magic.log; rm -f $@; exit 1; fi
 	@grep "^unrouted pins\|^cell box" build/layout/magic.log
 	klayout -zz -rd gds=$@ -r layout/extblock.py
+
+# The modulator's benches take sdm_int1 from build/pex: signoff's flat extraction with the parallel MOS fingers
+# of each device merged into one instance (ng fingers, summed w, as, ad, ps and pd). Every resistor segment and
+# capacitor stays as extracted.
+PEX_FLAT := build/extracted/sdm_int1.spice
+PEX      := build/pex/sdm_int1.spice
+
+pex: $(PEX)
+$(PEX): $(LAYOUT_GDS) layout/merge_fingers.py
+	signoff extract signoff/sdm_int1.toml sdm_int1
+	@mkdir -p build/pex
+	$(PYTHON) layout/merge_fingers.py $(PEX_FLAT) $@
 
 layout: gds
 	signoff run signoff/sdm_int1.toml
