@@ -111,9 +111,10 @@ $(LAYOUT_GDS): layout/sdm_int1.tcl layout/extblock.py
 	@grep "^unrouted pins\|^cell box" build/layout/magic.log
 	klayout -zz -rd gds=$@ -r layout/extblock.py
 
-# The modulator's benches take sdm_int1 from build/pex: signoff's flat extraction with the parallel MOS fingers
-# of each device merged into one instance (ng fingers, summed w, as, ad, ps and pd). Every resistor segment and
-# capacitor stays as extracted.
+# Extracted sdm_int1 for the modulator's benches: signoff's flat extraction with the parallel MOS fingers of
+# each device merged into one instance (ng fingers, summed w, as, ad, ps and pd). Every resistor segment and
+# capacitor stays as extracted. sdm.toml takes it through a [[cell]] with extracted = "build/pex/sdm_int1.spice",
+# which waits for the loop's CPU (doc/notes/extracted-int1-in-the-modulator.md).
 PEX_FLAT := build/extracted/sdm_int1.spice
 PEX      := build/pex/sdm_int1.spice
 

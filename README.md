@@ -162,6 +162,7 @@ which is over the 100 minutes CI must land within.
 | cal_mismatch CORNER=... SAMPLES=5 | the same for mismatch samples at one corner, side by side | one cal run a sample |
 | sim BENCH=... CORNER=... | one bench at one corner, nominal sample | a few seconds (dacfilt) to a loop run |
 | gds | draws sdm_int1 with Magic into build/layout/sdm_int1.gds | 10 s |
+| pex | gds, then signoff's flat extraction of sdm_int1 with its MOS fingers merged into build/pex/sdm_int1.spice (doc/notes/extracted-int1-in-the-modulator.md) | 20 s |
 | layout | gds, then `signoff run signoff/sdm_int1.toml` (DRC, LVS, extraction, extracted ota1_stb) | about 9 min: 25 s of DRC, LVS and extraction, then six extracted ota1_stb runs (515 s in CI) |
 | layout_png | redraws doc/sdm_int1_layout.png | a few seconds |
 | test | pytest | a few seconds |
