@@ -112,7 +112,7 @@ $(LAYOUT_GDS): layout/sdm_int1.tcl layout/extblock.py
 	klayout -zz -rd gds=$@ -r layout/extblock.py
 
 # Extracted sdm_int1 for the modulator's benches: signoff's flat extraction with the parallel MOS fingers of
-# each device merged into one instance (ng fingers, summed w, as, ad, ps and pd). Every resistor segment and
+# each device merged into one instance (m fingers of the finger's size). Every resistor segment and
 # capacitor stays as extracted. sdm.toml takes it through a [[cell]] with extracted = "build/pex/sdm_int1.spice",
 # which waits for the loop's CPU (doc/notes/extracted-int1-in-the-modulator.md).
 PEX_FLAT := build/extracted/sdm_int1.spice

@@ -5,7 +5,8 @@ import sys
 from collections import OrderedDict
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-SUMMED = ("w", "as", "ad", "ps", "pd")
+SIZES = ("w", "as", "ad", "ps", "pd")
+JUNCTIONS = ("as", "ad", "ps", "pd")
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -38,34 +39,38 @@ def parse_mos(line):
 def group_key(mos):
     # Drain and source may come in either order from one finger to the next; the model is symmetric.
     channel = tuple(sorted((mos["d"], mos["s"])))
-    rest = tuple((k, v) for k, v in mos["params"].items() if k not in SUMMED)
+    rest = tuple((k, v) for k, v in mos["params"].items() if k not in SIZES)
     return (mos["model"], mos["g"], mos["b"], channel, rest)
 
 
 def merge(fingers):
+    # The fingers become one instance with m, not ng: the kit divides the outer fringe capacitance (cfrw) by ng,
+    # so an ng device carries the fringe of one finger where Magic's fingers carry one each. Junction sizes are
+    # given per finger, as m multiplies them.
     first = fingers[0]
-    totals = dict.fromkeys(SUMMED, 0.0)
+    totals = dict.fromkeys(JUNCTIONS, 0.0)
     widths = set()
     for finger in fingers:
         params = finger["params"]
         swapped = finger["d"] != first["d"]
         widths.add(params["w"])
-        for key in SUMMED:
+        for key in JUNCTIONS:
             source = key
-            if swapped and key in ("as", "ad", "ps", "pd"):
+            if swapped:
                 source = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}[key]
             totals[key] += to_number(params.get(source, "0"))
     if len(widths) > 1:
         raise ValueError(f"fingers of {first['name']} differ in width: {sorted(widths)}")
 
+    count = len(fingers)
     params = OrderedDict()
-    params["w"] = to_text(totals["w"], "u")
+    params["w"] = first["params"]["w"]
     params["l"] = first["params"]["l"]
-    params["ng"] = str(len(fingers))
     for key in ("as", "ad"):
-        params[key] = to_text(totals[key], "p")
+        params[key] = to_text(totals[key] / count, "p")
     for key in ("ps", "pd"):
-        params[key] = to_text(totals[key], "u")
+        params[key] = to_text(totals[key] / count, "u")
+    params["m"] = str(count)
     for key, value in first["params"].items():
         if key not in params:
             params[key] = value

@@ -40,17 +40,17 @@ def test_fingers_with_drain_and_source_swapped_merge():
     nmos = instances(merged)["X0"]
     assert nmos[1:6] == ["y", "a", "vss", "vss", "sg13_lv_nmos"]
     p = params(nmos)
-    assert p["w"] == "4u" and p["ng"] == "2" and p["l"] == "0.13u"
-    assert p["ad"] == "0.76p" and p["as"] == "1.36p"
-    assert p["pd"] == "4.76u" and p["ps"] == "9.36u"
+    assert p["w"] == "2u" and p["m"] == "2" and p["l"] == "0.13u" and "ng" not in p
+    assert p["ad"] == "0.38p" and p["as"] == "0.68p"
+    assert p["pd"] == "2.38u" and p["ps"] == "4.68u"
 
 
 def test_other_length_and_dummies_stay_apart():
     merged, _, _ = merge_fingers.merge_netlist(FLAT)
     devices = instances(merged)
-    assert params(devices["X2"])["ng"] == "1"
+    assert params(devices["X2"])["m"] == "1"
     assert params(devices["X3"])["l"] == "0.26u"
-    assert params(devices["X4"])["ng"] == "2" and "X5" not in devices
+    assert params(devices["X4"])["m"] == "2" and "X5" not in devices
 
 
 def test_capacitors_resistors_and_parasitics_are_kept():
