@@ -109,3 +109,17 @@ run by hand with the same change (2026-12-20, schematic, one thread each):
 The shunt moves a stop or removes it, as every change of numerics does, and leaves one exactly in place, so
 it is not a fix and the decks do not carry it. The ss run's code and ready time equal those of the CI's other
 two ss_1v08_0c inputs (code 6, 30.570 and 30.961 us).
+
+## KLU alone on the tt decks of the CI run of commit 90eb3c5
+
+The three tt loop decks of that CI run with `.options klu` added (run by hand, one thread each, three at once,
+2026-12-20, schematic), against the same decks with the default solver in CI:
+
+| vin_fs | default solver (CI) | KLU |
+|---|---|---|
+| -0.5 | code 16, ready 24.3205 us, -0.507812, 155.716 uW | stopped at 89.5534 us (timestep too small) |
+| 0 | code 16, ready 24.3204 us, 0.000000, 155.791 uW, 2,200 s | code 16, ready 24.3204 us, 0.000000, 155.790 uW, 2,201 s, 74,757 timepoints |
+| +0.5 | code 16, ready 24.3205 us, 0.507812, 155.716 uW, 2,069 s | code 16, ready 24.3205 us, 0.507812, 155.716 uW, 2,048 s, 71,313 timepoints |
+
+Where KLU runs through it repeats the default solver's figures, and on the schematic it costs the same. It
+stops a tt run that the default solver runs through, so it is no safer, and the decks keep the default solver.
