@@ -63,12 +63,106 @@ the search is about 8 mV of held output. The samples lean positive (mean +1.6 mV
 but the latch devices (4u/0.5u PMOS, 2u/0.5u NMOS) and the minimum-size reset switches are small, so their
 mismatch is the likely term. The comparator is not in the held-output figures above, so it adds to them.
 
-**Cause.** Not found for the held output. The OTA's offset (three times Vos on the held output) is not the main term by the trials
-above. The comparator's trip is outside these figures, because the held output is read at its inputs.
+**Breakdown.** A sample can be split into terms by setting one of the kit's mismatch sigmas near zero while
+every device keeps its draw. The sigma must be 1e-30, not 0: ngspice's agauss and gauss with a zero variation
+skip their draw, so every device expanded after it changes, as with mm_ok = 0 (a small deck at seed 1 with two lv
+NMOS, two rppd, two cap_cmim and an lv PMOS: with the NMOS sigmas at 0 the PMOS and both rppd read other values;
+at 1e-30 only the NMOS changed). The lv MOS sigmas are the globals sg13g2_lv_{nmos,pmos}_{delvto,factuo,dw,dl}_mm;
+rppd carries smm_rsh, smm_w and smm_l in its model, and cap_cmim a literal 0.01 in its agauss, so these were
+set in copies of the model files. For one block or device, the kit's subcircuits are copied under other names
+with their sigmas at 1e-30 and only the chosen instances point at them. `python3 -m sdm.zero_sigma` makes both
+kinds of copy.
 
-**Open.** rc_trim_mismatch stays listed with 3.23 % at tt sample 1. The levers not yet tried are a longer
-window (more held output a code against the same offsets) and a per-term breakdown of the held output in one
-sample. Such a breakdown cannot use the kit's per-instance `mm_ok=0`: with it the device skips its random
-draws, so every device expanded after it takes other draws than in the full sample (two lv NMOS in series, tt,
-seed 1: the second read 19.28 uA with the first at mm_ok = 1 and 16.38 uA with it at 0). A breakdown must keep
-every draw, for example by zeroing one of the kit's global mismatch parameters at a time.
+Each run is the cal deck of tt sample 1 cut at 17.5 us, just after the first decision (code 16 on trial), read
+as the replica's held output at the rising edge of rclk (schematic, 2026-12-20). The uncut deck gives the same
+figure (+15.81 against +15.79 mV, and +5.73 against +5.74 mV for the nominal run).
+
+| sigmas set to 1e-30 | held output, mV | share of the +10.08 mV, mV |
+|---|---|---|
+| none | +15.81 | |
+| every lv NMOS | +11.28 | 4.53 |
+| every lv PMOS | +10.95 | 4.86 |
+| every rppd | +15.06 | 0.75 |
+| every cap_cmim | +15.83 | -0.02 |
+| sdm_rep_ota | +6.50 | 9.31 |
+| sdm_rep_net and sdm_rep_bank | +15.18 | 0.63 |
+| sdm_rep_cmp | +15.80 | 0.01 |
+| sdm_ref | +15.80 | 0.01 |
+| OTA input pair (M1, M2) | +11.43 | 4.38 |
+| OTA first-stage loads (M3, M4) | +11.38 | 4.43 |
+| OTA second stage (M5 to M8) | +15.65 | 0.16 |
+| OTA CMFB (MCT, MC1 to MC4) | +15.82 | -0.01 |
+
+The replica OTA's offset is the dominant term, 9.3 of the 10.1 mV, and its input pair and first-stage loads
+share it equally. That is why neither of the first two attempts halved the spread. The real reference moves
+the held output by 0.01 mV, so what cal feeds the replica (ibr and vcm from sdm_ref, vref through 100 Ohm,
+cshunt, reltol 1e-3) against rep_trip (an ideal 2.5 uA sink, vcm from a 50 kOhm source, no cshunt, reltol
+1e-4) is not a term under mismatch. The replica's own rppd (Rr and the ladder) gives 0.75 mV, and its bank
+against the main banks nothing. The whole-chip samples place other draws on the replica's devices than
+rep_trip does, and 9.3 mV is about three times the rms of rep_trip's five samples, so sample 1 is a large
+draw of the same OTA offset rather than a term that rep_trip lacks.
+
+The comparator's trip was split the same way on a bench of sdm_rep_cmp alone (ff_1v32_70c, eight samples, a
+differential input stepped by 0.5 mV from -10 to +10 mV through 1 kOhm and 1 pF a side, one decision a clock):
+
+| sdm_rep_cmp | trip, rms of eight samples, mV |
+|---|---|
+| as drawn (tail 8u/0.13u) | 3.96 |
+| latch NMOS (M5, M6) at 1e-30 | 2.35 |
+| reset switches (MR1 to MR4) at 1e-30 | 2.82 |
+| input pair at 1e-30 | 3.46 |
+| latch PMOS (M3, M4) at 1e-30 | 4.02 |
+| latch PMOS and NMOS 8u/1u | 4.21 over seven, sample 5 beyond -10 mV |
+| tail 2u/1u | 2.17 |
+| tail 1u/4u | 1.17 (0.75 at ss_1v08_0c) |
+
+The latch NMOS and the reset switches dominate. Larger latch devices do not help, because the strong tail
+charges a1 and a2 within a few ns and the latch engages before the pair has built a difference. A weak tail
+lets the pair integrate first, so every latch-side mismatch is divided by that gain. The decision time with
+0.1 mV at its inputs rises from 6.8 to 37.9 ns at ss_1v08_0c, nominal, against the half clock of 195 ns.
+
+**Third attempt.** Both OTA terms were sized up together: the pair 120u/1u (4 x area, W/L kept), the loads
+12u/4u and the CMFB diodes 4u/4u. In cal at tt sample 1 (cut decks as above) the held output then moved by
+only +2.0 mV from its nominal, against +10.1 mV. The sizes break the replica's stability, though (rep_stb at ff_1v32_70c, code 31,
+copies of the run deck, 2026-12-20):
+
+| change | rep_pm, deg | rep_cm_pm, deg |
+|---|---|---|
+| comparator tail only | 59.5 | 52.6 |
+| and the pair 120u/1u | 42.5 | 55.5 |
+| and the loads 12u/4u, diodes 4u/4u | 58.9 | 15.1 |
+| and both | 41.9 | 16.6 |
+
+The pair's gate and drain capacitance lowers the differential margin, and the loads' gates put four times the
+capacitance on vcmc, the CMFB's output node. The larger OTA also moved the whole chip's nominal held output
+differently from rep_trip. A ladder that restored rep_trip's nominal (Ra 17.9 um) left cal at tt at -1.10 mV,
+which would have found code 15. Only the comparator's weak tail was kept.
+
+**Cause.** The replica OTA's offset, in equal parts from its input pair and its first-stage loads, reaches the
+held output about three times over. Neither can be made larger without new compensation of the OTA's
+differential loop and of its common-mode loop.
+
+**Kept.** The comparator's clocked tail is 1u/4u (it was 8u/0.13u). The replica OTA, its ladder and the
+other rows' circuits are as before.
+
+| run (schematic, 2026-12-20) | figure |
+|---|---|
+| `signoff sim signoff/sdm.toml rep_stb --corner tt,ss_1v08_0c,ff_1v32_70c --at code=0,31` | rep_pm 59.5 deg at worst (ff_1v32_70c, code 31), rep_cm_pm 52.6 deg at worst (the same), as before |
+| `signoff sim signoff/sdm.toml cal --corner tt --samples 5 -j 3` | nominal code 16, 0.12 %; samples codes 18, 16, 16, 17, 15 (3.22, 0.64, 0.62, 1.03, 2.08 %); 5,149 s of CPU |
+| `signoff sim signoff/sdm.toml cal --corner ss_1v08_0c,ff_1v32_70c` | ss_1v08_0c code 6, 0.50 %; ff_1v32_70c code 30, 1.52 %, its last decision at -2.38 mV (code 31 on trial); 889 and 902 s of CPU |
+| `signoff sim signoff/sdm.toml startup --corner tt` | settle_us 8.60 (at most 20); 714 s of CPU |
+| `make rep_sweep JOBS=3`, trip at tt, mV | SWEEP_TT |
+| the same at ss_1v08_0c, mV | SWEEP_SS |
+| the same at ff_1v32_70c, mV | SWEEP_FF |
+
+The held outputs at the first decision are those of the earlier runs to within 0.05 mV, as the comparator is
+not in them. tt sample 1 still reads +15.79 mV at code 16 and +1.40 mV at code 18 on trial, which the
+comparator keeps, so it finds code 18 and rc_trim_mismatch stays missed at 3.22 %. Sample 5 now reads
+2.08 % at the same code 15 that gave 2.92 % before, as it did in the CI run of commit 90eb3c5.
+
+**Open.** The row needs the OTA's offset halved, that is the pair and the loads both at four times their
+area, with the OTA's differential and common-mode compensation redone for their capacitance, and the ladder
+set again against the whole chip's nominal held output (not rep_trip's). Moving the threshold alone would not
+do. The nominal held output at code 16 is +5.72 mV at tt, about 2 mV above the half-LSB point, and 2.5 mV less
+would give sample 1 code 17. At ff_1v32_70c, though, the nominal search already ends a code short (R*C 1.5 %
+short at code 30, with code 31 refused at -2.38 mV), and the same shift moves it further down.
