@@ -151,9 +151,13 @@ other rows' circuits are as before.
 | `signoff sim signoff/sdm.toml cal --corner tt --samples 5 -j 3` | nominal code 16, 0.12 %; samples codes 18, 16, 16, 17, 15 (3.22, 0.64, 0.62, 1.03, 2.08 %); 5,149 s of CPU |
 | `signoff sim signoff/sdm.toml cal --corner ss_1v08_0c,ff_1v32_70c` | ss_1v08_0c code 6, 0.50 %; ff_1v32_70c code 30, 1.52 %, its last decision at -2.38 mV (code 31 on trial); 889 and 902 s of CPU |
 | `signoff sim signoff/sdm.toml startup --corner tt` | settle_us 8.60 (at most 20); 714 s of CPU |
-| `make rep_sweep JOBS=3`, trip at tt, mV | SWEEP_TT |
-| the same at ss_1v08_0c, mV | SWEEP_SS |
-| the same at ff_1v32_70c, mV | SWEEP_FF |
+| `make rep_sweep JOBS=3`, trip at tt, samples 1 to 3, mV | -0.63, 0.38, 0.38 |
+| `signoff sim sweeps/sdm_sweeps.toml rep_sweep --corner ff_1v32_70c --samples 3 -j 3`, trip, mV | no figure (one transient stopped with timestep too small at 3.90 us; the steps put the trip between -2.0 and +2.0), 1.13, 0.38 |
+
+A rep_sweep run took about 15 min of CPU here, three times the Makefile's estimate, so make rep_sweep was
+stopped after tt samples 1 to 3, and ff_1v32_70c was run for its samples 1 to 3 (the earlier 7.38 mV was
+sample 2). ss_1v08_0c and samples 4 and 5 were not run. The same samples read 0.38, 3.37 and 0.88 mV at tt and
+-0.87, 7.38 and 0.63 mV at ff_1v32_70c with the strong tail.
 
 The held outputs at the first decision are those of the earlier runs to within 0.05 mV, as the comparator is
 not in them. tt sample 1 still reads +15.79 mV at code 16 and +1.40 mV at code 18 on trial, which the
