@@ -47,7 +47,7 @@ cal_mismatch: cosim pex
 
 # RUNS OUTSIDE CI, RECORDED IN DOC/NOTES
 # Each block's shortest bench at the crossed corners, and the replica comparator's trip sweep at the search's
-# corners with five mismatch samples (about 5 minutes of CPU a run).
+# corners with five mismatch samples (about 15 minutes of CPU a run beside other work).
 SWEEPS  := sweeps/sdm_sweeps.toml
 CROSSED := sf,fs,ss_1v32_70c,ff_1v08_0c,ss_1v08_0c_rc_bcs,ff_1v32_70c_rc_wcs
 JOBS    ?= 4
