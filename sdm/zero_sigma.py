@@ -13,7 +13,7 @@ import re
 import shutil
 import sys
 
-KIT = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
 TINY = "1e-30"
 MOS = "sg13g2_moslv_mismatch.lib"
 MOS_MODEL = "sg13g2_moslv_mod_mismatch.lib"
