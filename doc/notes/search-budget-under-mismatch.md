@@ -154,7 +154,7 @@ other rows' circuits are as before.
 | `make rep_sweep JOBS=3`, trip at tt, samples 1 to 3, mV | -0.63, 0.38, 0.38 |
 | `signoff sim sweeps/sdm_sweeps.toml rep_sweep --corner ff_1v32_70c --samples 3 -j 3`, trip, mV | no figure (one transient stopped with timestep too small at 3.90 us; the steps put the trip between -2.0 and +2.0), 1.13, 0.38 |
 
-A rep_sweep run took about 15 min of CPU here, three times the Makefile's estimate, so make rep_sweep was
+A rep_sweep run took about 15 min of CPU here beside other work (the Makefile had said 5), so make rep_sweep was
 stopped after tt samples 1 to 3, and ff_1v32_70c was run for its samples 1 to 3 (the earlier 7.38 mV was
 sample 2). ss_1v08_0c and samples 4 and 5 were not run. The same samples read 0.38, 3.37 and 0.88 mV at tt and
 -0.87, 7.38 and 0.63 mV at ff_1v32_70c with the strong tail.
