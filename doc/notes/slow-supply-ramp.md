@@ -29,9 +29,35 @@ It is not a signoff bench and runs outside CI, as a bench of the configuration f
 
     signoff sim sweeps/sdm_sweeps.toml slowramp --corner tt --samples 0 -j 1 --out build/slowramp
 
+## First run: the search finishes below the supply range
+
+`make slowramp` (signoff sim sweeps/sdm_sweeps.toml slowramp, tt, nominal sample, schematic, cells of commit
+336f496, 2026-12-20, one thread beside other work) ran through both ramps:
+
+| figure | value |
+|---|---|
+| code_fast / code_slow / code_diff | 16 / 15 / -1 |
+| ready_fast_us / ready_slow_us | 25.492 / 829.4 |
+| dac_shift_pct | 0.0024 (idac1n -0.0003, idac2n 0.0011, idac1p -0.0024, idac2p 0.0014) |
+| cpu_s / timepoints | 10,724 / 398,730 |
+
+The DAC currents hold (slow_ramp_dac met), but the slow ramp ends one code low (slow_ramp_code missed).
+
+**Cause.** On the 1 ms ramp the supply reads 0.966 V at 805 us, 0.972 V at 810 us and 0.995 V when ready rises
+at 829.4 us, so the whole search runs below the specified 1.08 V. bias_ok's supply check trips at 0.973 to
+0.990 V rising (review C4), and the logic starts the search two clocks after bias_ok plus its 16 clocks of
+wait, about 7 us, during which a 1.2 V/ms ramp gains only 8 mV. The replica's decisions at that supply differ
+from those at 1.2 V by enough to drop the last bit.
+
+**Fix (not done yet).** The search must not start before the supply is within its range. The supply check's
+trip is bound to 0.95 to 1.0 V by the project's rows, so the start has to wait on something else: a second,
+higher supply tap for the search's start alone (with hysteresis, 1.05 V or so), or a wait after bias_ok long
+enough for the slowest ramp the specification allows. Either must keep the start-up row at ss_1v08_0c, where
+the supply's final value is 1.08 V, and needs the slow ramp run again.
+
 ## Cost
 
-Not run yet. The estimate comes from two runs of the same circuit with the same numerics on this machine, both
+The first run took 10,724 s of CPU (above). The estimate made before it came from two runs of the same circuit with the same numerics on this machine, both
 made while it carried other work (load average about 9 on 8 cores): the startup bench at tt (50 us with a 10
 us ramp, which is the fast half of this deck) took 662 s of CPU for 22,052 timepoints, 13.2 s a simulated
 microsecond, and the tt loop run 1,679 s for 164 us, 10.2 s a microsecond. The deck simulates 1,090 us, so it
