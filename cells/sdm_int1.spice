@@ -16,8 +16,8 @@ X_IE1 en enb vdd vss sdm_int1_inv                                               
 X_IE2 enb enl vdd vss sdm_int1_inv                                                 ; en local drive: off pull-up of the PMOS mirror line
 XMB ib ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.32p ad=1.52p ps=9.16u pd=0.76u                                      ; diode master, 2.5 uA; W/L 8 keeps Vsg near 0.41 V so the tail keeps headroom at ss_1v08_0c
 XMT tail ib vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=6.88p ad=6.08p ps=11.44u pd=3.04u                                  ; tail 10 uA = 4 x master (same finger), same L for matching
-XM1 x1p inp tail tail sg13_lv_pmos w=150u l=2u ng=12 as=51p ad=28.5p ps=308.16u pd=154.56u                           ; input pair, 300 um2 gate for 1/f; W/L 75 keeps it in weak inversion (gm/Id about 25, Vsg about 0.34 V); six S-D-S units of 12.5 um fingers as drawn
-XM2 x1n inn tail tail sg13_lv_pmos w=150u l=2u ng=12 as=51p ad=28.5p ps=308.16u pd=154.56u                           ; matched to M1
+XM1 x1p inp tail tail sg13_lv_pmos w=150u l=2u ng=10 as=31.5p ad=28.5p ps=34.2u pd=3.8u                                ; input pair, 300 um2 gate for 1/f; W/L 75 keeps it in weak inversion (gm/Id about 25, Vsg about 0.34 V)
+XM2 x1n inn tail tail sg13_lv_pmos w=150u l=2u ng=10 as=31.5p ad=28.5p ps=34.2u pd=3.8u                                ; matched to M1
 XM3A x1p lb vss vss sg13_lv_nmos w=12u l=12u ng=2 as=1.74p ad=1.74p ps=14.6u pd=14.6u                                ; fixed load, 3 uA (60 %): 144 um2 for 1/f on the quiet lb, off vcmc; L 24 um left it in triode at ff_1v32_70c
 XM4A x1n lb vss vss sg13_lv_nmos w=12u l=12u ng=2 as=1.74p ad=1.74p ps=14.6u pd=14.6u                                ; matched to M3A
 XM3B x1p vcmc vss vss sg13_lv_nmos w=1.6u l=4u ng=1 as=0.46p ad=0.46p ps=3.78u pd=3.78u                               ; CMFB-controlled load, 2 uA (0.8 x MC3): covers the tail-to-load mismatch and keeps vcmc light; 1 uA left vcmc at 0.3 V

@@ -266,7 +266,7 @@ XMPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.
 
 * One-pair StrongARM (PMOS inputs at vcm for their lower Avt) and a NOR SR latch: cmp_cal = 1 when vop > von.
 .subckt sdm_rep_cmp inp inn ckg cmp_cal vdd vss
-XMT x ckg vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u                                         ; clocked tail, weak on purpose: the pair integrates its difference for tens of ns before the latch engages, so the latch and reset devices' mismatch is divided by that gain
+XMT x ckg vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=9.16u pd=0.58u                                       ; clocked tail
 XM1 a1 inp x vdd sg13_lv_pmos w=16u l=2u ng=2 as=4.64p ad=2.32p ps=17.16u pd=0.58u                                         ; input pair, 32 um2: sigma(Vos) about 0.55 mV from Avt 2.2 mV um
 XM2 a2 inn x vdd sg13_lv_pmos w=16u l=2u ng=2 as=4.64p ad=2.32p ps=17.16u pd=0.58u                                         ; matched to M1
 XM3 o1 o2 a1 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u                                         ; latch PMOS; 2 um2 keeps its offset, divided by the pair's gain, small
