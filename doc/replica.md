@@ -20,9 +20,7 @@ Each pin drives a local inverter, and the logic runs one step in five clocks.
   connects. Outside the window the near ends of Rr are parked at vref/2, so the resistor bodies keep their
   charge.
 - **Hold (one clock).** cmpclk rises in the middle of the clock, the StrongARM decides and a NOR SR latch keeps
-  cmp_cal until the next decision. The StrongARM's clocked tail is weak (1u/4u), so its input pair integrates
-  for some tens of ns before the latch engages and the latch's mismatch is divided by that gain. The decision
-  takes about 38 ns with 0.1 mV at the inputs at ss_1v08_0c, within the half clock of 195 ns.
+  cmp_cal until the next decision.
 
 The held output is vop - von = vcal*Tw/(Rr*Cr) - vth, and cmp_cal = 1 (RC still short, keep the bit) when it
 is above zero. Since vth = vref*Rb/(2 Ra + Rb) is a ratio of rppd, vref cancels from the decision.

@@ -236,10 +236,12 @@ against the plan's 25 MHz. Rz and Cc are left as they were.
   with the bank and is not in the replica. About 1.1 fF of it per unit is what Magic extracts between
   the two plates of a lone cap_cmim unit, next to the device itself. A single-unit extraction gave
   1.12 fF. We have not checked whether the kit's cap_cmim model already holds this edge capacitance.
-- The schematic's pair now has the drawn fingers (ng = 12 of 12.5 um, junction areas and perimeters as
-  Magic extracts them). ota1_pm on the schematic moved from 61.9 to 61.94 deg at worst and noise from 22.3
-  to 22.27 uV (signoff sim ota1_stb and noise1 at tt, ss_1v08_0c and ff_1v32_70c, 2026-12-20), and LVS of
-  sdm_int1.toml still matches.
+- The pair's fingers are 12.5 um in the layout and 15 um in the schematic (ng = 10). LVS compares the
+  merged width only. A schematic with the drawn fingers (ng = 12 of 12.5 um, junction areas and perimeters as
+  Magic extracts them) read ota1_pm 61.94 deg and noise 22.27 uV at worst (signoff sim ota1_stb and noise1 at
+  tt, ss_1v08_0c and ff_1v32_70c, 2026-12-20), with LVS still matching. It is not in main: with it and the
+  replica comparator's weak tail, the CI run of commit 13f489c stopped the tt loop at vin_fs = -0.5 at a
+  clock edge, so the cells stay as in the CI run of commit 90eb3c5 until that stop is understood.
 - The replica (sdm_rep) and Rref (sdm_ref) are not drawn. To keep Rr/Rin, Cr/C1 and Rref/Rin, they must
   be drawn the same way (straight segments of the same width and length, units of the same size).
 - No density fill. Antenna rules are not run.

@@ -136,14 +136,19 @@ copies of the run deck, 2026-12-20):
 The pair's gate and drain capacitance lowers the differential margin, and the loads' gates put four times the
 capacitance on vcmc, the CMFB's output node. The larger OTA also moved the whole chip's nominal held output
 differently from rep_trip. A ladder that restored rep_trip's nominal (Ra 17.9 um) left cal at tt at -1.10 mV,
-which would have found code 15. Only the comparator's weak tail was kept.
+which would have found code 15. Only the comparator's weak tail was kept, and it is out of main again (below).
 
 **Cause.** The replica OTA's offset, in equal parts from its input pair and its first-stage loads, reaches the
 held output about three times over. Neither can be made larger without new compensation of the OTA's
 differential loop and of its common-mode loop.
 
-**Kept.** The comparator's clocked tail is 1u/4u (it was 8u/0.13u). The replica OTA, its ladder and the
-other rows' circuits are as before.
+**Tried and taken out again.** The comparator's clocked tail at 1u/4u (it is 8u/0.13u), with the replica OTA,
+its ladder and the other rows' circuits as before, gave the figures below. With it and the drawn pair fingers
+of sdm_int1 (sdm_int1-layout.md), the CI run of commit 13f489c stopped its tt loop at vin_fs = -0.5 with
+timestep too small at 16.1159 us ("trouble with node vip"), a run that the cells of commit 90eb3c5 run through.
+loop_typical and power have no pending row, so main's cells went back to those of 90eb3c5 until the solver
+stop (timestep-too-small-at-clock-edges.md) is understood. The weak tail is the mend for the comparator's
+trip and waits on that.
 
 | run (schematic, 2026-12-20) | figure |
 |---|---|
