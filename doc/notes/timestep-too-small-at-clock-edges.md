@@ -129,7 +129,7 @@ stops a tt run that the default solver runs through, so it is no safer, and the 
 The CI run of commit 13f489c had two cell changes against 90eb3c5: sdm_int1's input pair with the drawn
 fingers (ng = 12 of 12.5 um) and the replica comparator's clocked tail at 1u/4u. Its tt loop at vin_fs = -0.5
 stopped at 16.1159 us with `Timestep too small ... trouble with node "vip"`, about 8 us before the search
-ends. The cells of 90eb3c5 ran the same deck through in two CI runs. Neither change acts near the input pin
-at that time (the pair's junctions moved by a few fF; the comparator belongs to the replica), so this is the
-same stop moved by the change of the matrix, not a fault of either change. The run was stopped there and
+ends. The cells of 90eb3c5 ran the same deck through in two CI runs. The pair's junctions moved by a few fF
+and the comparator belongs to the replica, so we read this as the known stop moved by a change of the matrix;
+the run was not traced to show it. The CI run was stopped there and
 main's cells went back to those of 90eb3c5, because loop_typical and power at tt have no pending row.
