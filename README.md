@@ -58,7 +58,9 @@ mean resolves steps of 0.78125 %FS and reads 0 or 0.78125 %FS for a perfect loop
 
 All figures below come from one CI run: `bash .ci/run` on a clean clone of commit 90eb3c5 with an empty HOME,
 on this machine (8 cores), 2026-12-20: 4,751 s wall and 525 min of CPU. The tables are signoff's own
-(build/signoff/sdm/spec/table.md and build/signoff/sdm_int1/spec/table.md of that run). Every modulator figure
+(build/signoff/sdm/spec/table.md and build/signoff/sdm_int1/spec/table.md of that run). The CI run of commit
+d283e8e (2026-12-21, the same cells and benches) gave the same table, the same three stops and the same
+rc_trim_mismatch miss. Every modulator figure
 is **schematic** (junction areas and estimated wire loads); the last row is the drawn sdm_int1, **extracted**
 (capacitance only). "Not measured" means that at least one run gave no value (signoff/pending has each case).
 No figure is from a model: the model is not built yet.
