@@ -28,7 +28,7 @@ $(COSIM): $(RTL)
 
 # WHOLE MODULATOR AND SEARCH, NOMINAL SAMPLE
 # The three inputs run side by side; one line each gives the input and the bit-stream mean.
-typical: cosim pex
+typical: cosim
 	@set -o pipefail; signoff sim $(CONFIG) loop --corner tt --samples 0 -j 3 --out build/typical \
 	  | awk '/^loop tt vin_fs=/ { \
 	      vin = $$3; sub(/^vin_fs=/, "", vin); sub(/:$$/, "", vin); mean = "?"; err = "?"; \
@@ -38,11 +38,11 @@ typical: cosim pex
 	      printf "vin_fs = %5s   bits_mean = %9s   error = %s %%FS\n", vin, mean, err; n++ } \
 	    END { if (n != 3) { print "typical: " n + 0 " of 3 runs gave a value"; exit 1 } }'
 
-cal: cosim pex
+cal: cosim
 	signoff sim $(CONFIG) cal --corner $(CORNER) --samples 0 --out build/cal-$(CORNER)
 
 # Mismatch samples of the search at one corner: make cal_mismatch CORNER=ff_1v32_70c SAMPLES=5
-cal_mismatch: cosim pex
+cal_mismatch: cosim
 	signoff sim $(CONFIG) cal --corner $(CORNER) --samples $(SAMPLES) -j $(SAMPLES) --out build/cal-mismatch-$(CORNER)
 
 # RUNS OUTSIDE CI, RECORDED IN DOC/NOTES
@@ -63,7 +63,7 @@ slowramp: cosim
 	signoff sim $(SWEEPS) slowramp --corner tt --samples 0 -j 1 --out build/slowramp
 
 # One bench at one corner while designing: make sim BENCH=ota1_stb CORNER=tt
-sim: cosim pex
+sim: cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --out build/sim-$(BENCH)-$(CORNER)
 
 test:
@@ -89,7 +89,7 @@ build/logic_reset/tb.vvp: tb/sdm_cal_reset_tb.sv rtl/sdm_cal.sv
 lint:
 	verilator --lint-only -Wall --top-module sdm_cal_cosim $(RTL)
 
-signoff: cosim pex
+signoff: cosim gds
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 

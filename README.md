@@ -169,7 +169,7 @@ which is over the 100 minutes CI must land within.
 | layout_png | redraws doc/sdm_int1_layout.png | a few seconds |
 | test | pytest | a few seconds |
 | logic_tb, logic_reset | the logic's Verilator bench and Icarus reset test | seconds |
-| signoff | pex, then `signoff run` on every configuration in signoff/ | as CI |
+| signoff | gds, then `signoff run` on every configuration in signoff/ | as CI |
 | crossed JOBS=2 | each block's shortest bench at the crossed corners (sweeps/sdm_sweeps.toml) | 54 short runs, 29 min of wall time with JOBS=2 |
 | rep_sweep | the replica comparator's trip point at three corners, 5 mismatch samples each | about 15 min of CPU a run (three at once beside other work, 2026-12-20) |
 | slowramp | a 1 ms supply ramp with en tied high against a 10 us ramp | about 4,000 to 5,000 s of CPU (estimate) |
