@@ -49,11 +49,48 @@ at 829.4 us, so the whole search runs below the specified 1.08 V. bias_ok's supp
 wait, about 7 us, during which a 1.2 V/ms ramp gains only 8 mV. The replica's decisions at that supply differ
 from those at 1.2 V by enough to drop the last bit.
 
-**Fix (not done yet).** The search must not start before the supply is within its range. The supply check's
-trip is bound to 0.95 to 1.0 V by the project's rows, so the start has to wait on something else: a second,
-higher supply tap for the search's start alone (with hysteresis, 1.05 V or so), or a wait after bias_ok long
-enough for the slowest ramp the specification allows. Either must keep the start-up row at ss_1v08_0c, where
-the supply's final value is 1.08 V, and needs the slow ramp run again.
+**Fix.** The supply check's trip is bound to 0.95 to 1.0 V by the project's rows, so the search's start waits
+on a check of its own: a third comparator in sdm_ref (C, beside A for Iref and B for the supply) that compares
+a tap at 0.481 of the switched supply with vref and so rises near 1.04 V. bias_ok is now NOR(ka2, kb2, kc2, enb).
+Once C reads high its input moves to B's falling tap, so both fall together near 0.93 V and a supply dip inside
+the range does not restart the search. C is B's stage at twice the width and current (pair 16u/4u), so it is
+as fast as B. The trip bench prints start_up_v, and the project rows start_trip and start_trip_mismatch hold it
+between 1.03 and 1.07 V: the upper bound leaves C room to trip at the 1.08 V minimum, and the lower is what the
+tt search still takes (below).
+
+The search's decision at a low but steady supply was read on copies of the cal deck at tt with the supply
+fixed (cells of commit 90eb3c5, run by hand, 2026-12-21, schematic):
+
+| supply, V | code | held output at the first decision (code 16 on trial), mV | last decision (code 17), mV |
+|---|---|---|---|
+| 1.2 | 16 | +5.738 | -1.547 |
+| 1.08 | 16 | +4.084 | -2.538 |
+| 1.04 | 16 | +2.724 | -3.224 |
+
+So the held output falls by about 19 uV a mV of supply near 1.1 V, and a search from 1.04 V up keeps code 16 at
+tt with half its margin; at 0.97 to 0.99 V the slow ramp lost the code.
+
+The trip bench (signoff sim trip, 2026-12-21, schematic, the supply swept at 5 mV/us, so each rising figure
+carries about 12 mV of the comparators' delay):
+
+| corner | supply check rises, V | search's check rises, V | both fall, V |
+|---|---|---|---|
+| tt | 0.986 | 1.056 | 0.929 / 0.930 |
+| ss_1v08_0c | 0.985 | 1.058 | 0.927 / 0.928 |
+| ff_1v32_70c | 0.974 | 1.053 | 0.920 / 0.920 |
+| five mismatch samples a corner | 0.972 to 0.990 | 1.049 to 1.061 (3 mV sigma) | |
+
+The cal decks, in which en rises with the supply already up, found the codes of the earlier cells (16, 6 and 30
+at tt, ss_1v08_0c and ff_1v32_70c, ready at 24.32, 30.96 and 21.59 us; signoff sim cal, 2026-12-21). Power at tt
+rose by 1.0 uW to 156.7 uW (make typical, 2026-12-21).
+
+**First cut, taken out.** C's tap first sat on the vcm string, 87 length units under vcm. The trip bench read
+1.054 / 1.056 / 1.041 V at tt / ss_1v08_0c / ff_1v32_70c (signoff sim trip, 2026-12-21, schematic), but the cal
+deck at ss_1v08_0c, where en rises with the supply already up, gave ready at 35.26 us against the 36 us window
+(no figure: "ready did not rise at least 1 us before the measurement window"). The vcm string holds 4 pF to
+each rail and charges from zero after en with a time constant of about 5 us; B's tap needs 90 % of its final
+value at ss_1v08_0c, C's 96 %, which is a full time constant more. C now has a string of its own with no
+capacitor (2.2 MOhm, 0.54 uA at 1.2 V), which settles in well under a microsecond.
 
 ## Cost
 

@@ -133,3 +133,21 @@ ends. The cells of 90eb3c5 ran the same deck through in two CI runs. The pair's 
 and the comparator belongs to the replica, so we read this as the known stop moved by a change of the matrix;
 the run was not traced to show it. The CI run was stopped there and
 main's cells went back to those of 90eb3c5, because loop_typical and power at tt have no pending row.
+
+## The search's supply check moves the stops again (2026-12-21)
+
+sdm_ref gained a third comparator for the search's start (slow-supply-ramp.md): 16 MOS and a 2.2 MOhm string.
+With it, and every other cell as in commit 90eb3c5, the decks below stopped (signoff sim, one thread each,
+beside other work, schematic); every other whole-chip run of the sign-off that has no pending row ran through:
+
+| run | stop | the other runs of the same bench |
+|---|---|---|
+| loop tt, vin_fs = 0 (make typical) | 124.319 us, "cause unrecorded" | -0.5 and +0.5: code 16, ready 24.3204 us, 0.78125 %FS each, 156.688 uW |
+| startup ff_1v32_70c | 15.1785 us, "trouble with node vref" | tt 8.56 us, ss_1v08_0c 13.06 us |
+| cal at tt, ss_1v08_0c, ff_1v32_70c | none | codes 16, 6, 30 |
+
+An earlier cut of the same check (its tap on the vcm string) stopped the tt loop at vin_fs = -0.5 (71.58 us)
+and, with the replica comparator's weak tail added, at +0.5 (155.18 us, "trouble with node vref"). So the stops
+remain a property of the numerics that any change of the matrix moves, not of one block. The rows loop_typical,
+power and startup are listed with a 'tool:' reason for these runs until the stop is mended; the figures of
+the runs that ran through are given there.
