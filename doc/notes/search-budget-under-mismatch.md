@@ -175,3 +175,114 @@ set again against the whole chip's nominal held output (not rep_trip's). Moving 
 do. The nominal held output at code 16 is +5.72 mV at tt, about 2 mV above the half-LSB point, and 2.5 mV less
 would give sample 1 code 17. At ff_1v32_70c, though, the nominal search already ends a code short (R*C 1.5 %
 short at code 30, with code 31 refused at -2.38 mV), and the same shift moves it further down.
+
+**Fourth attempt (its cells are kept on the branch rep-ota and are not in main).** The pair and the loads were
+both made larger, and the two loops were compensated again for their capacitance:
+
+| device | before | now | why |
+|---|---|---|---|
+| input pair M1, M2 | 60u/0.5u | 120u/1u | 4 x area at the same W/L, gm about 170 uS in weak inversion |
+| loads M3, M4 | 6u/2u | 6u/4u | 2 x area at lower gm/Id |
+| CMFB diodes MC3, MC4 | 2u/2u, 2.5 uA | 4u/4u, 5 uA | the loads are 1.5 x the diode, not 3 x |
+| CMFB tail MCT | 16u/1u, 5 uA | 32u/1u, 10 uA | raises the vcmc pole against the loads' gates |
+| CMFB pair MC1, MC2 | 8u/0.5u | 16u/0.5u | same density, so ctail keeps its headroom at ss_1v08_0c |
+| nulling R | 6 kOhm (23 um) | 9.4 kOhm (36 um) | see below |
+| Cc | 0.5 pF (18.2 um) | 0.67 pF (21 um) | see below |
+| reset divider | Rf, Rg | Rf, Rg and 0.33 pF across Rf | see below |
+
+The OTA draws 78 uA while the search runs (73 before) and is off once it ends, as before.
+
+The OTA's input-referred offset was read on the rep_stb deck at tt, code 31, as the DC difference of the
+outputs with the mismatch libraries and seeds 1 to 40 (op only, copies of the run deck, 2026-12-21). The draws
+are the same for both, because no device was added to sdm_rep_ota, so the samples pair up.
+
+| sdm_rep_ota | offset, rms of 40 seeds, mV |
+|---|---|
+| before | 0.80 |
+| pair 120u/1u, loads 6u/4u (kept) | 0.44 |
+| and loads 8u/4u | 0.44 |
+| and loads 6u/6u | 0.37 (rep_cm_pm 43.2 deg at ff_1v32_70c, code 31) |
+| and loads 8u/6u | 0.37 (rep_cm_pm 38.4 deg at ff_1v32_70c, code 31) |
+
+Longer loads would give another 15 %, but their gates pull the vcmc pole under the CM crossover again.
+
+**Compensation.** With the larger pair and the old 6 kOhm and 0.5 pF, rep_pm read 42.3 deg at ff_1v32_70c,
+code 31. The pair's drain and gate-drain capacitance on x1 with the nulling resistor makes a pole near the
+crossover. A sweep at that corner and code (copies of the run deck) gave:
+
+| nulling R (rppd length), Cc (side) | rep_pm, deg | ugf, MHz | rep_cm_pm, deg |
+|---|---|---|---|
+| 23 um, 18.2 um | 42.3 | 39.7 | 47.0 |
+| 30 um, 20 um | 54.9 | 38.5 | 55.7 |
+| 30 um, 22 um | 63.1 | 34.8 | 61.2 |
+| 36 um, 20 um | 57.1 | 42.3 | 58.2 |
+| 36 um, 21 um (kept) | 61.3 | 40.7 | 61.2 |
+| 45 um, 21 um | 58.0 | 49.9 | 65.1 |
+
+36 um and 21 um keep the loop's unity gain near 40 MHz at code 31.
+
+**Reset ringing.** In the cut cal deck at tt the new OTA rang in reset, about +/-100 mV on the differential
+output, and had not settled when the window opened. The nominal held output at the first decision fell from
++5.73 to -1.86 mV, which would have found code 15. In reset each gate is fed from a 120/80 kOhm divider on the
+opposite output. Its 48 kOhm against the pair's gate (0.48 pF at tt) is a pole near 7 MHz, inside the reset
+loop. A lead capacitor of 0.33 pF across each Rf makes Rf Cd = Rg Cgs, so beta stays 0.4 through the crossover.
+With it the reset settles within 0.2 us without overshoot, and the nominal held output is +5.36 mV at the ladder
+as drawn.
+
+**Split loads, tried.** Loads split into a fixed part on its own gate line and a small part on vcmc (as in
+OTA1) would have kept the vcmc pole. At ss_1v08_0c the rep_stb operating point then came up with the outputs
+at 0.91 V, vcmc at 0, the pair's gates at 0.62 V and its tail out of saturation, at a fixed share of 2/3, 1/2
+and 1/3 alike. With every load on vcmc the CMFB turns the loads off in that state and the kick current pulls
+the outputs down. The fixed loads hold x1 low instead, so that state is stable. All loads stay on vcmc.
+
+**Ladder.** The held output at the first decision (code 16 on trial) was read on the cut decks at tt (copies of
+the cal decks, 2026-12-21):
+
+| cells | nominal, mV | sample 1, mV |
+|---|---|---|
+| before | +5.73 | +15.81 |
+| new OTA, no lead capacitors | -1.86 | +4.09 |
+| new OTA and lead capacitors, Ra 20.5 um | +5.36 | |
+| the same, Ra 25 um | +13.75 | +19.58 |
+
+The held output moves by 1.86 mV per um of Ra. At the drawn 20.5 um the nominal is within 0.4 mV of the old
++5.73 mV, so the ladder was kept. Sample 1 moves by +5.8 mV from its nominal against +10.1 mV before.
+
+**Runs** (schematic, 2026-12-21, cells of commit 4cafebf):
+
+| run | figure |
+|---|---|
+| `signoff sim signoff/sdm.toml rep_stb --corner tt,ss_1v08_0c,ff_1v32_70c --at code=0,31 -j 3` | rep_pm 59.8 deg at worst (ff_1v32_70c, code 31), rep_cm_pm 60.8 deg at worst (ff_1v32_70c, code 0); 59.5 and 52.6 before |
+| `signoff sim signoff/sdm.toml cal --corner ss_1v08_0c,ff_1v32_70c -j 1` | ss_1v08_0c code 5, 2.21 % (code 6 on trial read +0.01 mV); ff_1v32_70c code 30, 1.53 % (code 31 on trial read -2.67 mV); 744 and 918 s of CPU |
+| `signoff sim signoff/sdm.toml cal --corner tt --samples 5 -j 2 --out build/cal-mm-tt` | see below; rc_trim met at 2.21 % at worst over the three nominal runs |
+
+| tt | code | rc_err_pct | held output at code 16, mV | CPU, s |
+|---|---|---|---|---|
+| nominal | 16 | 1.12 | +5.36 | 904 |
+| sample 1 | 17 | 1.61 | +11.20 | 891 |
+| sample 2 | 16 | 0.48 | +4.11 | 725 |
+| sample 3 | 16 at the stop | none | +4.14 | |
+| sample 4 | 16 | 0.41 | +7.56 | 760 |
+| sample 5 | 16 | 0.51 | +1.74 | 713 |
+
+Sample 3 stopped with timestep too small at 27.05 us, after ready (24.32 us) and before the measurement
+window, so it has code 16 and no rc_err_pct (timestep-too-small-at-clock-edges.md).
+
+Sample 1 now finds code 17 (1.61 %) where it found 18 (3.23 %). Its held output at code 16 is 5.8 mV above
+the nominal, against 10.1 mV before.
+
+Two nominal figures moved against the earlier runs. The tt run finds code 16 as before, but
+rc_err_pct reads 1.12 against 0.12 to 0.16 % in the earlier runs (rc1 -1.12 %, rc2 -1.05 %). The cells of
+these runs differ from the earlier ones in sdm_rep alone, which does not drive the measurement copies of
+sdm_int1 and sdm_int2, and the earlier CI run of commit d283e8e read -0.65 % for int1 at the same code. The
+cause was not found. At ss_1v08_0c the held output at code 6 is now +0.01 mV, and the comparator refused it,
+so the nominal search ends at code 5 (2.21 %) against code 6 (0.50 %) before. The old cells read +0.41 mV
+there (cut deck at ss_1v08_0c, 2026-12-21), so that corner's rounding was already within half a millivolt of
+the comparator's trip, and the new OTA moved it by 0.4 mV. At tt the held output at code 17 is -1.95 mV, and
+sample 4 read +0.33 mV there, which the comparator refused. A ladder shift that gives ss_1v08_0c a safe code
+6 would therefore move tt toward code 17, so the ladder was not moved.
+
+**Status.** rc_trim_mismatch is not shown: four of the five tt samples read 1.61 % at worst, within the 2.5 %
+aimed at, and sample 3 gave no figure. The OTA's offset is 0.55 times the old one on the rep_stb deck, and
+sample 1's share 0.58 times. ss_1v08_0c's and ff_1v32_70c's five samples were not run with these cells.
+These cells stay out of main until the ss_1v08_0c rounding and the tt rc_err_pct of 1.12 % are understood.
