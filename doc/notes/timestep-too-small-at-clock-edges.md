@@ -148,6 +148,12 @@ beside other work, schematic); every other whole-chip run of the sign-off that h
 
 An earlier cut of the same check (its tap on the vcm string) stopped the tt loop at vin_fs = -0.5 (71.58 us)
 and, with the replica comparator's weak tail added, at +0.5 (155.18 us, "trouble with node vref"). So the stops
-remain a property of the numerics that any change of the matrix moves, not of one block. The rows loop_typical,
+remain a property of the numerics that any change of the matrix moves, not of one block.
+
+The two stopped decks were run again by hand with `.options klu` added (numerics 2, one thread each, 2026-12-21):
+startup at ff_1v32_70c ran through with settle_us 7.1891 (the earlier cells gave 7.19 us) in 683 s of CPU,
+and the tt loop at vin_fs = 0 stopped at 70.0223 us. Its log shows how far the failed attempt ran away: just
+before the stop every r3_cmc resistor of sdm_ref, the DACs and sdm_int2 warns that its terminal voltage
+exceeds the model's vmax, so the iterate had left the circuit's range everywhere at once, not at one node. The rows loop_typical,
 power and startup are listed with a 'tool:' reason for these runs until the stop is mended; the figures of
 the runs that ran through are given there.
