@@ -1,4 +1,4 @@
-* trip: bias_ok's supply trip and the search's start trip, the supply swept slowly up and then down
+* trip: bias_ok's supply trip, the supply swept slowly up and then down
 .include circuit/sdm_core.spice
 
 * SUPPLY: 0.85 V, then up to 1.1 V and back at 5 mV/us
@@ -26,21 +26,15 @@ Xrep vref vcm code4 code3 code2 code1 code0 en 0 0 cmp_cal ibr en vdd 0 sdm_rep
 
 .options method=gear reltol=1e-4
 .control
-save v(vdd) v(xcore.xref.supok) v(xcore.xref.staok) v(bias_ok)
+save v(vdd) v(xcore.xref.supok) v(bias_ok)
 tran 20n 130u 0 50n
 meas tran tup when v(xcore.xref.supok)=0.45 rise=1 td=20u
 meas tran tdown when v(xcore.xref.supok)=0.45 fall=1 td=80u
 meas tran vup find v(vdd) at=tup
 meas tran vdown find v(vdd) at=tdown
-meas tran tsup when v(xcore.xref.staok)=0.45 rise=1 td=20u
-meas tran tsdown when v(xcore.xref.staok)=0.45 fall=1 td=80u
-meas tran vsup find v(vdd) at=tsup
-meas tran vsdown find v(vdd) at=tsdown
 let hyst = 1000 * (vup - vdown)
 echo "up_v = $&vup"
 echo "down_v = $&vdown"
 echo "hyst_mv = $&hyst"
-echo "start_up_v = $&vsup"
-echo "start_down_v = $&vsdown"
 .endc
 .end

@@ -221,14 +221,8 @@ XRV2 vcm vlow vss rppd w=1e-6 l=27.75e-6 b=3
 XRV3 vlow vss vss rppd w=1e-6 l=69.59e-6 b=31
 XCV1 vcm vss cap_cmim w=51.6e-6 l=51.6e-6
 XCV2 vdd vcm cap_cmim w=51.6e-6 l=51.6e-6
-* Search-start tap: a string of its own, 2.2 MOhm (0.54 uA at 1.2 V) and no capacitor. A tap on the vcm string follows
-* vcm's 5 us charge after en and held ready back 5 us at ss_1v08_0c. 0.481 of vt: about 1.04 V rising.
-XRT1 vt rt1 vss rppd w=1e-6 l=68.45e-6 b=31
-XRT2 rt1 tapc vss rppd w=1e-6 l=68.45e-6 b=31
-XRT3 tapc rt3 vss rppd w=1e-6 l=58.31e-6 b=31
-XRT4 rt3 vss vss rppd w=1e-6 l=68.45e-6 b=31
 * BIAS_OK
-* Three comparators, each a 5-transistor OTA and a PMOS common source.
+* Two comparators, each a 5-transistor OTA and a PMOS common source.
 * The second stage is a PMOS of twice the OTA load's size against a sink equal to the tail, so it trips where the
 * OTA is balanced (no systematic offset; the first cut with an inverter after the OTA tripped 70 mV early at ff).
 * Tails and sinks ~0.12 uA each (W = 1 u: a quarter of the bias diode's width at its halved current).
@@ -256,35 +250,15 @@ XTRN vtap kb2 tapr vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-1
 XTRP vtap supok tapr vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XTFN vtap supok tapf vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XTFP vtap kb2 tapf vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
-* C: vtapc > vref (supply high enough for the search); kc2 = 0 when true. B's trip lies under the supply range,
-* and a search started there on a slow ramp ran starved and kept a code one low. B's stage at twice the width and
-* current: as fast as B, its pair's sigma 1/sqrt(2) of B's, as C trips 30-50 mV under the 1.08 V minimum
-XKCT kct nbias vss vss sg13_lv_nmos w=2e-6 l=4e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-XKC1 kcd vtapc kct vss sg13_lv_nmos w=16e-6 l=4e-6 ng=2 as=2.4e-12 ad=2.4e-12 ps=17.2e-6 pd=17.2e-6
-XKC2 kco vref kct vss sg13_lv_nmos w=16e-6 l=4e-6 ng=2 as=2.4e-12 ad=2.4e-12 ps=17.2e-6 pd=17.2e-6
-XKC3 kcd kcd vdd vdd sg13_lv_pmos w=4e-6 l=4e-6 ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
-XKC4 kco kcd vdd vdd sg13_lv_pmos w=4e-6 l=4e-6 ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
-XKC5 kc2 kco vdd vdd sg13_lv_pmos w=8e-6 l=4e-6 ng=1 as=2.4e-12 ad=2.4e-12 ps=16.6e-6 pd=16.6e-6
-XKC6 kc2 nbias vss vss sg13_lv_nmos w=2e-6 l=4e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-* tapc while the supply reads low, then B's falling tap: once started, C falls with B near 0.93 V
-XSTA1P staok kc2 vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
-XSTA1N staok kc2 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
-XTCN vtapc kc2 tapc vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
-XTCP vtapc staok tapc vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
-XTGN vtapc staok tapf vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
-XTGP vtapc kc2 tapf vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 * second-stage outputs high while en = 0 (bias line down): NOR below then gives 0
 XKAO ka2 enl vdd vdd sg13_lv_pmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 XKBO kb2 enl vdd vdd sg13_lv_pmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
-XKCO kc2 enl vdd vdd sg13_lv_pmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
-* ok = NOR(ka2, kb2, kc2, enb): 1 when all three conditions hold and en = 1
+* ok = NOR(ka2, kb2, enb): 1 when both conditions hold and en = 1
 XKN1P kn1 ka2 vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XKN2P kn2 kb2 kn1 vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
-XKN4P kn3 kc2 kn2 vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
-XKN3P okn enb kn3 vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+XKN3P okn enb kn2 vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XKN1N okn ka2 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 XKN2N okn kb2 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
-XKN4N okn kc2 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 XKN3N okn enb vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 * output: two inverters (bias_ok driven through an inverter, full 0/vdd swing)
 XKO1P okb okn vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6

@@ -31,7 +31,7 @@ the loop's RC products sit on their design values at every corner; one code serv
 | q, qb | out | 0 / vdd | bit stream (q = 1 is +full scale) and its complement |
 | ready | out | 0 / vdd | 1 once the code is final (see below) |
 | code4..code0 | out | 0 / vdd | bank code in use, 16 nominal |
-| bias_ok | out | 0 / vdd | 1 while Iref is above 80 % and vdd above its trips (about 1.05 V rising, 0.93 V falling) |
+| bias_ok | out | 0 / vdd | 1 while Iref is above 80 % and vdd above its trip |
 | filt | out | 0 / vdd | 1 once the DAC gate lines are on their filters, with ready |
 | v1p, v1n, v2p, v2n | out | analog | integrator outputs, for test only |
 | vdd, vss | supply | 1.08 to 1.32 V | 0 to 70 C |
@@ -63,9 +63,7 @@ d283e8e (2026-12-21, the same cells and benches) gave the same table, the same t
 rc_trim_mismatch miss. Every modulator figure
 is **schematic** (junction areas and estimated wire loads); the last row is the drawn sdm_int1, **extracted**
 (capacitance only). "Not measured" means that at least one run gave no value (signoff/pending has each case).
-No figure is from a model: the model is not built yet. The cells have changed since that run: sdm_ref gained
-the search's supply check (doc/notes/slow-supply-ramp.md), and with it the tt loop at vin_fs = 0 and startup at
-ff_1v32_70c stop where the earlier cells ran through (signoff/pending has the figures of those runs).
+No figure is from a model: the model is not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -133,9 +131,8 @@ Other figures of the same run:
   replica's step in detail.
 - **Reference.** An amplifier holds vref (0.5 V, from the bench) across Rref = (Rin+Rs)/2 by driving the PMOS
   mirror gates directly; DAC currents come from replica diodes of the DAC's own geometry. bias_ok needs Iref
-  above 80 % and the supply above two checks: the supply check (about 0.98 V rising, 0.93 V falling) and the
-  search's own check (about 1.05 V rising, then with the first's falling tap), so that on a slow ramp the search
-  does not run below the supply range. While Iref is under 80 % a start-up sink pulls the mirror gates down.
+  above 80 % and the supply above its trip, about 0.98 V rising and 0.93 V falling. While Iref is under 80 % a
+  start-up sink pulls the mirror gates down.
 
 ## Sign-off
 

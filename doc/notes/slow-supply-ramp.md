@@ -49,12 +49,13 @@ at 829.4 us, so the whole search runs below the specified 1.08 V. bias_ok's supp
 wait, about 7 us, during which a 1.2 V/ms ramp gains only 8 mV. The replica's decisions at that supply differ
 from those at 1.2 V by enough to drop the last bit.
 
-**Fix.** The supply check's trip is bound to 0.95 to 1.0 V by the project's rows, so the search's start waits
+**A fix, built and taken out again.** Its cells are kept on the branch n1-start, not in main (below for why).
+The supply check's trip is bound to 0.95 to 1.0 V by the project's rows, so the search's start waits
 on a check of its own: a third comparator in sdm_ref (C, beside A for Iref and B for the supply) that compares
-a tap at 0.481 of the switched supply with vref and so rises near 1.04 V. bias_ok is now NOR(ka2, kb2, kc2, enb).
+a tap at 0.481 of the switched supply with vref and so rises near 1.04 V. bias_ok becomes NOR(ka2, kb2, kc2, enb).
 Once C reads high its input moves to B's falling tap, so both fall together near 0.93 V and a supply dip inside
 the range does not restart the search. C is B's stage at twice the width and current (pair 16u/4u), so it is
-as fast as B. The trip bench prints start_up_v, and the project rows start_trip and start_trip_mismatch hold it
+as fast as B. On that branch the trip bench prints start_up_v, and the project rows start_trip and start_trip_mismatch hold it
 between 1.03 and 1.07 V: the upper bound leaves C room to trip at the 1.08 V minimum, and the lower is what the
 tt search still takes (below).
 
@@ -91,6 +92,22 @@ deck at ss_1v08_0c, where en rises with the supply already up, gave ready at 35.
 each rail and charges from zero after en with a time constant of about 5 us; B's tap needs 90 % of its final
 value at ss_1v08_0c, C's 96 %, which is a full time constant more. C now has a string of its own with no
 capacitor (2.2 MOhm, 0.54 uA at 1.2 V), which settles in well under a microsecond.
+
+**Why it is not in main.** The CI run of commit cec384b (clean clone, 2026-12-21, these cells) ended SIGNOFF
+FAIL. Three short benches that bias from the real sdm_ref found no operating point: ota1_stb at ss_1v08_0c,
+code 31, ota2_stb at tt, code 0 (gmin stepping and the transient fallback failed), and noise1 at ff_1v32_70c.
+These benches had been run before the change but not after it. The new comparator's tap moves from tapc to
+the falling tap as its own output changes, which gives the DC solution two stable states, as the supply check
+has. Its switches take part in gmin stepping, and a node between the two states is likely what these solves
+could not get past. This has not been traced. The same run also moved the whole-chip stops, as expected
+(timestep-too-small-at-clock-edges.md): the tt loop at vin_fs = 0, the loop at ff_1v32_70c with vin_fs = 0,
+startup at ff_1v32_70c and cal sample 1 at tt stopped. So main's cells went back to those of commit 90eb3c5,
+and the row stays missed.
+
+**Next.** Give the new comparator's hysteresis a defined DC state, for example a weak pull on kc2 while en is
+low that the operating point also sees, or no tap switching and its falling trip set by B. Then run every
+short bench that biases from sdm_ref (ota1_stb, ota2_stb, rep_stb, ref_stb, noise1, dacfilt, eld, trip) at
+the three corners before the whole-chip decks, and run make slowramp on the result.
 
 ## Cost
 

@@ -154,6 +154,8 @@ The two stopped decks were run again by hand with `.options klu` added (numerics
 startup at ff_1v32_70c ran through with settle_us 7.1891 (the earlier cells gave 7.19 us) in 683 s of CPU,
 and the tt loop at vin_fs = 0 stopped at 70.0223 us. Its log shows how far the failed attempt ran away: just
 before the stop every r3_cmc resistor of sdm_ref, the DACs and sdm_int2 warns that its terminal voltage
-exceeds the model's vmax, so the iterate had left the circuit's range everywhere at once, not at one node. The rows loop_typical,
-power and startup are listed with a 'tool:' reason for these runs until the stop is mended; the figures of
-the runs that ran through are given there.
+exceeds the model's vmax, so the iterate had left the circuit's range everywhere at once, not at one node. These cells were taken
+out of main again for another reason (three short benches found no operating point with them,
+slow-supply-ramp.md), so the rows keep the runs of the earlier cells. In the CI run of commit cec384b, with
+these cells, the tt loop at vin_fs = 0 (124.319 us), the loop at ff_1v32_70c with vin_fs = 0, startup at
+ff_1v32_70c (15.1785 us) and cal sample 1 at tt (20.41 us) stopped.
