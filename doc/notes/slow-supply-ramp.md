@@ -104,10 +104,18 @@ could not get past. This has not been traced. The same run also moved the whole-
 startup at ff_1v32_70c and cal sample 1 at tt stopped. So main's cells went back to those of commit 90eb3c5,
 and the row stays missed.
 
-**Next.** Give the new comparator's hysteresis a defined DC state, for example a weak pull on kc2 while en is
-low that the operating point also sees, or no tap switching and its falling trip set by B. Then run every
-short bench that biases from sdm_ref (ota1_stb, ota2_stb, rep_stb, ref_stb, noise1, dacfilt, eld, trip) at
-the three corners before the whole-chip decks, and run make slowramp on the result.
+**Cause of the lost operating points, found afterwards.** On the branch (signoff sim, 2026-12-21, schematic),
+the new comparator with no tap switch let all three benches find their operating points (ota1_pm 67.9 deg at
+ss_1v08_0c, code 31; ota2_pm 67.5 deg at tt, code 0; noise 20.1 uV at ff_1v32_70c). So the switch to the
+supply check's falling tap, on the other string, was what the solves could not get past. Commit f44bd33 on the
+branch switches C instead to a high tap of its own string (0.74 of the supply), so that once started it falls
+only below 0.7 V and B alone sets bias_ok's fall. With it every short bench that biases from sdm_ref ran at the
+three corners with main's figures: ota1_pm 61.87, ota2_pm 58.24, rep_pm 59.52 and ref_pm 67.12 deg at worst,
+noise 22.27 uV, dac_filter_shift 0.084 %, and start_trip 1.053 to 1.058 V (the trip bench no longer reads C's
+fall). eld had not finished at this commit.
+
+**Next.** On the branch's cells: the whole-chip runs of the sign-off (loop, cal, startup at three corners and
+the mismatch samples), whose stops any change moves, and make slowramp.
 
 ## Cost
 
