@@ -112,8 +112,9 @@ branch switches C instead to a high tap of its own string (0.74 of the supply), 
 only below 0.7 V and B alone sets bias_ok's fall. With it every short bench that biases from sdm_ref ran at the
 three corners with main's figures: ota1_pm 61.87, ota2_pm 58.24, rep_pm 59.52 and ref_pm 67.12 deg at worst,
 noise 22.27 uV, dac_filter_shift 0.084 %, and start_trip 1.053 to 1.058 V (the trip bench no longer reads C's
-fall). eld read 1.30 % at ss_1v08_0c against 0.46 % with main's cells (met against 5 %, but a change this
-large from a comparator off the signal path is not understood yet and comes first on the branch).
+fall). eld read 1.30 % at ss_1v08_0c against 0.46 % with main's cells and with the first version of the check
+(the CI run of commit cec384b). That is met against 5 %, but so large a change from a comparator off the
+signal path is not understood yet and comes first on the branch.
 
 **Next.** On the branch's cells: the whole-chip runs of the sign-off (loop, cal, startup at three corners and
 the mismatch samples), whose stops any change moves, and make slowramp.
