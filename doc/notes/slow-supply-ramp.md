@@ -116,7 +116,10 @@ fall). eld read 1.30 % at ss_1v08_0c against 0.46 % with main's cells and with t
 (the CI run of commit cec384b). That is met against 5 %, but so large a change from a comparator off the
 signal path is not understood yet and comes first on the branch.
 
-**Next.** On the branch's cells: the whole-chip runs of the sign-off (loop, cal, startup at three corners and
+On the same cells startup ran through at all three corners: settle_us 8.57, 13.07 and 7.19 at tt, ss_1v08_0c
+and ff_1v32_70c (signoff sim startup, 2026-12-21, schematic).
+
+**Next.** On the branch's cells: the rest of the whole-chip runs of the sign-off (loop, cal, startup at three corners and
 the mismatch samples), whose stops any change moves, and make slowramp.
 
 ## Cost
