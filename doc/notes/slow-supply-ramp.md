@@ -117,7 +117,9 @@ fall). eld read 1.30 % at ss_1v08_0c against 0.46 % with main's cells and with t
 signal path is not understood yet and comes first on the branch.
 
 On the same cells startup ran through at all three corners: settle_us 8.57, 13.07 and 7.19 at tt, ss_1v08_0c
-and ff_1v32_70c (signoff sim startup, 2026-12-21, schematic).
+and ff_1v32_70c (signoff sim startup, 2026-12-21, schematic). cal found codes 16, 6 and 30 with rc_err_pct
+0.50, 0.45 and 1.18 % (signoff sim cal, the same day). make typical on these cells was running when this was
+written, and make slowramp had run only on the first version; neither has a result here.
 
 **Next.** On the branch's cells: the rest of the whole-chip runs of the sign-off (loop, cal, startup at three corners and
 the mismatch samples), whose stops any change moves, and make slowramp.
