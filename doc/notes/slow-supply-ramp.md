@@ -50,6 +50,7 @@ wait, about 7 us, during which a 1.2 V/ms ramp gains only 8 mV. The replica's de
 from those at 1.2 V by enough to drop the last bit.
 
 **A fix, built and taken out again.** Its cells are kept on the branch n1-start, not in main (below for why).
+This paragraph and the two tables after the next describe the version of commit cec384b.
 The supply check's trip is bound to 0.95 to 1.0 V by the project's rows, so the search's start waits
 on a check of its own: a third comparator in sdm_ref (C, beside A for Iref and B for the supply) that compares
 a tap at 0.481 of the switched supply with vref and so rises near 1.04 V. bias_ok becomes NOR(ka2, kb2, kc2, enb).
@@ -96,13 +97,9 @@ capacitor (2.2 MOhm, 0.54 uA at 1.2 V), which settles in well under a microsecon
 **Why it is not in main.** The CI run of commit cec384b (clean clone, 2026-12-21, these cells) ended SIGNOFF
 FAIL. Three short benches that bias from the real sdm_ref found no operating point: ota1_stb at ss_1v08_0c,
 code 31, ota2_stb at tt, code 0 (gmin stepping and the transient fallback failed), and noise1 at ff_1v32_70c.
-These benches had been run before the change but not after it. The new comparator's tap moves from tapc to
-the falling tap as its own output changes, which gives the DC solution two stable states, as the supply check
-has. Its switches take part in gmin stepping, and a node between the two states is likely what these solves
-could not get past. This has not been traced. The same run also moved the whole-chip stops, as expected
-(timestep-too-small-at-clock-edges.md): the tt loop at vin_fs = 0, the loop at ff_1v32_70c with vin_fs = 0,
-startup at ff_1v32_70c and cal sample 1 at tt stopped. So main's cells went back to those of commit 90eb3c5,
-and the row stays missed.
+These benches had been run before the change but not after it. The same run also moved the whole-chip stops
+(timestep-too-small-at-clock-edges.md lists them). So main's cells went back to those of commit 90eb3c5, and
+the row stays missed.
 
 **Cause of the lost operating points, found afterwards.** On the branch (signoff sim, 2026-12-21, schematic),
 the new comparator with no tap switch let all three benches find their operating points (ota1_pm 67.9 deg at
@@ -121,8 +118,8 @@ and ff_1v32_70c (signoff sim startup, 2026-12-21, schematic). cal found codes 16
 0.50, 0.45 and 1.18 % (signoff sim cal, the same day). make typical on these cells was running when this was
 written, and make slowramp had run only on the first version; neither has a result here.
 
-**Next.** On the branch's cells: the rest of the whole-chip runs of the sign-off (loop, cal, startup at three corners and
-the mismatch samples), whose stops any change moves, and make slowramp.
+**Next.** On the branch's cells: eld's change first, then the loop at every corner and the mismatch samples,
+whose stops any change moves, and make slowramp.
 
 ## Cost
 
