@@ -61,6 +61,7 @@ module sdm_cal (
             count <= 4'd0;
             if (ovr) begin
               state <= S_DONE;
+              sar   <= ovr_code;  // the override loads the register once; ovr and oc are ignored after this
             end else begin
               state <= S_RST;
               bitn  <= 3'd4;
@@ -105,7 +106,7 @@ module sdm_cal (
   end
 
   // Outputs are gated by the synchronised reset, so they are defined from power-up on, before any clock edge.
-  assign code    = !rst_n ? 5'b10000 : (ovr && state == S_DONE) ? ovr_code : sar;
+  assign code    = !rst_n ? 5'b10000 : sar;
   assign ready   = rst_n && (state == S_DONE);
   assign filt    = ready;
   assign rep_rst = rst_n && (state == S_RST);

@@ -100,7 +100,33 @@ module sdm_cal_tb;
     power_on();
     repeat (2 + 16 + 2) @(posedge clk);
     #1 check(ready && code == 5'd7 && n_int == 0, "override takes ovr_code and skips the search");
+
+    // the override is loaded once: releasing ovr or moving oc after ready leaves the code
     ovr = 1'b0;
+    repeat (2) @(posedge clk);
+    #1 check(ready && code == 5'd7, "ovr released after ready: code unchanged");
+    for (int k = 0; k < 5; k++) begin
+      ovr_code = ovr_code ^ (5'd1 << k);
+      @(posedge clk);
+      #1 check(ready && code == 5'd7, $sformatf("oc%0d toggled after ready: code unchanged", k));
+    end
+    ovr = 1'b1;
+    ovr_code = 5'd25;
+    repeat (2) @(posedge clk);
+    #1 check(ready && code == 5'd7, "ovr raised again after ready: code unchanged");
+    ovr = 1'b0;
+
+    // after a search, ovr and oc raised late move nothing
+    search(1.0);
+    ovr = 1'b1;
+    ovr_code = 5'd3;
+    repeat (2) @(posedge clk);
+    #1 check(ready && code == 5'(expected_code(1.0)), "ovr and oc after a search: code unchanged");
+    ovr_code = 5'd28;
+    @(posedge clk);
+    #1 check(ready && code == 5'(expected_code(1.0)), "oc toggled after a search: code unchanged");
+    ovr = 1'b0;
+    ovr_code = 5'd0;
 
     // en falling in the middle of a search returns to reset at once
     k_spread = 1.1;

@@ -46,8 +46,9 @@ take their 256 bits from there. If en falls, or bias_ok falls because the supply
 or Iref below 80 %, the logic resets: ready falls, the code returns to 16 and a new search follows once both
 are back.
 
-With ovr = 1 at the end of the 16-clock wait the logic skips the search, takes oc4..oc0 as the code and raises
-ready. This serves test, or a system that stores the code of an earlier search and applies it at the next
+With ovr = 1 at the end of the 16-clock wait the logic skips the search, loads oc4..oc0 into its code register
+and raises ready. The register is loaded once per power-up, by the search or by the override: after that ovr and
+oc4..oc0 are ignored until en or bias_ok falls, so releasing ovr or a glitch on an oc pin never moves the banks. This serves test, or a system that stores the code of an earlier search and applies it at the next
 power-up to save the 25 search clocks.
 
 A DC input is given as a fraction of full scale (vin_fs = -0.5, 0, +0.5). The bit-stream mean takes each bit as
