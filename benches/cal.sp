@@ -1,6 +1,8 @@
-* cal: start-up search on transistors with the logic in d_cosim, then R*C of both main integrators at the found code
+* cal: start-up search on transistors with the logic in d_cosim, then R*C of the loop's own integrators at the found code
 .param ts=390.625n
-.param fm=1meg
+.param vdc=0.1
+.param vtone=0.05
+.param ftone=160k
 .include circuit/sdm_core.spice
 .include circuit/sdm_top.spice
 .model sdm_cal_logic d_cosim(simulation="$ROOT/build/cosim/sdm_cal_cosim.so")
@@ -8,8 +10,10 @@
 Vdd vdd 0 {vdd}
 Vref vrefs 0 0.5
 Rvref vrefs vref 100
-Vinp ap 0 {vdd/2}
-Vinn an 0 {vdd/2}
+* Input: 0.4 of full scale DC (0.1 V a side across each input resistor, as the loop sees it at that input) and a
+* 0.2 FS test tone at fs/16, so that a window of 32 clocks holds two whole periods.
+Vinp ap 0 sin({vdd/2 + vdc} {vtone} {ftone})
+Vinn an 0 sin({vdd/2 - vdc} {-vtone} {ftone})
 Rsp ap vip 1k
 Rsn an vin 1k
 * input pins: pad, ESD and wiring estimate
@@ -28,37 +32,38 @@ Roc0 oc0 0 1k
 Xtop vip vin clk vref en ovr oc4 oc3 oc2 oc1 oc0 q qb ready code4 code3 code2 code1 code0
 + bias_ok filt v1p v1n v2p v2n vdd 0 sdm_top
 
-* MEASUREMENT INSTANCES
-* One sdm_int1 and one sdm_int2 with their OTAs off share the loop's code bus. Each summing node is held at vcm,
-* the input resistor sees a 0.1 V step and the bank a 10 mV, 1 MHz sine at the output. They are separate
-* devices, so under mismatch they take their own draws. The ib pins go to vdd, where the off OTA parks them.
-Vmcm mcm 0 {vdd/2}
-Vmin1 m1in 0 {vdd/2 + 0.1}
-Vh1 m1s 0 {vdd/2}
-Vdrv1 m1drv 0 sin({vdd/2} 10m {fm})
-Xm1 m1in mcm mcm m1drv m1s mcm mcm mcm code4 code3 code2 code1 code0 mcm vdd 0 vdd 0 sdm_int1
-Vmin2 m2in 0 {vdd/2 + 0.1}
-Vh2 m2s 0 {vdd/2}
-Vdrv2 m2drv 0 sin({vdd/2} 10m {fm})
-Xm2 m2in mcm mcm m2drv m2s mcm code4 code3 code2 code1 code0 mcm vdd 0 vdd 0 sdm_int2
-
 * gear, tighter pivots and 1 fF on every node (a wiring estimate)
 .options method=gear pivrel=1e-2 pivtol=1e-15 cshunt=1e-15
 .control
-save v(vdd) v(ready) v(clk) i(vh1) i(vh2) v(m1drv) v(m2drv) v(m1in) v(m2in) v(mcm)
+* The DAC currents into the summing nodes are the channel currents of the switch and cascode at each of them.
+save v(vdd) v(ready) v(clk) v(q) v(qb) v(ap) v(an) v(vip) v(vin) v(v1p) v(v1n) v(v2p) v(v2n)
++ v(xtop.xcore.s1p) v(xtop.xcore.s1n) v(xtop.xcore.s2p) v(xtop.xcore.s2n)
++ @n.xtop.xcore.xdac.xm1sp.nsg13_lv_nmos[ids] @n.xtop.xcore.xdac.xm1cp.nsg13_lv_pmos[ids]
++ @n.xtop.xcore.xdac.xm1sn.nsg13_lv_nmos[ids] @n.xtop.xcore.xdac.xm1cn.nsg13_lv_pmos[ids]
++ @n.xtop.xcore.xdac.xm2sp.nsg13_lv_nmos[ids] @n.xtop.xcore.xdac.xm2cp.nsg13_lv_pmos[ids]
++ @n.xtop.xcore.xdac.xm2sn.nsg13_lv_nmos[ids] @n.xtop.xcore.xdac.xm2cn.nsg13_lv_pmos[ids]
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(xtop.rclk) v(xtop.cmp_cal) v(xtop.xrep.vop) v(xtop.xrep.von)
 
 * gear with a 5 ns largest step; the XSPICE bridges force trtol = 1 on the whole circuit. A run that stops is
 * not run again with other numerics, because signoff voids any run whose log holds an ngspice error (see
 * doc/notes/timestep-too-small-at-clock-edges.md).
-tran 5n 40u 0 5n
+tran 5n 46.6u 0 5n
 rusage all > cal_usage.txt
-* measurement window: the last 4 us (4 periods of fm), well after ready
-echo "fm 1e6 t0 36e-6 t1 40e-6" > cal_meta.txt
-let dv1 = v(m1in) - v(mcm)
-let dv2 = v(m2in) - v(mcm)
+
+* measurement window: 32 whole clocks from the 88th rising edge, well after ready at every corner
+echo "ftone 160e3 t0 34.084375e-6 t1 46.584375e-6 rs 1e3 cin 0.5e-12" > cal_meta.txt
+let s1p = v(xtop.xcore.s1p)
+let s1n = v(xtop.xcore.s1n)
+let s2p = v(xtop.xcore.s2p)
+let s2n = v(xtop.xcore.s2n)
+let idac1p = -@n.xtop.xcore.xdac.xm1sp.nsg13_lv_nmos[ids] - @n.xtop.xcore.xdac.xm1cp.nsg13_lv_pmos[ids]
+let idac1n = -@n.xtop.xcore.xdac.xm1sn.nsg13_lv_nmos[ids] - @n.xtop.xcore.xdac.xm1cn.nsg13_lv_pmos[ids]
+let idac2p = -@n.xtop.xcore.xdac.xm2sp.nsg13_lv_nmos[ids] - @n.xtop.xcore.xdac.xm2cp.nsg13_lv_pmos[ids]
+let idac2n = -@n.xtop.xcore.xdac.xm2sn.nsg13_lv_nmos[ids] - @n.xtop.xcore.xdac.xm2cn.nsg13_lv_pmos[ids]
 set wr_singlescale
 set wr_vecnames
-wrdata cal_wave.txt v(vdd) v(ready) v(clk) i(vh1) i(vh2) v(m1drv) v(m2drv) dv1 dv2 v(code4) v(code3) v(code2) v(code1) v(code0) v(xtop.rclk) v(xtop.cmp_cal) v(xtop.xrep.vop) v(xtop.xrep.von)
+wrdata cal_wave.txt v(vdd) v(ready) v(clk) v(q) v(qb) v(ap) v(an) v(vip) v(vin) v(v1p) v(v1n) v(v2p) v(v2n)
++ s1p s1n s2p s2n idac1p idac1n idac2p idac2n
++ v(code4) v(code3) v(code2) v(code1) v(code0) v(xtop.rclk) v(xtop.cmp_cal) v(xtop.xrep.vop) v(xtop.xrep.von)
 .endc
 .end
