@@ -115,8 +115,10 @@ XMI2 ib2 nb1 si2 vss sg13_lv_nmos w=40e-6 l=20e-6 ng=4 as=6e-12 ad=6e-12 ps=45e-
 * is nr1g (nb1 while filt = 0, parked at vss once filt = 1, which the logic raises at ready with the replica off).
 XRI3 si3 vss vss rppd w=1e-6 l=77.52e-6 b=3
 XMI3 ibr nr1g si3 vss sg13_lv_nmos w=40e-6 l=20e-6 ng=4 as=6e-12 ad=6e-12 ps=45e-6 pd=45e-6
-* with the sink off and sdm_rep's series switch open, ibr would float: held at vss while filt = 1
+* with the sink off and sdm_rep's series switch open, ibr would float: held at vss while filt = 1, and while
+* en = 0 (nor1 is low then too)
 XIBO ibr nor1 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+XIBE ibr enb vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 * PMOS REPLICAS OF THE DAC PMOS SOURCES
 * pr1 sink: W = 10 u at the nb1 density, 0.619 uA; 323 kOhm
 XRS1 ss1 vss vss rppd w=0.5e-6 l=78.81e-6 b=7
