@@ -24,9 +24,9 @@ Ven en 0 {vdd}
 XCTL rst int cmpclk en code4 code3 code2 code1 code0 rstl rstb s1on s1onb intd intdb s5on s5onb ckg enl enb
 + c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd 0 sdm_rep_ctl
 XOTA gp gn oap oan vcms vcm ibr enl enb vdd 0 sdm_rep_ota
-XNET vref sp sn gp gn vop von vcms rstl rstb s1on s1onb intd intdb s5on s5onb enl
+XNET vref sp sn gp gn vop von vcms rstl rstb s1on s1onb intd intdb s5on s5onb enl enb
 + c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd 0 sdm_rep_net
-XCMP vop von ckg cmp_cal vdd 0 sdm_rep_cmp
+XCMP vop von ckg cmp_cal enb vdd 0 sdm_rep_cmp
 Ccal cmp_cal 0 10f
 * the cell itself, held off (en = 0, inputs low, ibr open): the deck names sdm_rep so that its file, which
 * carries the parts above, is supplied; it draws only leakage and touches no net of the loop
@@ -48,10 +48,6 @@ Lfp efp2 sp 1e12
 Efn efn 0 vop 0 1
 Vsn efn efn2 {vdd/2-0.25}
 Lfn efn2 sn 1e12
-* 1 pA/V from every node to ground: with the whole reference in the deck, gmin and source stepping fail at
-* ss_1v08_0c without it and the run falls back to a transient operating point, which the 1e12 H inductors leave
-* unsettled
-.options rshunt=1e12
 .control
 save v(vop) v(von) v(oap) v(oan) i(Vip) i(Vin) v(sp) v(sn) v(efp2)
 op

@@ -2,9 +2,9 @@
 XCTL rst int cmpclk en code4 code3 code2 code1 code0 rstl rstb s1on s1onb intd intdb s5on s5onb ckg enl enb
 + c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd vss sdm_rep_ctl ; pin inverters, switch phases, window delay
 XOTA gp gn vop von vcms vcm ibr enl enb vdd vss sdm_rep_ota ; OTAr
-XNET vref sp sn gp gn vop von vcms rstl rstb s1on s1onb intd intdb s5on s5onb enl
+XNET vref sp sn gp gn vop von vcms rstl rstb s1on s1onb intd intdb s5on s5onb enl enb
 + c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd vss sdm_rep_net ; Rr, ladder, switches, CM sense, Cr bank
-XCMP vop von ckg cmp_cal vdd vss sdm_rep_cmp ; StrongARM and SR latch on the held outputs
+XCMP vop von ckg cmp_cal enb vdd vss sdm_rep_cmp ; StrongARM and SR latch on the held outputs
 .ends sdm_rep
 
 * OTAr, the topology of OTA1 and OTA2. GBW about 50 MHz so that 1/(wu T1) stays below 0.3 % of the time constant.
@@ -36,11 +36,13 @@ XMOC vcmc enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.
 XMOP x1p enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                                ; off: second-stage gate to vss
 XMON x1n enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                                ; off: second-stage gate to vss
 XMOD cd2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                                ; off: CMFB diode to vss
+XMOVP outp enb vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                               ; off: output to vcm (with it vcms and the reset dividers)
+XMOVN outn enb vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                               ; off: output to vcm
 .ends sdm_rep_ota
 
 * Rr, the preload ladder, the gate switches that make the OTA a buffer in reset, and the bank sides.
 * Polarity: Cp (bank p) between sp and von, Cn between sn and vop; OTA inp = gp, inn = gn.
-.subckt sdm_rep_net vref sp sn gp gn vop von vcms rstl rstb s1on s1onb intd intdb s5on s5onb enl
+.subckt sdm_rep_net vref sp sn gp gn vop von vcms rstl rstb s1on s1onb intd intdb s5on s5onb enl enb
 + c4l c4b c3l c3b c2l c2b c1l c1b c0l c0b vdd vss
 XRRP0 rpf rp1 vss rppd w=1u l=37.76u b=9                                                                                   ; Rr p side: 4 x sdm_int1's 100 kOhm Rin unit (same geometry for ratio tracking)
 XRRP1 rp1 rp2 vss rppd w=1u l=37.76u b=9                                                                                   ; Rr p side: 4 x sdm_int1's 100 kOhm Rin unit (same geometry for ratio tracking)
@@ -65,6 +67,8 @@ XS5PN rp s5on lvm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u 
 XS5PP rp s5onb lvm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u                                  ; park TG PMOS
 XS5NN rn s5on lvm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u                                   ; matched to XS5PN
 XS5NP rn s5onb lvm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u                                  ; matched to XS5PP
+XPKP sp enb lvm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                                 ; off: summing node (and gp through S1) to lvm, at vref with the ladder foot open; on, sp stays within mV of lvm
+XPKN sn enb lvm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                                 ; matched to XPKP
 * preload ladder on vref: lvn - lvp = vth, lvm = vref/2 (the summing nodes' common mode)
 XRLA1 vref lvn vss rppd w=1u l=20.5u b=0                                                                                   ; Ra about 4.2 kOhm: tap impedance settles the preload in a few ns
 XRLB1 lvn lvm vss rppd w=1u l=54u b=3                                                                                      ; Rb/2 about 56 kOhm; ratio Rb/(2 Ra + Rb) sets vth
@@ -219,7 +223,7 @@ XDI5 id4 idum vdd vss sdm_rep_dinv                           ; dummy load: stage
 XIB1 id4 id5 vdd vss sdm_rep_inv                             ; squares the slow edge
 XIB2 id5 intd vdd vss sdm_rep_inv                            ; intd: window switches S4 (NMOS)
 XIID intd intdb vdd vss sdm_rep_inv                          ; intdb: S4 PMOS
-XNS5 intd enb s5on vdd vss sdm_rep_nor2                      ; park switches S5 on outside the window and only while en = 1 (off: no path from vref)
+XNS5 intd vss s5on vdd vss sdm_rep_nor2                      ; S5 on outside the window, off state included (Rr chains at lvm); second input tied low, the NOR kept for its delay after S4
 XIS5 s5on s5onb vdd vss sdm_rep_inv                          ; S5 PMOS gate
 XIK1 cmpclk ckb vdd vss sdm_rep_inv                          ; cmpclk pin inverter
 XIK2 ckb ckl vdd vss sdm_rep_inv                             ; local comparator clock
@@ -265,7 +269,7 @@ XMPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.
 .ends sdm_rep_nand2
 
 * One-pair StrongARM (PMOS inputs at vcm for their lower Avt) and a NOR SR latch: cmp_cal = 1 when vop > von.
-.subckt sdm_rep_cmp inp inn ckg cmp_cal vdd vss
+.subckt sdm_rep_cmp inp inn ckg cmp_cal enb vdd vss
 XMT x ckg vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=9.16u pd=0.58u                                       ; clocked tail
 XM1 a1 inp x vdd sg13_lv_pmos w=16u l=2u ng=2 as=4.64p ad=2.32p ps=17.16u pd=0.58u                                         ; input pair, 32 um2: sigma(Vos) about 0.55 mV from Avt 2.2 mV um
 XM2 a2 inn x vdd sg13_lv_pmos w=16u l=2u ng=2 as=4.64p ad=2.32p ps=17.16u pd=0.58u                                         ; matched to M1
@@ -279,5 +283,7 @@ XMR3 a1 ckg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58
 XMR4 a2 ckg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u                                 ; reset a2 low
 XNQ o1 qb q vdd vss sdm_rep_nor2 ; SR latch: o1 high (vop < von) resets q
 XNQB o2 q qb vdd vss sdm_rep_nor2 ; o2 high (vop > von) sets q
+XMXO x enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; off: tail node to vss (pair off with its gates at vcm)
+XMQO q enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; off: clears the latch to q = 0 (cmp_cal = 0); about 2.5 times XNQ's series pull-up, so no second state
 XIO qb cmp_cal vdd vss sdm_rep_inv ; output driver: cmp_cal = q
 .ends sdm_rep_cmp
