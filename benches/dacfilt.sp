@@ -20,10 +20,7 @@ Vib1 vdd ib1 0.4
 Vib2 vdd ib2 0.4
 Vibr vdd ibr 0.4
 Xref vref en filt ib1 ib2 ibr nb1 pb1 nb2 pb2 ncas pcas vcm bias_ok vdd 0 sdm_ref
-Xdac q qb s1p s1n s2p s2n nb1 pb1 nb2 pb2 ncas pcas vdd 0 sdm_dac
-* 1 pA/V from every node to ground: at ss_1v08_0c_rc_bcs the filt = 0, q = 0 point otherwise fails gmin and source
-* stepping and falls back to a transient operating point that has not settled (DAC2's two PMOS read 4 % apart)
-.options rshunt=1e12
+Xdac q qb s1p s1n s2p s2n nb1 pb1 nb2 pb2 ncas pcas en vdd 0 sdm_dac
 .control
 * filt = 1, q = 1
 op

@@ -39,8 +39,11 @@ Bv1n v1n 0 V = v(vcm) - 0.5*v(v1d)
 
 Xref vref en filt ib1 ib2 ibr nb1 pb1 nb2 pb2 ncas pcas vcm bias_ok vdd 0 sdm_ref
 Xint2 v1p v1n v2p v2n s2p s2n code4 code3 code2 code1 code0 vcm ib2 en vdd 0 sdm_int2
-Xcmp v2p v2n clk q qb vdd 0 sdm_cmp
-Xdac q qb s1p s1n d2p d2n nb1 pb1 nb2 pb2 ncas pcas vdd 0 sdm_dac
+* the comparator's en rises 20 ns into the run, well before the first clock edge: while low it clears the latch
+* to q = 0, so the first decision starts from a defined state
+Vcen cen 0 PWL(0 0 20n 0 20.1n {vdd})
+Xcmp v2p v2n clk cen q qb vdd 0 sdm_cmp
+Xdac q qb s1p s1n d2p d2n nb1 pb1 nb2 pb2 ncas pcas en vdd 0 sdm_dac
 
 * load estimates: the summing nodes as C1 (12.5 pF) with Rin and C2 (3.125 pF) with R2 to vcm; 0 V sources read
 * DAC1's output current. OTA1's bias master as 0.4 V below vdd.
@@ -70,10 +73,7 @@ Cs2n s2n 0 30f
 Cv2p v2p 0 30f
 Cv2n v2n 0 30f
 
-.ic v(xcmp.la)=0 v(xcmp.lb)={vdd}
-* 1 pA/V from every node to ground: with the whole reference in the deck the operating point at ss_1v08_0c
-* fails without it (doc/notes/stability-benches-operating-point.md)
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .control
 save v(clk) i(vm1p) v(q) v(v2p) v(v2n) v(vdd)
 tran 0.2n 2.9u

@@ -32,8 +32,9 @@ Rsp ap vip 1k
 Rsn an vin 1k
 Xint1 vip vin v1p v1n s1p s1n vcm vcm code4 code3 code2 code1 code0 vcm ib1 en vdd 0 sdm_int1
 Xint2 v1p v1n v2p v2n s2p s2n code4 code3 code2 code1 code0 vcm ib2 en vdd 0 sdm_int2
-Xcmp v2p v2n clk cq cqb vdd 0 sdm_cmp
-Xdac q qb s1p s1n s2p s2n nb1 pb1 nb2 pb2 ncas pcas vdd 0 sdm_dac
+* the comparator as int2's load in its reset phase; en low gives its latch a single state
+Xcmp v2p v2n clk 0 cq cqb vdd 0 sdm_cmp
+Xdac q qb s1p s1n s2p s2n nb1 pb1 nb2 pb2 ncas pcas en vdd 0 sdm_dac
 Xref vref en filt ib1 ib2 ibr nb1 pb1 nb2 pb2 ncas pcas vcm bias_ok vdd 0 sdm_ref
 Xrep vref vcm code4 code3 code2 code1 code0 0 0 0 cmp_cal ibr 0 vdd 0 sdm_rep
 * wire-load estimates as in circuit/sdm_core.spice

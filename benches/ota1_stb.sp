@@ -30,9 +30,10 @@ Vbp bp vop 0
 Vbn bn von 0
 * second integrator as load; its outputs drive int1's Rg (rgp = v2p, rgn = v2n) as in the core
 XI2 vop von v2p v2n s2p s2n code4 code3 code2 code1 code0 vcm ib2 en vdd 0 sdm_int2
-* the comparator as load, held in its reset phase (clk low) for the small-signal analysis
+* the comparator as load, held in its reset phase for the small-signal analysis: clk low, and en low so that its
+* latch has a single state (the inputs see the same reset-phase load either way)
 Vclk clk 0 0
-XCMP v2p v2n clk q qb vdd 0 sdm_cmp
+XCMP v2p v2n clk 0 q qb vdd 0 sdm_cmp
 * wire/load estimate: routing to the comparator and an allowance for its evaluation-phase input (20 fF a side)
 Ccmpp v2p 0 20f
 Ccmpn v2n 0 20f
@@ -54,9 +55,6 @@ Cs2n s2n 0 30f
 Vrg rgr 0 {vdd/2}
 XREF2 vref en filt ib1r ib2r ibrr nb1r pb1r nb2r pb2r ncasr pcasr vcmr bias_okr vdd 0 sdm_ref
 XREF vip vin ropr ronr s1pr s1nr rgr rgr code4 code3 code2 code1 code0 vcmr ib1r en vdd 0 sdm_int1
-* 1 pA/V from every node to ground: on the extracted cell gmin and source stepping fail without it and every
-* operating point falls back to a slow transient one
-.options rshunt=1e12
 .control
 op
 let idd = i(vm1)*1e6

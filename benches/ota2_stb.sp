@@ -31,9 +31,10 @@ Ixn 0 bn dc 0 ac 0
 Vbp bp vop 0
 Vbn bn von 0
 XF v1p v1n vop von s2p s2n code4 code3 code2 code1 code0 vcms vcm vdd2 0 sdm_int2_fb
-* the comparator as load, held in its reset phase (clk low) for the small-signal analysis
+* the comparator as load, held in its reset phase for the small-signal analysis: clk low, and en low so that its
+* latch has a single state (the inputs see the same reset-phase load either way)
 Vclk clk 0 0
-XCMP vop von clk q qb vdd 0 sdm_cmp
+XCMP vop von clk 0 q qb vdd 0 sdm_cmp
 * wire/load estimate: routing to the comparator and an allowance for its evaluation-phase input (20 fF a side)
 Ccmpp vop 0 20f
 Ccmpn von 0 20f
@@ -52,9 +53,6 @@ Cs1n s1n 0 50f
 * the opened copy is wired as the cell is. It hangs on int1's outputs too; it loads nothing that this loop sees.
 XREF2 vref en filt ib1r ib2r ibrr nb1r pb1r nb2r pb2r ncasr pcasr vcmr bias_okr vdd 0 sdm_ref
 XREF v1p v1n ropr ronr s2pr s2nr code4 code3 code2 code1 code0 vcmr ib2r en vdd 0 sdm_int2
-* 1 pA/V from every node to ground: without it gmin and source stepping fail at code 31 with the whole
-* reference in the deck, and the operating point comes from the transient fallback
-.options rshunt=1e12
 .control
 op
 let idd = i(vm2)*1e6

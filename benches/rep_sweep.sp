@@ -37,8 +37,7 @@ Cbon XREP.von 0 130f
 Cwsp XREP.sp 0 20f
 Cwsn XREP.sn 0 20f
 
-* see rep_stb: the whole reference in the deck needs it for its operating point at ss_1v08_0c
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .control
 save v(XREP.vop) v(XREP.von) v(cmp_cal) v(vdd)
 let tck = 390.625e-9

@@ -3,8 +3,8 @@
 + v1p v1n v2p v2n vdd vss
 Xint1 vip vin v1p v1n s1p s1n v2p v2n code4 code3 code2 code1 code0 vcm ib1 en vdd vss sdm_int1
 Xint2 v1p v1n v2p v2n s2p s2n code4 code3 code2 code1 code0 vcm ib2 en vdd vss sdm_int2
-Xcmp v2p v2n clk q qb vdd vss sdm_cmp
-Xdac q qb s1p s1n s2p s2n nb1 pb1 nb2 pb2 ncas pcas vdd vss sdm_dac
+Xcmp v2p v2n clk en q qb vdd vss sdm_cmp
+Xdac q qb s1p s1n s2p s2n nb1 pb1 nb2 pb2 ncas pcas en vdd vss sdm_dac
 Xref vref en filt ib1 ib2 ibr nb1 pb1 nb2 pb2 ncas pcas vcm bias_ok vdd vss sdm_ref
 * wire-load estimates (schematic only): summing nodes run from the DAC to the integrators (~100 um each),
 * integrator outputs to the next stage (~150 um), q/qb to the DAC switches (~100 um)
