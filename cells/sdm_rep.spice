@@ -36,8 +36,8 @@ XMOC vcmc enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.
 XMOP x1p enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                                ; off: second-stage gate to vss
 XMON x1n enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                                ; off: second-stage gate to vss
 XMOD cd2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                                ; off: CMFB diode to vss
-XMOVP outp enb vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                               ; off: output to vcm (with it vcms and the reset dividers)
-XMOVN outn enb vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                               ; off: output to vcm
+XMOGP outp enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                               ; off: output to vss (with it vcms and the reset dividers); not to vcm, whose start-up it would slow
+XMOGN outn enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                               ; matched to XMOGP
 .ends sdm_rep_ota
 
 * Rr, the preload ladder, the gate switches that make the OTA a buffer in reset, and the bank sides.
@@ -67,8 +67,8 @@ XS5PN rp s5on lvm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u 
 XS5PP rp s5onb lvm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u                                  ; park TG PMOS
 XS5NN rn s5on lvm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u                                   ; matched to XS5PN
 XS5NP rn s5onb lvm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u                                  ; matched to XS5PP
-XPKP sp enb lvm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                                 ; off: summing node (and gp through S1) to lvm, at vref with the ladder foot open; on, sp stays within mV of lvm
-XPKN sn enb lvm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                                 ; matched to XPKP
+XPKP sp enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                                 ; off: summing node (and gp through S1) to vss, as the outputs: both plates of Cr fall together at ready, so no charge reaches lvm and vref
+XPKN sn enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                                 ; matched to XPKP
 * preload ladder on vref: lvn - lvp = vth, lvm = vref/2 (the summing nodes' common mode)
 XRLA1 vref lvn vss rppd w=1u l=20.5u b=0                                                                                   ; Ra about 4.2 kOhm: tap impedance settles the preload in a few ns
 XRLB1 lvn lvm vss rppd w=1u l=54u b=3                                                                                      ; Rb/2 about 56 kOhm; ratio Rb/(2 Ra + Rb) sets vth
@@ -283,7 +283,7 @@ XMR3 a1 ckg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58
 XMR4 a2 ckg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u                                 ; reset a2 low
 XNQ o1 qb q vdd vss sdm_rep_nor2 ; SR latch: o1 high (vop < von) resets q
 XNQB o2 q qb vdd vss sdm_rep_nor2 ; o2 high (vop > von) sets q
-XMXO x enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; off: tail node to vss (pair off with its gates at vcm)
+XMXO x enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; off: tail node to vss (pair off, its gates at vss)
 XMQO q enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; off: clears the latch to q = 0 (cmp_cal = 0); about 2.5 times XNQ's series pull-up, so no second state
 XIO qb cmp_cal vdd vss sdm_rep_inv ; output driver: cmp_cal = q
 .ends sdm_rep_cmp

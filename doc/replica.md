@@ -39,5 +39,5 @@ for offset. The comparator's own trip point, offset and kick-back together, is m
 
 With en = 0 the bias is cut by a series switch, the mirrors are off, the ladder and Rr paths are open and the
 comparator's tail is off. Every node still has a DC path: the ladder floats up to vref, S5 parks the near ends
-of Rr at lvm (so both chains sit at vref), the summing nodes and, through S1, the OTA gates are parked at lvm,
-the OTA outputs at vcm, the comparator's tail node at vss, and its latch is cleared to cmp_cal = 0.
+of Rr at lvm (so both chains sit at vref), the summing nodes (and through S1 the OTA gates) and the OTA outputs
+are parked at vss, as is the comparator's tail node, and its latch is cleared to cmp_cal = 0.
