@@ -158,7 +158,8 @@ without a transient fallback, while ota1_stb at tt and ota2_stb at all three cor
 ota2_stb at code 31 converged with rshunt at ss_1v08_0c and ff_1v32_70c on main, so a node of that deck still
 has too little conductance at code 31, and it is none of the nodes listed above: the off nodes now all have a
 path, and the comparator in these decks is held with en low. An op of the ota2_stb deck alone at tt, code 31,
-failed the same way with itl1 = 2000 and with KLU (scratch copies of the run deck, 2026-12-21). The singular
+failed the same way with itl1 = 2000, with KLU, with gminsteps = srcsteps = 100 and with pivrel = 1e-2, pivtol =
+1e-15 (scratch copies of the run deck, 2026-12-21). The singular
 nodes that ngspice names during source stepping (xref1.cz, xref.xota.zn) are capacitor nodes behind an rppd,
 which lose their only conductance as the sources ramp, and do not point at the cause. The margins that these
 runs print match main's within 0.12 deg, and their op_match_mv stays at or below 0.05 mV, so the transient
