@@ -1,6 +1,7 @@
 * loop: the whole modulator on transistors, start-up search first, then the bit-stream mean at a DC input
 .param vin_fs=0
 .param ts=390.625n
+.param tclk0=100n
 .include circuit/sdm_core.spice
 .include circuit/sdm_top.spice
 .model sdm_cal_logic d_cosim(simulation="$ROOT/build/cosim/sdm_cal_cosim.so")
@@ -18,7 +19,7 @@ Rsn an vin 1k
 Cinp vip 0 0.5p
 Cinn vin 0 0.5p
 * clock: 2.56 MHz, 1 ns edges, 50 Ohm source; first rising edge at 100 ns
-Vclk clks 0 pulse(0 {vdd} 100n 1n 1n {ts/2-1n} {ts})
+Vclk clks 0 pulse(0 {vdd} {tclk0} 1n 1n {ts/2-1n} {ts})
 Rclk clks clk 50
 * enable rises at 1 us (1 ns edge, 1 kOhm source); no override
 Ven ens 0 pwl(0 0 1u 0 1.001u {vdd})
@@ -33,14 +34,27 @@ Roc0 oc0 0 1k
 Xtop vip vin clk vref en ovr oc4 oc3 oc2 oc1 oc0 q qb ready code4 code3 code2 code1 code0
 + bias_ok filt v1p v1n v2p v2n vdd 0 sdm_top
 
+* CLOCK-EDGE GRID
+.include benches/edge_grid.sp
+
 * gear, tighter pivots and 1 fF on every node (a wiring estimate)
 .options method=gear pivrel=1e-2 pivtol=1e-15 cshunt=1e-15
 .control
 save v(vdd) v(clk) v(ready) v(q) v(ap) v(an) i(vdd) v(v1p) v(v1n) v(v2p) v(v2n) v(code4) v(code3) v(code2) v(code1) v(code0)
-* gear with a 5 ns largest step; the XSPICE bridges force trtol = 1 on the whole circuit. A run that stops is
-* not run again with other numerics, because signoff voids any run whose log holds an ngspice error (see
-* doc/notes/timestep-too-small-at-clock-edges.md).
-tran 5n 164.0625u 0 5n
+* The search runs with trtol = 1 (forced by the XSPICE bridges) on the clock-edge grid, so that its decisions
+* match the 5 ns deck. Once ready is high the replica is idle: the falling-edge grid is switched off and
+* xtrtol = 7 takes over. The ready threshold sits above the bridges' undefined level (vdd/2) at every corner.
+* A run that stops is not run again with other numerics, because signoff voids any run whose log holds an
+* ngspice error (see doc/notes/timestep-too-small-at-clock-edges.md).
+stop when v(ready) > 0.8
+tran 5n 164.0625u 0 48.8n
+let tnow = time[length(time) - 1]
+if tnow < 164e-6
+delete all
+alter vgridf pwl = [ 0 0 1 0 ]
+set xtrtol=7
+resume
+end
 rusage all > loop_usage.txt
 let vind = v(ap) - v(an)
 set wr_singlescale
