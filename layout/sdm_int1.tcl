@@ -740,6 +740,8 @@ set x [level $cmfb_x $rowb_y {
 set x [level [expr {$x + 2.0}] $rowb_y {
     {XMOC sg13_lv_nmos 0.3 0.13 1 {vcmc enb vss vss}}
     {XMOD sg13_lv_nmos 0.3 0.13 1 {cd2 enb vss vss}}
+    {XMOVP sg13_lv_nmos 0.3 0.13 1 {vop enb vcm vss}}
+    {XMOVN sg13_lv_nmos 0.3 0.13 1 {von enb vcm vss}}
 }]
 set bb [mim XCLP 7.25 vop vcms $x [expr {$rowb_y + 3.0}] down]
 set x [expr {[lindex $bb 2] + 4.0}]

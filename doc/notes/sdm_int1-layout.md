@@ -29,7 +29,7 @@ The OTA is drawn as a compact group to the right of the pair, partly in levels s
 | fixed loads | XM3A, XM4A | XM4A, XM3A | XMLD, XMLP, XMOL | XMT |
 | first-stage nodes | XM3B, XM4B, XMOP, XMON, XM5, XM6 | | | |
 | second stage | XM7, XM8 | XMB, XMCT | | |
-| CMFB | XMC1 to XMC4, XMOC, XMOD | | | |
+| CMFB | XMC1 to XMC4, XMOC, XMOD, XMOVP, XMOVN | | | |
 
 Rz and Cc sit between the first-stage column and XM7/XM8, then the CM lead capacitors and XCLB (lb to
 vss) close the row.
