@@ -11,7 +11,7 @@ VLNGGEN ?= $(abspath $(dir $(shell command -v $(NGSPICE)))/../share/ngspice/scri
 COSIM   := build/cosim/sdm_cal_cosim.so
 RTL     := rtl/sdm_cal_cosim.v rtl/sdm_cal.sv
 
-.PHONY: all cosim typical cal cal_mismatch crossed rep_sweep slowramp sim test signoff lint clean logic_tb logic_reset
+.PHONY: all cosim typical cal cal_mismatch crossed crossed_ext rep_sweep slowramp sim test signoff lint clean logic_tb logic_reset
 
 all: cosim pex
 
@@ -54,6 +54,10 @@ JOBS    ?= 4
 crossed: cosim
 	signoff sim $(SWEEPS) ota1_stb ota2_stb rep_stb ref_stb eld dacfilt --corner $(CROSSED) --samples 0 -j $(JOBS) \
 	  --out build/crossed
+
+# The drawn first integrator's extracted ota1_stb at the crossed corners, codes 0 and 31
+crossed_ext: gds
+	signoff sim sweeps/sdm_int1_crossed.toml ota1_stb --corner $(CROSSED) --samples 0 -j 2 --out build/crossed-ext
 
 rep_sweep:
 	signoff sim $(SWEEPS) rep_sweep --corner tt,ss_1v08_0c,ff_1v32_70c --samples 5 -j $(JOBS) --out build/rep-sweep
