@@ -171,6 +171,7 @@ which is over the 100 minutes CI must land within.
 | logic_tb, logic_reset | the logic's Verilator bench and Icarus reset test | seconds |
 | signoff | gds, then `signoff run` on every configuration in signoff/ | as CI |
 | crossed JOBS=2 | each block's shortest bench at the crossed corners (sweeps/sdm_sweeps.toml) | 54 short runs, 29 min of wall time with JOBS=2 |
+| crossed_ext | gds, then the extracted ota1_stb of sdm_int1 at the six crossed corners, codes 0 and 31, two at a time (sweeps/sdm_int1_crossed.toml) | 12 runs: 2 to 3 min each at code 0, 5 to over 37 min at code 31 (2026-12-21, beside other work) |
 | rep_sweep | the replica comparator's trip point at three corners, 5 mismatch samples each | about 15 min of CPU a run (three at once beside other work, 2026-12-20) |
 | slowramp | a 1 ms supply ramp with en tied high against a 10 us ramp | about 4,000 to 5,000 s of CPU (estimate) |
 
@@ -189,7 +190,7 @@ which is over the 100 minutes CI must land within.
 | sdm/ | measurement code: bit-stream mean and power, run cost, residual RC error, noise shares, settling, phase margins at the falling unity crossings, and the opening of an integrator's loop in a netlist |
 | flow/ | the logic through the stock OpenROAD flow for ihp-sg13g2 (config.mk, sdm_cal.sdc, run.sh) |
 | signoff/ | sdm.toml (modulator), sdm_int1.toml (the drawn first integrator), their locked copies, pending |
-| sweeps/ | sdm_sweeps.toml: the runs too long for CI (crossed corners, trip sweep, slow ramp) |
+| sweeps/ | sdm_sweeps.toml: the runs too long for CI (crossed corners, trip sweep, slow ramp); sdm_int1_crossed.toml: the extracted first integrator at the crossed corners |
 | doc/ | design_review.rst (review table), replica.md, notes/ (design failures, cause and fix), the layout picture |
 | tests/ | pytest cases; cases/ (inputs written here); faults/ (deliberate test bugs, as patches) |
 

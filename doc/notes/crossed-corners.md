@@ -94,10 +94,58 @@ still fell back with rshunt = 1e12 and repeated the run's margins. No figure mov
 verdict changed, so ota1_stb, ota2_stb and ref_stb are as they were. The results table keeps the run's figures.
 The lowest ota2 common-mode margin is 49.2 deg on the converged copy.
 
+## Extracted sdm_int1
+
+`make crossed_ext` runs the drawn first integrator's ota1_stb on its extracted netlist at the six crossed corners
+(sweeps/sdm_int1_crossed.toml adds them to signoff/sdm_int1.toml). We ran it on the cells of commit 9bd4671, with
+OTA1's Cc at 0.98 pF and M5/M6 at 10/0.35 um (ota1-margin-fast-cold.md), on 2026-12-21:
+`signoff sim sweeps/sdm_int1_crossed.toml ota1_stb --corner sf,fs,ss_1v32_70c,ff_1v08_0c,ss_1v08_0c_rc_bcs,ff_1v32_70c_rc_wcs
+--samples 0 -j 2 --out build/crossed-ext`. Code 0 runs took 2 to 3 min each and code 31 runs 5 to 20 min, beside
+other work. The run at ss_1v08_0c_rc_bcs, code 31, had not ended after 37 min of CPU, when this note was written.
+Its operating point failed gmin and source stepping and went to ngspice's transient fallback. Every other margin
+meets 57 deg (DM) and 45 deg (CM).
+
+| corner | pm_deg code 0 | pm_deg code 31 | cm_pm_deg code 0 | cm_pm_deg code 31 | ugf_mhz code 0 / 31 |
+|---|---|---|---|---|---|
+| sf | 74.21 | 70.18 | 69.59 | 55.97 | 21.66 / 22.82 |
+| fs | 75.31 | 71.03 | 69.24 | 55.26 | 21.21 / 22.51 |
+| ss_1v32_70c | 81.99 | 78.53 | 72.35 | 58.72 | 15.37 / 16.24 |
+| ff_1v08_0c | 67.17 | 62.47 | 65.15 | 51.54 | 27.38 / 28.97 |
+| ss_1v08_0c_rc_bcs | 68.97 | not finished | 49.98 | not finished | 25.47 / - |
+| ff_1v32_70c_rc_wcs | 81.80 | 77.62 | 74.54 | 59.56 | 16.02 / 17.01 |
+
+On the schematic at ff_1v08_0c the same cells read 69.34 and 64.36 deg (cm_pm_deg 76.26 and 61.67, ugf_mhz 31.48
+and 32.58) at codes 0 and 31 (`signoff sim sweeps/sdm_sweeps.toml ota1_stb --corner ff_1v08_0c --samples 0 -j 1`,
+2026-12-21), against 57.6 deg at code 31 in the results table above. The schematic runs at the other five crossed
+corners were not made in time. Before the change, the extracted cell of commit e1986c8 read 59.60 and 55.50 deg at ff_1v08_0c (codes 0 and 31,
+same command at that corner alone). The locked corners, from `make layout` on commit 9bd4671 (2026-12-21,
+extracted, SIGNOFF PASS, DRC 0 errors, LVS match):
+
+| corner | pm_deg code 0 | pm_deg code 31 | cm_pm_deg code 0 | cm_pm_deg code 31 | ugf_mhz code 0 / 31 |
+|---|---|---|---|---|---|
+| tt | 74.77 | 70.63 | 69.72 | 55.65 | 21.35 / 22.57 |
+| ss_1v08_0c | 75.37 | 71.32 | 62.81 | 53.83 | 23.00 / 24.21 |
+| ff_1v32_70c | 72.24 | 68.21 | 67.09 | 52.56 | 19.18 / 20.23 |
+
+The same cells on the schematic at the locked corners (`signoff sim signoff/sdm.toml ota1_stb --corner
+tt,ss_1v08_0c,ff_1v32_70c --samples 0 -j 1`, 2026-12-21):
+
+| corner | pm_deg code 0 | pm_deg code 31 | cm_pm_deg code 0 | cm_pm_deg code 31 | ugf_mhz code 0 / 31 |
+|---|---|---|---|---|---|
+| tt | 77.98 | 73.42 | 78.95 | 64.74 | 24.17 / 25.09 |
+| ss_1v08_0c | 77.33 | 73.07 | 71.99 | 63.22 | 26.82 / 28.04 |
+| ff_1v32_70c | 76.00 | 71.26 | 77.25 | 62.09 | 21.19 / 21.99 |
+
+On the schematic the crossover at tt fell from 25.47 to 24.17 MHz at code 0 (25.94 to 25.09 at code 31), while
+on the extracted cell it rose from 21.12 to 21.35 MHz. noise1 at 70 C is unchanged: 21.21, 22.27 and 20.11 uVrms
+at tt, ss_1v08_0c and ff_1v32_70c (`signoff sim signoff/sdm.toml noise1 --corner tt,ss_1v08_0c,ff_1v32_70c
+--samples 0 -j 1`, 2026-12-21, schematic). OTA1's supply current in ota1_stb at tt is 59.67 uA extracted, as
+before (59.68).
+
 ## Not run
 
 - loop, cal, startup, noise1, trip and rep_trip at the crossed corners. `make crossed` runs one bench a block.
   loop and cal cost about 1,700 and 815 s of CPU a run, and the whole-chip decks meet the known solver stop at
   clock edges (timestep-too-small-at-clock-edges.md).
 - Mismatch samples (`--samples 0`).
-- The extracted sdm_int1, which signoff/sdm_int1.toml judges at the locked corners only.
+- The extracted sdm_int1 in any bench other than ota1_stb.
