@@ -5,13 +5,15 @@ codes 0 and 31 at ff_1v08_0c, extracted (`signoff sim sweeps/sdm_int1_crossed.to
 --samples 0 -j 2`, 2026-12-21). The row's limit is 55 deg, and we aim for 57 deg at every crossed corner.
 
 **Cause.** Fast transistors at 0 C put the input pair (weak inversion) at its highest gm, and the bcs capacitor
-corner takes 10 % off Cc. The loop's crossover moves up to 28 MHz, against 20 to 22 MHz at the locked corners,
+corner takes 10 % off Cc. The loop's crossover moves up to 28 MHz, against 19.5 to 24 MHz at the locked corners,
 close to the poles at the output and on x1 and x1n. The nulling resistor alone cannot follow it. A smaller Rz
 lowers the crossover but moves the zero too (table below).
 
 **Fix.** Cc is 0.98 pF (25.5 um square, was 23.5 um), and M5/M6 are 10/0.35 um (were 10/0.5 um). The larger Cc
 lowers the crossover. The shorter second-stage devices have 30 % less gate area on x1 and x1n, and they
-raise gm5. That gives back the crossover frequency that Cc takes, so the loop's bandwidth stays where it was.
+raise gm5. That gives back the crossover frequency that Cc takes. On the extracted cell the crossover moved by
+less than 5 % at the locked corners (tt 21.12 to 21.35 MHz at code 0), but on the schematic at tt it fell from
+25.47 to 24.17 MHz (crossed-corners.md).
 Rz, the second-stage current and the split loads are unchanged.
 
 ## Trials
