@@ -3,7 +3,8 @@
 Every block now gives each of its nodes a DC path in the states that the whole-chip decks visit: en = 0 (the
 decks start there), ready = 1 with the replica off, and clk = 0 between decisions. Before, several nodes sat
 between off devices and were held by leakage alone, and the loop comparator's latch had three DC solutions
-with its clock low. sdm_int1 is left as it is here (its OTA gets the same output pulls as OTA2 separately).
+with its clock low. OTA1 in sdm_int1 got the same output pulls as OTA2 (XMOVP, XMOVN), drawn in its layout
+(doc/notes/ota1-margin-fast-cold.md); the runs below were made before that, with sdm_int1 as it was.
 
 ## What each block does when off
 
@@ -46,7 +47,7 @@ Device counts: sdm_rep gains 6 MOS, sdm_ref 1, sdm_int2 2, sdm_dac 8, sdm_cmp 9.
 | sdm_cmp | la, lb (latch) | clk = 0 at the operating point | three DC solutions (.ic in eld) | en = 0 gives one |
 | sdm_cmp | l1m, l2m | after a decision, and clk = 0 | between two off NMOS | follows the other latch node through the new PMOS |
 | sdm_int2 | vop, von | en = 0 | between off M5/M7 (and M6/M8) | vcm |
-| sdm_int2 | s2p, s2n | en = 0 | through R2 to int1's outputs, which float on this branch | defined once int1 has its pulls |
+| sdm_int2 | s2p, s2n | en = 0 | through R2 to int1's outputs, which floated | vcm through R2 and OTA1's pulls |
 | sdm_rep | rpf, rp1..rp3, rp, rn side | rep en = 0 | open at both ends | lvm through S5 |
 | sdm_rep | sp, sn, gp, gn | rep en = 0 | off switches only | vss |
 | sdm_rep | vop, von, vcms, fp, fn, fgp, fgn | rep en = 0 | between off devices | vss |
@@ -74,13 +75,13 @@ CMFB tail nodes of the three OTAs, which sit between an off mirror device and a 
 
 ## Runs
 Every figure below is schematic, nominal sample, from `signoff sim signoff/sdm.toml BENCH --corner CORNER
---samples 0` on 2026-12-21, main's cells (commit b7b7991) against this branch's cells, on one machine carrying
+--samples 0` on 2026-12-21, the cells of commit b7b7991 against the new cells, on one machine carrying
 other work (load average about 9 on 8 cores). The crossed corner came from `signoff sim sweeps/sdm_sweeps.toml
 dacfilt --corner ss_1v08_0c_rc_bcs --samples 0`.
 
 ### Whole chip at tt
 
-| figure | main | this branch |
+| figure | cells of b7b7991 | new cells |
 |---|---|---|
 | cal: code | 16 | 16 |
 | cal: held outputs 1 to 5, mV | 5.728, -47.068, -22.157, -8.636, -1.543 | 6.010, -47.090, -22.230, -8.678, -1.582 |
@@ -99,14 +100,14 @@ The likeliest cause is ibr, which floated while en = 0 before: when en rose, the
 and took charge from nb1, the dip that sdm_ref's comment describes, so Iref reached 80 % later. The first
 decision then falls earlier after en, on bias lines that are less settled. This was not traced further.
 
-Xm1 and Xm2, the copies on which cal reads R*C, are not touched by the change (sdm_int1 is as on main and
+Xm1 and Xm2, the copies on which cal reads R*C, are not touched by the change (sdm_int1 is as in b7b7991 and
 sdm_int2's new pulls sit on nodes that the bench drives), yet both capacitances read 0.2 % lower. Their 1 MHz test
 sine needs a fine time step in its window (under coarser numerics it has read tens of per cent), so we take this as the measurement moving with the loop's timepoints, not as a change of the
 banks. The first version of the replica parks (outputs at vcm) read 1.19 % with ready at 27.45 us.
 
 ### Short benches
 
-| bench | figure | corner | main | this branch |
+| bench | figure | corner | cells of b7b7991 | new cells |
 |---|---|---|---|---|
 | ota1_stb | pm_deg, code 0 / 31 | tt | 69.98 / 65.74 | 69.98 / 65.74 |
 | | | ss_1v08_0c | 71.76 / 67.88 | 71.76 / 67.88 |
@@ -141,7 +142,7 @@ banks. The first version of the replica parks (outputs at vcm) read 1.19 % with 
 Runs whose log holds "stepping failed" or "Transient op" (counts over all analyses of the run; every other run
 of the table above found its operating point directly or through dynamic gmin stepping):
 
-| run | main (with rshunt) | this branch (no rshunt) |
+| run | cells of b7b7991 (with rshunt) | new cells (no rshunt) |
 |---|---|---|
 | ota1_stb tt code 31 | 15 failed steppings, 5 transient ops | 15, 5 |
 | ota2_stb tt code 31 | 15, 5 | 15, 5 |
@@ -155,14 +156,14 @@ of the table above found its operating point directly or through dynamic gmin st
 
 So dacfilt (also at ss_1v08_0c_rc_bcs), eld, rep_stb, noise1, trip and rep_trip find their operating point
 without a transient fallback, while ota1_stb at tt and ota2_stb at all three corners still fall back at code 31.
-ota2_stb at code 31 converged with rshunt at ss_1v08_0c and ff_1v32_70c on main, so a node of that deck still
+ota2_stb at code 31 converged with rshunt at ss_1v08_0c and ff_1v32_70c on the cells of b7b7991, so a node of that deck still
 has too little conductance at code 31, and it is none of the nodes listed above: the off nodes now all have a
 path, and the comparator in these decks is held with en low. An op of the ota2_stb deck alone at tt, code 31,
 failed the same way with itl1 = 2000, with KLU, with gminsteps = srcsteps = 100 and with pivrel = 1e-2, pivtol =
 1e-15 (scratch copies of the run deck, 2026-12-21). The singular
 nodes that ngspice names during source stepping (xref1.cz, xref.xota.zn) are capacitor nodes behind an rppd,
 which lose their only conductance as the sources ramp, and do not point at the cause. The margins that these
-runs print match main's within 0.12 deg, and their op_match_mv stays at or below 0.05 mV, so the transient
+runs print match those of b7b7991 within 0.12 deg, and their op_match_mv stays at or below 0.05 mV, so the transient
 operating point they fall back on is the right one, but the runs do not meet the requirement yet.
 
 ## Not run

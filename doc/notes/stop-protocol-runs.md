@@ -141,3 +141,10 @@ should get a grid of its own in the same way.
 - The committed decks through `signoff sim`: the runs above are hand-run copies with the same lines; the
   committed decks place the grid sources in the same order among the elements.
 - slowramp.sp keeps its 5 ns numerics.
+
+## The cal deck of the loop's own integrators
+
+The cal deck that measures the loop's own integrators (doc/notes/cal-on-the-loop-integrators.md) takes the
+same numerics. Its window runs from 34.08 to 46.58 us, so the deck goes back to trtol = 1 at 34 us and Vwin
+puts a breakpoint every 10 ns from there to the end. The protocol above was run on the earlier deck with the
+copies; it has not been run on this deck yet.
