@@ -25,14 +25,14 @@ XM4B x1n vcmc vss vss sg13_lv_nmos w=1.6u l=4u ng=1 as=0.46p ad=0.46p ps=3.78u p
 XMLP lb ib vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u                                   ; 1.25 uA = master / 2 into the lb diode
 XMLD lb lb vss vss sg13_lv_nmos w=5u l=12u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u                                 ; lb diode at M3A's density (M3A = 2.4 x MLD), so the fixed loads track the tail over corners
 XCLB lb vss cap_cmim w=36.5u l=36.5u                                                            ; 2 pF on lb: its noise and disturbances are common to both loads
-XM5 outp x1p vss vss sg13_lv_nmos w=10u l=0.35u ng=2 as=2.9p ad=1.9p ps=11.16u pd=0.76u                                ; second stage, 20 uA in moderate inversion; L 0.35 um (was 0.5) takes gate load off x1 and raises gm, so the larger Cc keeps the crossover
-XM6 outn x1n vss vss sg13_lv_nmos w=10u l=0.35u ng=2 as=2.9p ad=1.9p ps=11.16u pd=0.76u                                 ; matched to M5
+XM5 outp x1p vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.9p ps=11.16u pd=0.76u                                 ; second stage, 20 uA in moderate inversion (gm/Id about 17); short L keeps the first-stage node light
+XM6 outn x1n vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.9p ps=11.16u pd=0.76u                                 ; matched to M5
 XM7 outp ib vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=12.96p ad=12.16p ps=14.48u pd=6.08u                               ; second-stage current source, 20 uA = 8 x master
 XM8 outn ib vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=12.96p ad=12.16p ps=14.48u pd=6.08u                               ; matched to M7
 XRZP x1p zp vss rppd w=1u l=50u b=0                                                             ; nulling R about 12.9 kOhm: puts the Miller zero in the left half plane near the output pole (swept at tt, ss, ff)
 XRZN x1n zn vss rppd w=1u l=50u b=0                                                             ; matched to XRZP
-XCCP zp outp cap_cmim w=25.5u l=25.5u                                                           ; Cc 0.98 pF: 0.83 pF left 55.5 deg extracted at ff_1v08_0c, code 31; bottom plate on the output
-XCCN zn outn cap_cmim w=25.5u l=25.5u                                                           ; matched to XCCP
+XCCP zp outp cap_cmim w=23.5u l=23.5u                                                           ; Cc 0.83 pF: 0.7 pF left 54.7 deg at ff_1v32_70c, code 31, once the split loads came in; bottom plate on the output
+XCCN zn outn cap_cmim w=23.5u l=23.5u                                                           ; matched to XCCP
 XMCT ctail ib vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=3.84p ad=3.04p ps=9.92u pd=1.52u                                 ; CMFB tail 5 uA = 2 x master
 XMC1 vcmc vcms ctail ctail sg13_lv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u                            ; CMFB pair, sense side: output CM up lowers vcmc
 XMC2 cd2 vcm ctail ctail sg13_lv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u                              ; CMFB pair, reference side

@@ -710,14 +710,14 @@ set x [level [expr {$column_x + 0.4}] $rowb_y {
     {XM4B sg13_lv_nmos 1.6 4 1 {x1n vcmc vss vss}}
     {XMOP sg13_lv_nmos 0.3 0.13 1 {x1p enb vss vss}}
     {XMON sg13_lv_nmos 0.3 0.13 1 {x1n enb vss vss}}
-    {XM5 sg13_lv_nmos 5 0.35 2 {vop x1p vss vss} 2}
-    {XM6 sg13_lv_nmos 5 0.35 2 {von x1n vss vss} 2}
+    {XM5 sg13_lv_nmos 5 0.5 2 {vop x1p vss vss} 2}
+    {XM6 sg13_lv_nmos 5 0.5 2 {von x1n vss vss} 2}
 }]
 set x [chains XRZ 1.0 50 2.5 $x [expr {$rowb_y + 2.5}] {{1 x1p zp} {1 x1n zn}}]
 set x [expr {$x + 2.0}]
-set bb [mim XCCP 25.5 zp vop $x [expr {$rowb_y + 3.0}] down]
+set bb [mim XCCP 23.5 zp vop $x [expr {$rowb_y + 3.0}] down]
 set x [expr {[lindex $bb 2] + 4.0}]
-set bb [mim XCCN 25.5 zn von $x [expr {$rowb_y + 3.0}] down]
+set bb [mim XCCN 23.5 zn von $x [expr {$rowb_y + 3.0}] down]
 set x [expr {[lindex $bb 2] + 4.0}]
 
 # second-stage sources with the bias master above them, then the CMFB amplifier
