@@ -97,7 +97,14 @@ The lowest ota2 common-mode margin is 49.2 deg on the converged copy.
 ## Extracted sdm_int1
 
 `make crossed_ext` runs the drawn first integrator's ota1_stb on its extracted netlist at the six crossed corners
-(sweeps/sdm_int1_crossed.toml adds them to signoff/sdm_int1.toml). We ran it on the cells of commit 9bd4671, with
+(sweeps/sdm_int1_crossed.toml adds them to signoff/sdm_int1.toml). On the cell as it is in main (Cc 0.83 pF,
+M5/M6 10/0.5 um, with the off-state pulls of commit e1986c8) it read 59.60 and 55.50 deg at ff_1v08_0c, codes 0
+and 31 (`signoff sim sweeps/sdm_int1_crossed.toml ota1_stb --corner ff_1v08_0c --samples 0 -j 2`, 2026-12-21,
+extracted): the row's 55 deg is met there, the 57 deg aimed at is not. The other crossed corners were not run on
+that cell.
+
+A retune that met 57 deg is described in ota1-margin-fast-cold.md and was taken out again, because it moved
+startup at ss_1v08_0c past its limit. Its figures follow. We ran it on the cells of commit 9bd4671, with
 OTA1's Cc at 0.98 pF and M5/M6 at 10/0.35 um (ota1-margin-fast-cold.md), on 2026-12-21:
 `signoff sim sweeps/sdm_int1_crossed.toml ota1_stb --corner sf,fs,ss_1v32_70c,ff_1v08_0c,ss_1v08_0c_rc_bcs,ff_1v32_70c_rc_wcs
 --samples 0 -j 2 --out build/crossed-ext`. Code 0 runs took 2 to 3 min each and code 31 runs 5 to 20 min, beside

@@ -1,5 +1,8 @@
 # OTA1 phase margin at ff_1v08_0c, extracted
 
+The retune below is not in main's cells: it was taken out again because it moved startup at ss_1v08_0c past
+its limit (last section). It is kept on branch int1comp.
+
 **Seen.** The drawn sdm_int1 (commit e1986c8, Cc 0.83 pF, M5/M6 10/0.5 um) read ota1_pm 59.60 and 55.50 deg at
 codes 0 and 31 at ff_1v08_0c, extracted (`signoff sim sweeps/sdm_int1_crossed.toml ota1_stb --corner ff_1v08_0c
 --samples 0 -j 2`, 2026-12-21). The row's limit is 55 deg, and we aim for 57 deg at every crossed corner.
@@ -35,3 +38,15 @@ as in signoff (55.501). tt and ff_1v32_70c are the same deck with the header's c
 
 Cc alone would have cost about 5 % of the crossover frequency at every corner. The crossover is what the loop's
 SNDR needs from OTA1, so both changes were kept. The shorter devices cost 0.6 to 0.7 dB of DC gain.
+
+## Taken out: startup at ss_1v08_0c
+
+With the retune, the merged cells (defined off states, the clock-edge numerics and the retuned OTA1) read
+settle_us = 21.204 at ss_1v08_0c against at most 20 (`signoff sim signoff/sdm.toml startup --corner
+tt,ss_1v08_0c,ff_1v32_70c --samples 0`, 2026-12-21, schematic); tt and ff_1v32_70c read 8.62 and 7.19 us. Both
+OTA output common modes drift by about 10 mV for 15 us after ready (cm1 0.564 V at 28 us, 0.554 V at 45 us), so
+settle_cm2_us sets the figure. Two copies at ss_1v08_0c separate the causes: the off-state cells with the old
+OTA1 and the decks' earlier numerics read 11.504 us, and the merged cells with the retuned OTA1 and the earlier
+numerics 21.255 us. So the retune, not the numerics, moved it. The drift's mechanism (a weaker common-mode loop
+with the shorter second stage, or a slower one with the larger Cc) was not separated, and Cc alone was not tried
+in the whole chip. The retune waits on that, and the 57 deg aim at ff_1v08_0c stays open.
