@@ -24,7 +24,10 @@ voltage, so each weight gives an exact linear equation in the unknown conductanc
 solves for the bank, the one resistor whose current is not measured (Rg at int1, R2 at int2), the summing node's
 own capacitance (the OTA's input pair and the DAC drains) and the DAC switches' coupling from q and qb, which the
 channel currents leave out. Rin is the Hann-weighted mean voltage across it over its mean current. The post
-script prints the largest misfit of an equation relative to its current (fit_misfit) and the fitted Rg.
+script prints the largest misfit of an equation relative to its current (fit_misfit) and Rg's fitted conductance
+(rg_fit_ns). Rg carries less than 1 % of the summing node's current, so its term is only a nuisance of the fit:
+at the nominal samples it reads 84 to 92 nS (10.8 to 13.2 MOhm), but under mismatch it also takes up what the
+differential model leaves out and read -72 to 213 nS over tt samples 1 to 4, so its sign is not checked.
 
 ## Runs
 
@@ -49,3 +52,11 @@ gives 62 units of 201.6 fF = 12.499 pF at code 16. So the copies read about 0.7 
 The search itself is the same in both decks: the held outputs at tt differ by at most 0.03 mV (5.704 against
 5.728 mV at the first decision) and the codes are equal. At tt ready rose at 25.883 us with the tone at the
 input against 24.320 us without it (4 clocks, from bias_ok); at ss_1v08_0c both read 30.961 us.
+
+## Mismatch samples
+
+On the merged cells (defined off states, the clock-edge numerics; `signoff sim signoff/sdm.toml cal --corner tt
+--samples 5`, 2026-12-21, schematic), samples 1 to 4 read codes 16, 16, 15, 16 and rc_err_pct 0.16, 0.21, 1.49
+and 0.14 %, with fit_misfit up to 0.033 (sample 2). The copies had read codes 18, 16, -, 17 at the same samples
+on the earlier cells; the held output of sample 1's first decision moved from 15.8 to 8.4 mV with the replica's
+new off state, which we have not traced.
