@@ -134,6 +134,17 @@ Other figures of the same run:
   mirror gates directly; DAC currents come from replica diodes of the DAC's own geometry. bias_ok needs Iref
   above 80 % and the supply above its trip, about 0.98 V rising and 0.93 V falling. While Iref is under 80 % a
   start-up sink pulls the mirror gates down.
+- **Off states.** Every node has a DC path in each state the chip visits. With en = 0 the comparator holds its
+  clock low and clears its latch (q = 0), both OTAs pull their outputs to vcm and the DACs tie their cascode
+  nodes to their degeneration. After ready the replica parks its Rr chains at its ladder and its summing nodes,
+  OTA outputs and comparator at vss (doc/notes/defined-off-states.md).
+- **R*C as measured.** The cal bench reads R*C on the loop's own integrators after the search, with the clock
+  running, a 0.4 FS DC input and a 0.2 FS test tone at fs/16: Rin from its mean voltage and current, the banks
+  and R2 from Kirchhoff's law at each summing node with the DACs' channel currents, over 32 whole clocks
+  (doc/notes/cal-on-the-loop-integrators.md).
+- **Numerics.** The whole-chip decks run on breakpoints through every clock edge (benches/edge_grid.sp) with a
+  48.8 ns largest step: trtol 1 through the search, xtrtol 7 after ready, and trtol 1 on a 10 ns grid in cal's
+  window (doc/notes/stop-protocol-runs.md).
 
 ## Sign-off
 
@@ -161,7 +172,7 @@ which is over the 100 minutes CI must land within.
 | target | what it does | cost on this machine (8 cores) |
 |---|---|---|
 | typical | whole modulator at tt, vin_fs -0.5, 0, +0.5, nominal sample, side by side | three loop runs side by side, about 2,100 s of CPU each (loop runs of the CI run of 2026-12-20) |
-| cal CORNER=... | the search on transistors with the logic in d_cosim, nominal sample: code and residual RC error | one run, 813 to 849 s of CPU at tt (signoff sim cal, 2026-12-20) |
+| cal CORNER=... | the search on transistors with the logic in d_cosim, nominal sample: code and residual RC error of the loop's own integrators | one run, 877 to 961 s of CPU at the three corners (signoff sim cal, 2026-12-21, eight to twenty runs at once) |
 | cal_mismatch CORNER=... SAMPLES=5 | the same for mismatch samples at one corner, side by side | one cal run a sample |
 | sim BENCH=... CORNER=... | one bench at one corner, nominal sample | a few seconds (dacfilt) to a loop run |
 | gds | draws sdm_int1 with Magic into build/layout/sdm_int1.gds | 10 s |

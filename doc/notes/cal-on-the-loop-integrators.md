@@ -11,8 +11,8 @@ operating point with the logic's reset code.
 
 The cal deck now runs the loop after the search with the clock running. Its input is 0.4 of full scale DC (0.1 V
 a side across each input resistor, as the copies had) and a 0.2 FS test tone at fs/16 = 160 kHz. A window of 32
-whole clocks (two tone periods) starts at the 88th rising clock edge (34.08 us), 3.1 us after ready at the
-slowest corner. The post script (sdm/calfit.py) takes the differential signals of each summing node:
+whole clocks (two tone periods) starts at the 88th rising clock edge (34.08 us), at least 3.1 us after ready in
+every run below. The post script (sdm/calfit.py) takes the differential signals of each summing node:
 
 - the input current of int1 through the bench's 1 kOhm source resistors, less what the 0.5 pF pin capacitors take;
 - the DAC currents into s1 and s2 as the channel currents (PSP103's ids) of the switch and cascode at each node;
