@@ -30,10 +30,10 @@ Vbp bp vop 0
 Vbn bn von 0
 * second integrator as load; its outputs drive int1's Rg (rgp = v2p, rgn = v2n) as in the core
 XI2 vop von v2p v2n s2p s2n code4 code3 code2 code1 code0 vcm ib2 en vdd 0 sdm_int2
-* the comparator as load, held in its reset phase for the small-signal analysis: clk low, and en low so that its
-* latch has a single state (the inputs see the same reset-phase load either way)
+* the comparator as load, held in its reset phase (clk low) for the small-signal analysis. en stays high as in the
+* loop: with en low the extracted bench found no operating point at ss_1v08_0c, code 31 (2026-12-21).
 Vclk clk 0 0
-XCMP v2p v2n clk 0 q qb vdd 0 sdm_cmp
+XCMP v2p v2n clk en q qb vdd 0 sdm_cmp
 * wire/load estimate: routing to the comparator and an allowance for its evaluation-phase input (20 fF a side)
 Ccmpp v2p 0 20f
 Ccmpn v2n 0 20f
@@ -55,6 +55,10 @@ Cs2n s2n 0 30f
 Vrg rgr 0 {vdd/2}
 XREF2 vref en filt ib1r ib2r ibrr nb1r pb1r nb2r pb2r ncasr pcasr vcmr bias_okr vdd 0 sdm_ref
 XREF vip vin ropr ronr s1pr s1nr rgr rgr code4 code3 code2 code1 code0 vcmr ib1r en vdd 0 sdm_int1
+* 1 pA/V from every node to ground: on the extracted cell gmin and source stepping fail without it and every
+* operating point at code 31 falls back to a slow transient one, also with the defined off states (CI run of
+* 2026-12-21: more than 16 min of CPU a run); the node that needs it has not been found
+.options rshunt=1e12
 .control
 op
 let idd = i(vm1)*1e6

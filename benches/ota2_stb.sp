@@ -53,6 +53,9 @@ Cs1n s1n 0 50f
 * the opened copy is wired as the cell is. It hangs on int1's outputs too; it loads nothing that this loop sees.
 XREF2 vref en filt ib1r ib2r ibrr nb1r pb1r nb2r pb2r ncasr pcasr vcmr bias_okr vdd 0 sdm_ref
 XREF v1p v1n ropr ronr s2pr s2nr code4 code3 code2 code1 code0 vcmr ib2r en vdd 0 sdm_int2
+* 1 pA/V from every node to ground: without it the operating point at code 31 fails even through the transient
+* fallback at ss_1v08_0c (CI run of 2026-12-21); the node that needs it has not been found
+.options rshunt=1e12
 .control
 op
 let idd = i(vm2)*1e6

@@ -57,33 +57,37 @@ mean resolves steps of 0.78125 %FS and reads 0 or 0.78125 %FS for a perfect loop
 
 ## Results
 
-All figures below come from one CI run: `bash .ci/run` on a clean clone of commit 90eb3c5 with an empty HOME,
-on this machine (8 cores), 2026-12-20: 4,751 s wall and 525 min of CPU. The tables are signoff's own
-(build/signoff/sdm/spec/table.md and build/signoff/sdm_int1/spec/table.md of that run). The CI run of commit
-d283e8e (2026-12-21, the same cells and benches) gave the same table, the same three stops and the same
-rc_trim_mismatch miss. Every modulator figure
-is **schematic** (junction areas and estimated wire loads); the last row is the drawn sdm_int1, **extracted**
-(capacitance only). "Not measured" means that at least one run gave no value (signoff/pending has each case).
-No figure is from a model: the model is not built yet.
+All figures below come from one CI run: `bash .ci/run` on a clean clone of commit ba5f9d8 with an empty HOME, on
+this machine (8 cores), 2026-12-21, where signoff/sdm.toml took 3,754 s. The table is signoff's own
+(build/signoff/sdm/spec/table.md of that run). Every figure is **schematic** (junction areas and estimated wire
+loads). No figure is from a model: the model is not built yet.
+
+That run ended SIGNOFF FAIL. ota2_stb at ss_1v08_0c, code 31 found no operating point, so ota2_pm and ota2_cm_pm
+have no value below, and the planted fault on ota2_pm could not be judged. The extracted ota1_stb of
+signoff/sdm_int1.toml at ss_1v08_0c, code 31 found no operating point either. Both benches have carried rshunt
+again since (doc/notes/defined-off-states.md). With it, `signoff sim signoff/sdm.toml ota2_stb --corner
+tt,ss_1v08_0c,ff_1v32_70c --samples 0` (2026-12-21, schematic) gave ota2_pm 58.23 deg and ota2_cm_pm 55.56 deg at
+worst (ff_1v32_70c, code 31). Every whole-chip run of that CI run ran through: twelve loop runs, eight cal runs
+and three startup runs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Bit-stream mean of 256 bits after 64 settling cycles against the DC input, at typical (transistors, after calibration) | at most 2.5 | 0.78125 | %FS | tt vin_fs=-0.5 | 0 | 0.78125 | met on the schematic |
-| Bit-stream mean of 256 bits after 64 settling cycles against the DC input, every corner (transistors, after calibration) | at most 2.5 |  | %FS |  |  |  | not measured |
-| Bit-stream mean error at +0.5 of full scale under mismatch (transistors, after calibration) | at most 2.5 |  | %FS |  |  |  | not measured |
-| Power from vdd at typical, 1.2 V, 27 C, reference excluded (transistors) | at most 170 | 155.79 | uW | tt vin_fs=0.0 | 155.72 | 155.79 | met on the schematic |
-| Residual RC error of both main integrators after the search (transistors with the logic) | at most 3 | 1.5217 | % | ff_1v32_70c | 0.4917 | 1.5217 | met on the schematic |
-| Residual RC error after the search under mismatch (transistors with the logic) | at most 3 |  | % |  |  |  | not measured |
-| Residual RC error after the search, stretch goal (transistors with the logic) | at most 1.5 | 1.5217 | % | ff_1v32_70c | 0.4917 | 1.5217 | missed on the schematic (stretch) |
-| First OTA phase margin with its feedback network and the second integrator as load, at both ends of the bank | at least 55 | 61.873 | deg | ff_1v32_70c code=31 | 61.873 | 71.763 | met on the schematic |
-| First OTA common-mode feedback loop phase margin | at least 45 | 60.77 | deg | ff_1v32_70c code=31 | 60.77 | 78.367 | met on the schematic |
-| Second OTA phase margin with its feedback network and the comparator as load, at both ends of the bank | at least 55 | 58.238 | deg | ff_1v32_70c code=31 | 58.238 | 71.935 | met on the schematic |
-| Second OTA common-mode feedback loop phase margin | at least 45 | 55.559 | deg | ff_1v32_70c code=31 | 55.559 | 64.455 | met on the schematic |
-| Replica integrator OTA phase margin with its feedback network and comparator as load, at both ends of the bank | at least 55 | 59.518 | deg | ff_1v32_70c code=31 | 59.518 | 74.284 | met on the schematic |
-| Replica integrator OTA common-mode feedback loop phase margin | at least 45 | 52.62 | deg | ff_1v32_70c code=31 | 52.62 | 58.657 | met on the schematic |
+| Bit-stream mean of 256 bits after 64 settling cycles against the DC input, every corner (transistors, after calibration) | at most 2.5 | 0.78125 | %FS | tt vin_fs=-0.5 | 0 | 0.78125 | met on the schematic |
+| Bit-stream mean error at +0.5 of full scale under mismatch (transistors, after calibration) | at most 2.5 | 0 | %FS | tt vin_fs=0.5 sample 1 | 0 | 0 | met on the schematic |
+| Power from vdd at typical, 1.2 V, 27 C, reference excluded (transistors) | at most 170 | 155.77 | uW | tt vin_fs=0.0 | 155.72 | 155.77 | met on the schematic |
+| Residual RC error of both main integrators after the search (transistors with the logic) | at most 3 | 1.0568 | % | ss_1v08_0c | 0.1076 | 1.0568 | met on the schematic |
+| Residual RC error after the search under mismatch (transistors with the logic) | at most 3 | 1.4839 | % | tt sample 3 | 0.1574 | 1.4839 | met on the schematic |
+| Residual RC error after the search, stretch goal (transistors with the logic) | at most 1.5 | 1.0568 | % | ss_1v08_0c | 0.1076 | 1.0568 | met on the schematic (stretch) |
+| First OTA phase margin with its feedback network and the second integrator as load, at both ends of the bank | at least 55 | 61.871 | deg | ff_1v32_70c code=31 | 61.871 | 71.763 | met on the schematic |
+| First OTA common-mode feedback loop phase margin | at least 45 | 60.77 | deg | ff_1v32_70c code=31 | 60.77 | 78.364 | met on the schematic |
+| Second OTA phase margin with its feedback network and the comparator as load, at both ends of the bank | at least 55 |  | deg |  |  |  | not measured |
+| Second OTA common-mode feedback loop phase margin | at least 45 |  | deg |  |  |  | not measured |
+| Replica integrator OTA phase margin with its feedback network and comparator as load, at both ends of the bank | at least 55 | 59.508 | deg | ff_1v32_70c code=31 | 59.508 | 74.274 | met on the schematic |
+| Replica integrator OTA common-mode feedback loop phase margin | at least 45 | 52.613 | deg | ff_1v32_70c code=31 | 52.613 | 58.65 | met on the schematic |
 | Reference V-to-I loop phase margin (vref across the rppd reference resistor) | at least 45 | 67.114 | deg | ff_1v32_70c | 67.114 | 80.691 | met on the schematic |
-| Bias currents and OTA output common modes settle after a supply ramp | at most 20 | 11.321 | us | ss_1v08_0c | 7.1883 | 11.321 | met on the schematic |
-| Clock edge to DAC current half-step at 1 mV overdrive, as a share of the clock period | at most 5 | 0.46387 | % | ss_1v08_0c | 0.10394 | 0.46387 | met on the schematic |
+| Bias currents and OTA output common modes settle after a supply ramp | at most 20 | 11.504 | us | ss_1v08_0c | 7.1782 | 11.504 | met on the schematic |
+| Clock edge to DAC current half-step at 1 mV overdrive, as a share of the clock period | at most 5 | 0.46387 | % | ss_1v08_0c | 0.10342 | 0.46387 | met on the schematic |
 | Input-referred noise 20 Hz to 20 kHz at 70 C, first integrator with its resistors and DAC (.noise estimate) | at most 25 | 22.271 | uVrms | ss_1v08_0c temp=70 | 20.112 | 22.271 | met on the schematic |
 | SNDR in 20 kHz, -6 dBFS sine near 1 kHz, after calibration (model fitted at this corner) | at least 68 |  | dB |  |  |  | not measured |
 | SNDR in 20 kHz, -6 dBFS sine near 1 kHz, stretch goal (model) | at least 74 |  | dB |  |  |  | not measured (stretch) |
@@ -91,30 +95,22 @@ No figure is from a model: the model is not built yet.
 | Self-checking bench of the search logic around its model: failed checks | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 | 115.92 | ns | tt | 115.92 | 115.92 | met |
-| Worst hold slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 | 0.0694 | ns | tt | 0.0694 | 0.0694 | met |
+| Worst hold slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 | 0.0737 | ns | tt | 0.0737 | 0.0737 | met |
 | Routing and DRC violations of the routed logic | at most 0 | 0 | count | tt | 0 | 0 | met |
-| DAC currents with the gate-line filters closed (filt = 1) within 0.5 % of their bypassed values, DC point with the kit's leakage | at most 0.5 | 0.083517 | % | tt | 0.020177 | 0.083517 | met on the schematic |
-| Supply at which bias_ok's supply check rises, with the reference's real loads | at least 0.95, at most 1 | 0.98596 | V | tt | 0.97332 | 0.98596 | met on the schematic |
-| Supply at which bias_ok's supply check rises, under mismatch | at least 0.95, at most 1 | 0.99047 | V | tt sample 2 | 0.98296 | 0.99047 | met on the schematic |
-| Rising less falling supply trip of bias_ok's supply check | at least 10 | 53.845 | mV | ff_1v32_70c | 53.845 | 57.72 | met on the schematic |
-| Rising less falling supply trip of bias_ok's supply check, under mismatch | at least 10 | 56.41 | mV | tt sample 3 | 56.41 | 58.476 | met on the schematic |
-| First OTA phase margin with its feedback network and the second integrator as load, at both ends of the bank, extracted | at least 55 | 58.959 | deg | ff_1v32_70c code=31 | 58.959 | 69.019 | met |
-
-sdm.toml ended SIGNOFF OPEN: every item that failed is in signoff/pending. Three whole-chip runs stopped with
-timestep too small at a clock edge (loop at ff_1v32_70c with vin_fs = 0 and at ss_1v08_0c with +0.5, loop
-mismatch sample 1, cal mismatch sample 3), and rc_trim_mismatch missed at tt sample 1 (3.23 %, code 18).
-sdm_int1.toml ended SIGNOFF PASS: DRC 0 errors, LVS match, its planted fault caught, and ota1_pm met on the
-extracted cell at every corner and code.
+| DAC currents with the gate-line filters closed (filt = 1) within 0.5 % of their bypassed values, DC point with the kit's leakage | at most 0.5 | 0.083931 | % | tt | 0.01975 | 0.083931 | met on the schematic |
+| Supply at which bias_ok's supply check rises, with the reference's real loads | at least 0.95, at most 1 | 0.98595 | V | tt | 0.97347 | 0.98595 | met on the schematic |
+| Supply at which bias_ok's supply check rises, under mismatch | at least 0.95, at most 1 | 0.99034 | V | tt sample 3 | 0.98228 | 0.99034 | met on the schematic |
+| Rising less falling supply trip of bias_ok's supply check | at least 10 | 53.86 | mV | ff_1v32_70c | 53.86 | 57.642 | met on the schematic |
+| Rising less falling supply trip of bias_ok's supply check, under mismatch | at least 10 | 56.847 | mV | tt sample 5 | 56.847 | 58.503 | met on the schematic |
 
 Other figures of the same run:
 
 | figure | tt | ss_1v08_0c | ff_1v32_70c | bench |
 |---|---|---|---|---|
 | code found by the search | 16 | 6 | 30 | cal, loop |
-| R*C error of int1 after the search, % | -0.65 | 0.49 | -1.52 | cal |
-| power, uW | 155.7 | 123.8 | 194.3 | loop |
-| loop run, CPU s / accepted timepoints (eight at once) | 2,069 / 71,304 at vin_fs = +0.5 | | | loop |
-| extracted ota1_stb pm_deg, codes 0 / 31 | 66.6 / 62.9 | 69.0 / 64.4 | 62.8 / 59.0 | ota1_stb (sdm_int1.toml) |
+| R*C error of int1 after the search, % | 0.09 | 1.06 | 0.32 | cal |
+| power at vin_fs = +0.5, uW | 155.7 | 123.8 | 194.3 | loop |
+| loop run at vin_fs = +0.5, CPU s / accepted timepoints (eight at once) | 1,444 / 58,232 | 1,484 / 60,327 | 1,370 / 58,942 | loop |
 
 ## How it works
 
@@ -162,16 +158,17 @@ not met yet, with its measured figure, and every part of the specification not b
 
 `bash .ci/run` is what CI runs: it checks for every tool it uses, installs pytest, builds the logic's model and
 the drawn first integrator from source, runs the tests and `signoff run` on every configuration in signoff/, and
-prints the pending list. On a clean clone with an empty HOME, on 8 cores, it took 4,751 s of wall time and
-31,518 s of CPU (2026-12-20). Loop runs take most of it (R14 in doc/design_review.rst). Since nearly all of it
-is single-threaded ngspice, a 2-core machine would need about 31,518 / 2 = 15,800 s (an estimate, not run),
-which is over the 100 minutes CI must land within.
+prints the pending list. On a clean clone with an empty HOME, on 8 cores (2026-12-21, commit ba5f9d8),
+signoff/sdm.toml took 3,754 s of wall time, its twelve loop runs 1,370 to 1,510 s of CPU each; the CI run of
+2026-12-20 had taken 4,751 s of wall time and 31,518 s of CPU in all. Loop runs take most of it (R14 and M1 in
+doc/design_review.rst). Since nearly all of it is single-threaded ngspice, a 2-core machine would need about half
+of CI's CPU as wall time (an estimate, not run), which is over the 100 minutes CI must land within.
 
 ## Make targets
 
 | target | what it does | cost on this machine (8 cores) |
 |---|---|---|
-| typical | whole modulator at tt, vin_fs -0.5, 0, +0.5, nominal sample, side by side | three loop runs side by side, about 2,100 s of CPU each (loop runs of the CI run of 2026-12-20) |
+| typical | whole modulator at tt, vin_fs -0.5, 0, +0.5, nominal sample, side by side | three loop runs side by side, 1,440 to 1,510 s of CPU each (loop runs of the CI run of 2026-12-21) |
 | cal CORNER=... | the search on transistors with the logic in d_cosim, nominal sample: code and residual RC error of the loop's own integrators | one run, 877 to 961 s of CPU at the three corners (signoff sim cal, 2026-12-21, eight to twenty runs at once) |
 | cal_mismatch CORNER=... SAMPLES=5 | the same for mismatch samples at one corner, side by side | one cal run a sample |
 | sim BENCH=... CORNER=... | one bench at one corner, nominal sample | a few seconds (dacfilt) to a loop run |

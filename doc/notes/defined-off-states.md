@@ -173,3 +173,17 @@ operating point they fall back on is the right one, but the runs do not meet the
   that deck has not been run without it.
 - The amplified stop protocol and the whole-chip loop runs; cal and startup at ss_1v08_0c and ff_1v32_70c; any
   mismatch sample.
+
+## rshunt back in ota1_stb and ota2_stb
+
+The CI run of commit ba5f9d8 (2026-12-21, clean clone, 8 cores), the first with these cells and benches, found
+no operating point for ota2_stb at ss_1v08_0c, code 31: gmin and source stepping failed and so did the transient
+fallback ("Transient op failed, timestep too small"), so ota2_pm and ota2_cm_pm had no value there and the
+planted fault on ota2_pm could not be judged. In the same run the extracted ota1_stb at code 31 (sdm_int1.toml)
+fell back to transient operating points that had taken over 16 min of CPU a run when this was written, where the
+run with rshunt had taken 515 s for all six. Both benches therefore carry `.options rshunt=1e12` again, with a
+comment that says why. With it, ota2_stb ran at all three corners and both codes (`signoff sim signoff/sdm.toml
+ota2_stb --corner tt,ss_1v08_0c,ff_1v32_70c --samples 0`, 2026-12-21, schematic): ota2_pm 58.23 deg and
+ota2_cm_pm 55.56 deg at worst (ff_1v32_70c, code 31), as on the earlier cells; code 31 at every corner and code
+0 at tt still reached their operating point through the transient fallback. The node that needs the shunt has
+not been found.
