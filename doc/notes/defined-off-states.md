@@ -70,8 +70,9 @@ CMFB tail nodes of the three OTAs, which sit between an off mirror device and a 
   No bench holds an .ic or .nodeset.
 - eld drives the comparator's en from its own source, low for the first 20 ns, so that the first decision starts
   from the cleared latch (q = 0) as the .ic did.
-- ota1_stb, ota2_stb and noise1 hold the comparator with clk and en low. Its inputs see the same reset-phase load
-  as with en high, and its latch has one state.
+- ota2_stb and noise1 hold the comparator with clk and en low. Its inputs see the same reset-phase load as with
+  en high, and its latch has one state. ota1_stb keeps en high with clk low, because with en low its extracted
+  deck found no operating point at ss_1v08_0c, code 31 (last section).
 
 ## Runs
 Every figure below is schematic, nominal sample, from `signoff sim signoff/sdm.toml BENCH --corner CORNER
@@ -187,3 +188,9 @@ ota2_stb --corner tt,ss_1v08_0c,ff_1v32_70c --samples 0`, 2026-12-21, schematic)
 ota2_cm_pm 55.56 deg at worst (ff_1v32_70c, code 31), as on the earlier cells; code 31 at every corner and code
 0 at tt still reached their operating point through the transient fallback. The node that needs the shunt has
 not been found.
+
+The extracted ota1_stb at ss_1v08_0c, code 31 failed even with rshunt back: gmin, source stepping and the
+transient fallback all failed ("trouble with node xref1.enb"). On copies of that run deck (2026-12-21), the
+earlier comparator cell ran its transient fallback through, and so did the new cell with en high and clk low,
+while the new cell with en low did not. So ota1_stb holds the comparator with en high. Which node of the
+comparator's off state makes the difference was not traced.
