@@ -103,7 +103,11 @@ and three startup runs.
 | Rising less falling supply trip of bias_ok's supply check | at least 10 | 53.86 | mV | ff_1v32_70c | 53.86 | 57.642 | met on the schematic |
 | Rising less falling supply trip of bias_ok's supply check, under mismatch | at least 10 | 56.847 | mV | tt sample 5 | 56.847 | 58.503 | met on the schematic |
 
-Other figures of the same run:
+The drawn sdm_int1 on the fixed benches (`signoff run signoff/sdm_int1.toml`, commit 75e9b78, 2026-12-21,
+**extracted**, capacitance only): SIGNOFF PASS, DRC 0 errors, LVS match, its planted fault caught, and ota1_pm
+58.94 deg at worst (ff_1v32_70c, code 31; 62.86 and 64.43 deg at code 31 at tt and ss_1v08_0c).
+
+Other figures of the CI run:
 
 | figure | tt | ss_1v08_0c | ff_1v32_70c | bench |
 |---|---|---|---|---|
