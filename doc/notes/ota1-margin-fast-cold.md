@@ -1,7 +1,7 @@
 # OTA1 phase margin at ff_1v08_0c, extracted
 
 The retune below is not in main's cells: it was taken out again because it moved startup at ss_1v08_0c past
-its limit (last section). It is kept on branch int1comp.
+its limit (last section). The section "Fix" gives its sizes, drawn the same way as the cells it replaced.
 
 **Seen.** The drawn sdm_int1 (commit e1986c8, Cc 0.83 pF, M5/M6 10/0.5 um) read ota1_pm 59.60 and 55.50 deg at
 codes 0 and 31 at ff_1v08_0c, extracted (`signoff sim sweeps/sdm_int1_crossed.toml ota1_stb --corner ff_1v08_0c
