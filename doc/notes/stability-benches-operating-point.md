@@ -44,3 +44,8 @@ op_match_mv (the opened copy against the closed cell) still read 0.01 and 0.23 m
 converges directly (op_match_mv 0.001; ota2_pm 69.76 against 69.60 deg, ota2_cm_pm 57.97 against 58.35 deg),
 while tt still falls back to the transient operating point with the same figures (64.39 and 58.07 deg)
 (signoff sim ota2_stb, code 31, schematic, 2026-12-20).
+
+With the defined off states (defined-off-states.md) rep_stb, eld and dacfilt no longer set rshunt, and each
+finds its operating point without the transient fallback at the three corners (signoff sim, 2026-12-21,
+schematic). ota1_stb and ota2_stb keep it: without it the CI run of commit ba5f9d8 found no operating point
+for ota2_stb at ss_1v08_0c, code 31, or for the extracted ota1_stb there.
