@@ -55,9 +55,12 @@ crossed: cosim
 	signoff sim $(SWEEPS) ota1_stb ota2_stb rep_stb ref_stb eld dacfilt --corner $(CROSSED) --samples 0 -j $(JOBS) \
 	  --out build/crossed
 
-# The drawn first integrator's extracted ota1_stb at the crossed corners, codes 0 and 31
+# The drawn first integrator's extracted ota1_stb at the crossed corners and at every supply and temperature end,
+# codes 0 and 31
+ENDS    := tt_1v08_0c,tt_1v08_70c,tt_1v32_0c,tt_1v32_70c,ss_1v08_70c,ss_1v32_0c,ff_1v08_70c,ff_1v32_0c
 crossed_ext: gds
-	signoff sim sweeps/sdm_int1_crossed.toml ota1_stb --corner $(CROSSED) --samples 0 -j 2 --out build/crossed-ext
+	signoff sim sweeps/sdm_int1_crossed.toml ota1_stb --corner $(CROSSED),$(ENDS) --samples 0 -j $(JOBS) \
+	  --out build/crossed-ext
 
 rep_sweep:
 	signoff sim $(SWEEPS) rep_sweep --corner tt,ss_1v08_0c,ff_1v32_70c --samples 5 -j $(JOBS) --out build/rep-sweep

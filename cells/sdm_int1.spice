@@ -31,8 +31,8 @@ XM7 outp ib vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=12.96p ad=12.16p ps=14.48u 
 XM8 outn ib vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=12.96p ad=12.16p ps=14.48u pd=6.08u                               ; matched to M7
 XRZP x1p zp vss rppd w=1u l=50u b=0                                                             ; nulling R about 12.9 kOhm: puts the Miller zero in the left half plane near the output pole (swept at tt, ss, ff)
 XRZN x1n zn vss rppd w=1u l=50u b=0                                                             ; matched to XRZP
-XCCP zp outp cap_cmim w=23.5u l=23.5u                                                           ; Cc 0.83 pF: 0.7 pF left 54.7 deg at ff_1v32_70c, code 31, once the split loads came in; bottom plate on the output
-XCCN zn outn cap_cmim w=23.5u l=23.5u                                                           ; matched to XCCP
+XCCP zp outp cap_cmim w=24.6u l=24.6u                                                           ; Cc 0.91 pF: keeps the crossover under the output pole with fast transistors, cold and code 31 (up to 29 MHz); bottom plate on the output
+XCCN zn outn cap_cmim w=24.6u l=24.6u                                                           ; matched to XCCP
 XMCT ctail ib vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=3.84p ad=3.04p ps=9.92u pd=1.52u                                 ; CMFB tail 5 uA = 2 x master
 XMC1 vcmc vcms ctail ctail sg13_lv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u                            ; CMFB pair, sense side: output CM up lowers vcmc
 XMC2 cd2 vcm ctail ctail sg13_lv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u                              ; CMFB pair, reference side

@@ -715,9 +715,9 @@ set x [level [expr {$column_x + 0.4}] $rowb_y {
 }]
 set x [chains XRZ 1.0 50 2.5 $x [expr {$rowb_y + 2.5}] {{1 x1p zp} {1 x1n zn}}]
 set x [expr {$x + 2.0}]
-set bb [mim XCCP 23.5 zp vop $x [expr {$rowb_y + 3.0}] down]
+set bb [mim XCCP 24.6 zp vop $x [expr {$rowb_y + 3.0}] down]
 set x [expr {[lindex $bb 2] + 4.0}]
-set bb [mim XCCN 23.5 zn von $x [expr {$rowb_y + 3.0}] down]
+set bb [mim XCCN 24.6 zn von $x [expr {$rowb_y + 3.0}] down]
 set x [expr {[lindex $bb 2] + 4.0}]
 
 # second-stage sources with the bias master above them, then the CMFB amplifier

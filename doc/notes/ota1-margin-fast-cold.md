@@ -1,52 +1,90 @@
-# OTA1 phase margin at ff_1v08_0c, extracted
+# OTA1 phase margin with fast transistors, cold
 
-The retune below is not in main's cells: it was taken out again because it moved startup at ss_1v08_0c past
-its limit (last section). The section "Fix" gives its sizes, drawn the same way as the cells it replaced.
+**Seen.** The drawn sdm_int1 with Cc 0.83 pF read ota1_pm 54.56 deg at ff_1v32_0c, code 31, extracted, against
+at least 55. The crossover was 29.40 MHz. ff_1v08_0c read 55.50 deg at code 31, and every other crossing of the
+supply ends with the temperature ends met the row (table below). The locked corners pair fast transistors with
+70 C only, and the crossed corners had ff cold at 1.08 V only, so this case had not been run.
 
-**Seen.** The drawn sdm_int1 (commit e1986c8, Cc 0.83 pF, M5/M6 10/0.5 um) read ota1_pm 59.60 and 55.50 deg at
-codes 0 and 31 at ff_1v08_0c, extracted (`signoff sim sweeps/sdm_int1_crossed.toml ota1_stb --corner ff_1v08_0c
---samples 0 -j 2`, 2026-12-21). The row's limit is 55 deg, and we aim for 57 deg at every crossed corner.
+**Cause.** The crossover is highest with fast transistors, cold, a high supply and the largest bank: 29.40 MHz
+at ff_1v32_0c, code 31, against 19.66 MHz at ff_1v08_70c. The input pair works in weak inversion, so its gm
+rises as the temperature falls, and code 31 raises the feedback factor. Cc 0.83 pF left too little phase at that
+crossover. The Rz trials below show that the crossover follows Rz (24.4 MHz at 42 um, 36.1 MHz at 60 um), so
+there it lies above 1/(2 pi Rz Cc), where Rz and not Cc sets the first stage's load.
 
-**Cause.** Fast transistors at 0 C put the input pair (weak inversion) at its highest gm, and the bcs capacitor
-corner takes 10 % off Cc. The loop's crossover moves up to 28 MHz, against 19.5 to 24 MHz at the locked corners,
-close to the poles at the output and on x1 and x1n. The nulling resistor alone cannot follow it. A smaller Rz
-lowers the crossover but moves the zero too (table below).
+**Fix.** Cc is 0.91 pF (24.6 um square, was 23.5 um). Rz, the second stage and every current are unchanged, so
+no operating point moves. The crossover falls by about 2.5 % and the margin rises by 3.6 deg at ff_1v32_0c.
+crossed-corners.md has the extracted figures of the fixed cell at every crossing.
 
-**Fix.** Cc is 0.98 pF (25.5 um square, was 23.5 um), and M5/M6 are 10/0.35 um (were 10/0.5 um). The larger Cc
-lowers the crossover. The shorter second-stage devices have 30 % less gate area on x1 and x1n, and they
-raise gm5. That gives back the crossover frequency that Cc takes. On the extracted cell the crossover moved by
-less than 5 % at the locked corners (tt 21.12 to 21.35 MHz at code 0), but on the schematic at tt it fell from
-25.47 to 24.17 MHz (crossed-corners.md).
-Rz, the second-stage current and the split loads are unchanged.
+## Before the fix
+
+Extracted ota1_stb of the cell with Cc 0.83 pF (`signoff sim sweeps/sdm_int1_crossed.toml ota1_stb --corner
+... --samples 0 -j 6`, 2026-12-22). The run at ss_1v32_0c, code 31, was stopped by hand after 40 min of CPU in
+ngspice's transient operating point; a copy of its deck without the closed sdm_int1 read 63.65 deg there.
+
+| corner | pm_deg code 0 | pm_deg code 31 | cm_pm_deg code 0 | cm_pm_deg code 31 | ugf_mhz code 0 / 31 |
+|---|---|---|---|---|---|
+| tt_1v08_0c | 64.57 | 60.77 | 65.68 | 52.59 | 24.07 / 25.19 |
+| tt_1v08_70c | 68.09 | 64.91 | 65.41 | 52.69 | 16.58 / 17.30 |
+| tt_1v32_0c | 63.71 | 59.48 | 70.47 | 55.55 | 25.55 / 26.61 |
+| tt_1v32_70c | 68.08 | 64.53 | 69.14 | 54.28 | 17.25 / 17.98 |
+| ss_1v08_70c | 72.93 | 70.12 | 64.34 | 54.54 | 14.75 / 15.42 |
+| ss_1v32_0c | 67.53 | (63.65) | 73.05 | (58.46) | 23.67 / (24.63) |
+| ss_1v32_70c | 72.82 | 69.57 | 71.07 | 57.34 | 15.47 / 16.13 |
+| ff_1v08_0c | 59.60 | 55.50 | 64.37 | 49.98 | 26.82 / 28.02 |
+| ff_1v08_70c | 62.77 | 59.24 | 63.90 | 49.60 | 18.86 / 19.66 |
+| ff_1v32_0c | 59.08 | **54.56** | 65.80 | 52.03 | 28.21 / 29.40 |
+| sf | 66.10 | 62.53 | 68.54 | 54.64 | 21.28 / 22.14 |
+| fs | 67.09 | 63.22 | 68.44 | 53.85 | 21.02 / 22.02 |
+| ss_1v08_0c_rc_bcs | 60.81 | 57.27 | 47.62 | 40.51 | 25.05 / 26.18 |
+| ff_1v32_70c_rc_wcs | 72.97 | 69.05 | 73.99 | 58.28 | 16.13 / 16.89 |
 
 ## Trials
 
-Each trial is a copy of signoff's run deck of ota1_stb (ff_1v08_0c, extracted cell of commit e1986c8) with the
-device values edited in the extracted netlist, run by hand in ngspice on 2026-12-21. To save time, the closed copy
-of sdm_int1 that only serves op_match_mv was left out and rshunt was 1e11. The unchanged deck read 55.498 deg,
-as in signoff (55.501). tt and ff_1v32_70c are the same deck with the header's corner changed.
+Copies of the run deck at ff_1v32_0c, code 31 (extracted, Cc 0.83 pF), with Cc or Rz edited in the extracted
+netlist and the closed copy of sdm_int1, which serves only op_match_mv, left out. The unchanged copy read
+54.56 deg, as the bench. Run by hand in ngspice with signoff's start-up file, 2026-12-22.
 
-| change (code 31) | corner | pm_deg | ugf_mhz | cm_pm_deg | dc_gain_db |
-|---|---|---|---|---|---|
-| as drawn | ff_1v08_0c | 55.50 | 28.02 | 49.99 | 66.00 |
-| Rz 42 um (was 50) | ff_1v08_0c | 55.90 | 24.34 | 49.06 | |
-| M5/M6 L 0.35 um | ff_1v08_0c | 56.07 | 30.33 | 50.35 | |
-| Cc 25.5 um | ff_1v08_0c | 62.02 | 26.63 | 51.23 | |
-| Cc 25.5 um and M5/M6 L 0.35 um | ff_1v08_0c | 62.49 | 28.92 | 51.56 | |
-| Cc 25.5 um and M5/M6 L 0.35 um | tt | 70.63 | 22.54 | 55.67 | 65.46 |
-| Cc 25.5 um and M5/M6 L 0.35 um | ff_1v32_70c | 68.19 | 20.21 | 52.59 | 63.86 |
+| Cc side, um | Rz length, um | pm_deg | ugf_mhz | cm_pm_deg |
+|---|---|---|---|---|
+| 23.5 | 50 | 54.56 | 29.41 | 52.03 |
+| 24.0 | 50 | 56.22 | 29.05 | 52.23 |
+| 24.5 | 50 | 57.85 | 28.71 | 52.45 |
+| 25.0 | 50 | 59.44 | 28.39 | 52.74 |
+| 25.5 | 50 | 60.97 | 28.07 | 53.01 |
+| 24.5 | 42 | 59.19 | 24.42 | 51.45 |
+| 24.5 | 46 | 59.11 | 26.36 | 51.95 |
+| 24.5 | 55 | 54.41 | 32.22 | 53.08 |
+| 24.5 | 60 | 49.25 | 36.14 | 53.71 |
 
-Cc alone would have cost about 5 % of the crossover frequency at every corner. The crossover is what the loop's
-SNDR needs from OTA1, so both changes were kept. The shorter devices cost 0.6 to 0.7 dB of DC gain.
+Cc buys about 3.3 deg per um of side for 1.1 % of crossover. A shorter Rz buys at most 4.6 deg and costs up to
+15 % of crossover, so Rz stays.
 
-## Taken out: startup at ss_1v08_0c
+## Attempts and the whole-chip decks
 
-With the retune, the merged cells (defined off states, the clock-edge numerics and the retuned OTA1) read
-settle_us = 21.204 at ss_1v08_0c against at most 20 (`signoff sim signoff/sdm.toml startup --corner
-tt,ss_1v08_0c,ff_1v32_70c --samples 0`, 2026-12-21, schematic); tt and ff_1v32_70c read 8.62 and 7.19 us. Both
-OTA output common modes drift by about 10 mV for 15 us after ready (cm1 0.564 V at 28 us, 0.554 V at 45 us), so
-settle_cm2_us sets the figure. Two copies at ss_1v08_0c separate the causes: the off-state cells with the old
-OTA1 and the decks' earlier numerics read 11.504 us, and the merged cells with the retuned OTA1 and the earlier
-numerics 21.255 us. So the retune, not the numerics, moved it. The drift's mechanism (a weaker common-mode loop
-with the shorter second stage, or a slower one with the larger Cc) was not separated, and Cc alone was not tried
-in the whole chip. The retune waits on that, and the 57 deg aim at ff_1v08_0c stays open.
+Each Cc was drawn into the schematic and run in the whole-chip startup deck at ss_1v08_0c (`signoff sim
+signoff/sdm.toml startup --corner ss_1v08_0c --samples 0`) and the cal deck at the same corner, 2026-12-22,
+schematic.
+
+| Cc | startup settle_us at ss_1v08_0c (at most 20) | cal at ss_1v08_0c | taken |
+|---|---|---|---|
+| 0.83 pF (23.5 um), before | 11.50 | code 6, 1.06 % (CI run of commit ba5f9d8) | |
+| 0.98 pF with M5/M6 at 10/0.35 um, tried in an earlier change | 21.20 | | no |
+| 0.94 pF (25.0 um) | 21.20 | not run | no |
+| 0.90 pF (24.5 um) | 11.71 | stopped at 2.06 us with timestep too small | no |
+| 0.89 pF (24.4 um) | not run | code 6, 1.05 % | no |
+| 0.91 pF (24.6 um) | 13.27 | see crossed-corners.md | yes |
+
+**Startup.** The settling figure at ss_1v08_0c is set by vcm, not by OTA1. Copies of the startup deck that also
+saved vcm and the code (Cc 0.83 and 0.94 pF) show both OTA output common modes 10 to 14 mV above vcm from 13 us
+on, while vcm itself swings by about +/-20 mV with a period of about 4 us through the wait and the search.
+The two runs agree within about 1 mV until 14 us and part after that. With 0.94 pF the search's fourth decision
+went the other way (code 5, not 6; the cal decks with 0.89 and 0.91 pF take that decision on 0.37 mV), and vcm
+with both common modes stayed 10 to 12 mV from its final value until 31 us, where with 0.83 pF it was inside
+10 mV from 21.5 us. Any change of the loop can move this figure by
+several microseconds, as 0.91 pF did (13.27 us), so the startup row's margin at ss_1v08_0c is smaller than the
+figure suggests. The swing is listed in signoff/pending (review_vcm_swing).
+
+**The stop.** With 0.90 pF the cal deck at ss_1v08_0c stopped 8.6 ns after the fifth rising clock edge, the
+whole-chip decks' known simulator stop (timestep-too-small-at-clock-edges.md). The same deck with 0.89 and
+0.91 pF ran through with equal figures, so the stop belongs to the simulator and not to the circuit. 0.90 pF
+was left out because its rc_trim row would have had no value at that corner. 0.91 pF is 0.3 deg better.
