@@ -46,6 +46,10 @@ take their 256 bits from there. If en falls, or bias_ok falls because the supply
 or Iref below 80 %, the logic resets: ready falls, the code returns to 16 and a new search follows once both
 are back.
 
+The search trims R*C at the supply and temperature at which it runs, and the code is then held. After that,
+R*C follows the resistors' temperature coefficient. A system that must keep R*C within the specification's +/-3 %
+through a large temperature change restarts the search (en low, then high).
+
 With ovr = 1 at the end of the 16-clock wait the logic skips the search, loads oc4..oc0 into its code register
 and raises ready. The register is loaded once per power-up, by the search or by the override: after that ovr and
 oc4..oc0 are ignored until en or bias_ok falls, so releasing ovr or a glitch on an oc pin never moves the banks. This serves test, or a system that stores the code of an earlier search and applies it at the next
