@@ -107,9 +107,13 @@ and three startup runs.
 | Rising less falling supply trip of bias_ok's supply check | at least 10 | 53.86 | mV | ff_1v32_70c | 53.86 | 57.642 | met on the schematic |
 | Rising less falling supply trip of bias_ok's supply check, under mismatch | at least 10 | 56.847 | mV | tt sample 5 | 56.847 | 58.503 | met on the schematic |
 
-The drawn sdm_int1 on the fixed benches (`signoff run signoff/sdm_int1.toml`, commit 75e9b78, 2026-12-21,
-**extracted**, capacitance only): SIGNOFF PASS, DRC 0 errors, LVS match, its planted fault caught, and ota1_pm
-58.94 deg at worst (ff_1v32_70c, code 31; 62.86 and 64.43 deg at code 31 at tt and ss_1v08_0c).
+The drawn sdm_int1 (`signoff run signoff/sdm_int1.toml`, commit 175b15a, 2026-12-22, **extracted**, capacitance
+only): SIGNOFF PASS, DRC 0 errors, LVS match, its planted fault caught, and ota1_pm 58.16 deg at worst
+(ff_1v32_0c, code 31; 66.59, 67.68 and 62.88 deg at code 31 at tt, ss_1v08_0c and ff_1v32_70c). Beside the
+locked corners this configuration runs ff at 1.32 V and 0 C, where the loop's crossover is highest. `make
+crossed_ext` runs the same bench at the crossed corners and at every supply and temperature end: ota1_pm is
+58.16 deg at worst there, and ota1_cm_pm misses 45 deg at slow transistors with fast passives
+(doc/notes/crossed-corners.md, pending key crossed_ota1_cm_margin).
 
 Other figures of the CI run:
 
@@ -182,13 +186,13 @@ of CI's CPU as wall time (an estimate, not run), which is over the 100 minutes C
 | sim BENCH=... CORNER=... | one bench at one corner, nominal sample | a few seconds (dacfilt) to a loop run |
 | gds | draws sdm_int1 with Magic into build/layout/sdm_int1.gds | 10 s |
 | pex | gds, then signoff's flat extraction of sdm_int1 with its MOS fingers merged into build/pex/sdm_int1.spice (doc/notes/extracted-int1-in-the-modulator.md) | 20 s |
-| layout | gds, then `signoff run signoff/sdm_int1.toml` (DRC, LVS, extraction, extracted ota1_stb) | about 9 min: 25 s of DRC, LVS and extraction, then six extracted ota1_stb runs (515 s in CI) |
+| layout | gds, then `signoff run signoff/sdm_int1.toml` (DRC, LVS, extraction, extracted ota1_stb) | about 8 min: 30 s of DRC, LVS and extraction, then eight extracted ota1_stb runs (401 s, 2026-12-22, beside other work) |
 | layout_png | redraws doc/sdm_int1_layout.png | a few seconds |
 | test | pytest | a few seconds |
 | logic_tb, logic_reset | the logic's Verilator bench and Icarus reset test | seconds |
 | signoff | gds, then `signoff run` on every configuration in signoff/ | as CI |
 | crossed JOBS=2 | each block's shortest bench at the crossed corners (sweeps/sdm_sweeps.toml) | 54 short runs, 29 min of wall time with JOBS=2 |
-| crossed_ext | gds, then the extracted ota1_stb of sdm_int1 at the six crossed corners, codes 0 and 31, two at a time (sweeps/sdm_int1_crossed.toml) | 12 runs: 2 to 3 min each at code 0, 5 to over 37 min at code 31 (2026-12-21, beside other work) |
+| crossed_ext JOBS=5 | gds, then the extracted ota1_stb of sdm_int1 at the six crossed corners and every supply and temperature end for tt, ss and ff, codes 0 and 31 (sweeps/sdm_int1_crossed.toml) | 28 runs: 1 to 3 min each at code 0, 4 to over 40 min at code 31 (2026-12-22, beside other work) |
 | rep_sweep | the replica comparator's trip point at three corners, 5 mismatch samples each | about 15 min of CPU a run (three at once beside other work, 2026-12-20) |
 | slowramp | a 1 ms supply ramp with en tied high against a 10 us ramp | about 4,000 to 5,000 s of CPU (estimate) |
 
@@ -207,7 +211,7 @@ of CI's CPU as wall time (an estimate, not run), which is over the 100 minutes C
 | sdm/ | measurement code: bit-stream mean and power, run cost, residual RC error, noise shares, settling, phase margins at the falling unity crossings, and the opening of an integrator's loop in a netlist |
 | flow/ | the logic through the stock OpenROAD flow for ihp-sg13g2 (config.mk, sdm_cal.sdc, run.sh) |
 | signoff/ | sdm.toml (modulator), sdm_int1.toml (the drawn first integrator), their locked copies, pending |
-| sweeps/ | sdm_sweeps.toml: the runs too long for CI (crossed corners, trip sweep, slow ramp); sdm_int1_crossed.toml: the extracted first integrator at the crossed corners |
+| sweeps/ | sdm_sweeps.toml: the runs too long for CI (crossed corners, trip sweep, slow ramp); sdm_int1_crossed.toml: the extracted first integrator at the crossed corners and the supply and temperature ends |
 | doc/ | design_review.rst (review table), replica.md, notes/ (design failures, cause and fix), the layout picture |
 | tests/ | pytest cases; cases/ (inputs written here); faults/ (deliberate test bugs, as patches) |
 

@@ -230,9 +230,9 @@ against the plan's 25 MHz. Rz and Cc are left as they were.
 
 ## Open points
 
-- With Cc at 0.98 pF and M5/M6 at 10/0.35 um (ota1-margin-fast-cold.md), the least extracted margin at the
-  locked corners is 68.21 deg (ff_1v32_70c, code 31), and 62.47 deg at the crossed corners (ff_1v08_0c, code 31,
-  crossed-corners.md). The tables above are of the earlier cells. x1p and x1n still carry about 16 fF each to
+- With Cc at 0.91 pF (ota1-margin-fast-cold.md), the least extracted margin at the locked corners is 62.88 deg
+  (ff_1v32_70c, code 31), and 58.16 deg over every crossed corner and supply and temperature end (ff_1v32_0c,
+  code 31, crossed-corners.md). The tables above are of the earlier cells. x1p and x1n still carry about 16 fF each to
   vss, mostly along their Metal5 tracks over the fixed loads to Rz, and 3.6 fF to each other.
 - s1p to von and s1n to vop carry about 73 fF, about 0.6 % of C1 at code 16. This sits in parallel
   with the bank and is not in the replica. About 1.1 fF of it per unit is what Magic extracts between
