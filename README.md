@@ -61,36 +61,35 @@ mean resolves steps of 0.78125 %FS and reads 0 or 0.78125 %FS for a perfect loop
 
 ## Results
 
-All figures below come from one CI run: `bash .ci/run` on a clean clone of commit ba5f9d8 with an empty HOME, on
-this machine (8 cores), 2026-12-21, where signoff/sdm.toml took 3,754 s. The table is signoff's own
+All figures below come from one CI run: `bash .ci/run` on a clean clone of commit f69eb63 with an empty HOME, on
+this machine (8 cores), 2026-12-22, where signoff/sdm.toml took 2,249 s. The table is signoff's own
 (build/signoff/sdm/spec/table.md of that run). Every figure is **schematic** (junction areas and estimated wire
 loads). No figure is from a model: the model is not built yet.
 
-That run ended SIGNOFF FAIL. ota2_stb at ss_1v08_0c, code 31 found no operating point, so ota2_pm and ota2_cm_pm
-have no value below, and the planted fault on ota2_pm could not be judged. The extracted ota1_stb of
-signoff/sdm_int1.toml at ss_1v08_0c, code 31 found no operating point either. Both benches have carried rshunt
-again since (doc/notes/defined-off-states.md). With it, `signoff sim signoff/sdm.toml ota2_stb --corner
-tt,ss_1v08_0c,ff_1v32_70c --samples 0` (2026-12-21, schematic) gave ota2_pm 58.23 deg and ota2_cm_pm 55.56 deg at
-worst (ff_1v32_70c, code 31). Every whole-chip run of that CI run ran through: twelve loop runs, eight cal runs
-and three startup runs.
+That run ended SIGNOFF FAIL. ngspice stopped two of the nine loop runs of the every-corner row, at ff_1v32_70c
+with vin_fs = -0.5 and 0 (timestep too small at 130.8 and 126.1 us), so that row has no value below. The other
+seven met, and copies of the two stopped decks with the search's numerics kept after ready ran through with
+both means exact (doc/notes/timestep-too-small-at-clock-edges.md). The row stands in signoff/pending with a
+'tool:' reason. The other 21 whole-chip runs (three loop runs under mismatch, eight cal runs and three
+startup runs) ran through.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bit-stream mean of 256 bits after 64 settling cycles against the DC input, at typical (transistors, after calibration) | at most 2.5 | 0.78125 | %FS | tt vin_fs=-0.5 | 0 | 0.78125 | met on the schematic |
-| Bit-stream mean of 256 bits after 64 settling cycles against the DC input, every corner (transistors, after calibration) | at most 2.5 | 0.78125 | %FS | tt vin_fs=-0.5 | 0 | 0.78125 | met on the schematic |
-| Bit-stream mean error at +0.5 of full scale under mismatch (transistors, after calibration) | at most 2.5 | 0 | %FS | tt vin_fs=0.5 sample 1 | 0 | 0 | met on the schematic |
-| Power from vdd at typical, 1.2 V, 27 C, reference excluded (transistors) | at most 170 | 155.77 | uW | tt vin_fs=0.0 | 155.72 | 155.77 | met on the schematic |
-| Residual RC error of both main integrators after the search (transistors with the logic) | at most 3 | 1.0568 | % | ss_1v08_0c | 0.1076 | 1.0568 | met on the schematic |
-| Residual RC error after the search under mismatch (transistors with the logic) | at most 3 | 1.4839 | % | tt sample 3 | 0.1574 | 1.4839 | met on the schematic |
-| Residual RC error after the search, stretch goal (transistors with the logic) | at most 1.5 | 1.0568 | % | ss_1v08_0c | 0.1076 | 1.0568 | met on the schematic (stretch) |
-| First OTA phase margin with its feedback network and the second integrator as load, at both ends of the bank | at least 55 | 61.871 | deg | ff_1v32_70c code=31 | 61.871 | 71.763 | met on the schematic |
-| First OTA common-mode feedback loop phase margin | at least 45 | 60.77 | deg | ff_1v32_70c code=31 | 60.77 | 78.364 | met on the schematic |
-| Second OTA phase margin with its feedback network and the comparator as load, at both ends of the bank | at least 55 |  | deg |  |  |  | not measured |
-| Second OTA common-mode feedback loop phase margin | at least 45 |  | deg |  |  |  | not measured |
+| Bit-stream mean of 256 bits after 64 settling cycles against the DC input, at typical (transistors, after calibration) | at most 2.5 | 0.78125 | %FS | tt vin_fs=0.5 | 0 | 0.78125 | met on the schematic |
+| Bit-stream mean of 256 bits after 64 settling cycles against the DC input, every corner (transistors, after calibration) | at most 2.5 |  | %FS |  |  |  | not measured |
+| Bit-stream mean error at +0.5 of full scale under mismatch (transistors, after calibration) | at most 2.5 | 0.78125 | %FS | tt vin_fs=0.5 sample 1 | 0 | 0.78125 | met on the schematic |
+| Power from vdd at typical, 1.2 V, 27 C, reference excluded (transistors) | at most 170 | 155.77 | uW | tt vin_fs=0.0 | 155.74 | 155.77 | met on the schematic |
+| Residual RC error of both main integrators after the search (transistors with the logic) | at most 3 | 1.0529 | % | ss_1v08_0c | 0.112 | 1.0529 | met on the schematic |
+| Residual RC error after the search under mismatch (transistors with the logic) | at most 3 | 1.4729 | % | tt sample 3 | 0.1197 | 1.4729 | met on the schematic |
+| Residual RC error after the search, stretch goal (transistors with the logic) | at most 1.5 | 1.0529 | % | ss_1v08_0c | 0.112 | 1.0529 | met on the schematic (stretch) |
+| First OTA phase margin with its feedback network and the second integrator as load, at both ends of the bank | at least 55 | 65.831 | deg | ff_1v32_70c code=31 | 65.831 | 75.234 | met on the schematic |
+| First OTA common-mode feedback loop phase margin | at least 45 | 61.242 | deg | ff_1v32_70c code=31 | 61.242 | 78.484 | met on the schematic |
+| Second OTA phase margin with its feedback network and the comparator as load, at both ends of the bank | at least 55 | 58.232 | deg | ff_1v32_70c code=31 | 58.232 | 71.926 | met on the schematic |
+| Second OTA common-mode feedback loop phase margin | at least 45 | 55.555 | deg | ff_1v32_70c code=31 | 55.555 | 64.354 | met on the schematic |
 | Replica integrator OTA phase margin with its feedback network and comparator as load, at both ends of the bank | at least 55 | 59.508 | deg | ff_1v32_70c code=31 | 59.508 | 74.274 | met on the schematic |
 | Replica integrator OTA common-mode feedback loop phase margin | at least 45 | 52.613 | deg | ff_1v32_70c code=31 | 52.613 | 58.65 | met on the schematic |
 | Reference V-to-I loop phase margin (vref across the rppd reference resistor) | at least 45 | 67.114 | deg | ff_1v32_70c | 67.114 | 80.691 | met on the schematic |
-| Bias currents and OTA output common modes settle after a supply ramp | at most 20 | 11.504 | us | ss_1v08_0c | 7.1782 | 11.504 | met on the schematic |
+| Bias currents and OTA output common modes settle after a supply ramp | at most 20 | 13.27 | us | ss_1v08_0c | 7.1772 | 13.27 | met on the schematic |
 | Clock edge to DAC current half-step at 1 mV overdrive, as a share of the clock period | at most 5 | 0.46387 | % | ss_1v08_0c | 0.10342 | 0.46387 | met on the schematic |
 | Input-referred noise 20 Hz to 20 kHz at 70 C, first integrator with its resistors and DAC (.noise estimate) | at most 25 | 22.271 | uVrms | ss_1v08_0c temp=70 | 20.112 | 22.271 | met on the schematic |
 | SNDR in 20 kHz, -6 dBFS sine near 1 kHz, after calibration (model fitted at this corner) | at least 68 |  | dB |  |  |  | not measured |
@@ -102,17 +101,17 @@ and three startup runs.
 | Worst hold slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 | 0.0737 | ns | tt | 0.0737 | 0.0737 | met |
 | Routing and DRC violations of the routed logic | at most 0 | 0 | count | tt | 0 | 0 | met |
 | DAC currents with the gate-line filters closed (filt = 1) within 0.5 % of their bypassed values, DC point with the kit's leakage | at most 0.5 | 0.083931 | % | tt | 0.01975 | 0.083931 | met on the schematic |
-| Supply at which bias_ok's supply check rises, with the reference's real loads | at least 0.95, at most 1 | 0.98595 | V | tt | 0.97347 | 0.98595 | met on the schematic |
-| Supply at which bias_ok's supply check rises, under mismatch | at least 0.95, at most 1 | 0.99034 | V | tt sample 3 | 0.98228 | 0.99034 | met on the schematic |
-| Rising less falling supply trip of bias_ok's supply check | at least 10 | 53.86 | mV | ff_1v32_70c | 53.86 | 57.642 | met on the schematic |
-| Rising less falling supply trip of bias_ok's supply check, under mismatch | at least 10 | 56.847 | mV | tt sample 5 | 56.847 | 58.503 | met on the schematic |
+| Supply at which bias_ok's supply check rises, with the reference's real loads | at least 0.95, at most 1 | 0.98596 | V | tt | 0.97347 | 0.98596 | met on the schematic |
+| Supply at which bias_ok's supply check rises, under mismatch | at least 0.95, at most 1 | 0.99032 | V | tt sample 3 | 0.98229 | 0.99032 | met on the schematic |
+| Rising less falling supply trip of bias_ok's supply check | at least 10 | 53.86 | mV | ff_1v32_70c | 53.86 | 58.049 | met on the schematic |
+| Rising less falling supply trip of bias_ok's supply check, under mismatch | at least 10 | 56.855 | mV | tt sample 5 | 56.855 | 58.488 | met on the schematic |
 
-The drawn sdm_int1 (`signoff run signoff/sdm_int1.toml`, commit 175b15a, 2026-12-22, **extracted**, capacitance
-only): SIGNOFF PASS, DRC 0 errors, LVS match, its planted fault caught, and ota1_pm 58.16 deg at worst
+The drawn sdm_int1 (signoff/sdm_int1.toml in the same CI run, 300 s, **extracted**, capacitance only): SIGNOFF PASS, DRC 0 errors, LVS match, its planted fault caught, and ota1_pm 58.16 deg at worst
 (ff_1v32_0c, code 31; 66.59, 67.68 and 62.88 deg at code 31 at tt, ss_1v08_0c and ff_1v32_70c). Beside the
 locked corners this configuration runs ff at 1.32 V and 0 C, where the loop's crossover is highest. `make
 crossed_ext` runs the same bench at the crossed corners and at every supply and temperature end: ota1_pm is
-58.16 deg at worst there, and ota1_cm_pm misses 45 deg at slow transistors with fast passives
+58.16 deg at worst there (ss_1v32_0c at code 31 found no operating point; a copy of its deck without the closed
+integrator read 66.81 deg), and ota1_cm_pm misses 45 deg at slow transistors with fast passives
 (doc/notes/crossed-corners.md, pending key crossed_ota1_cm_margin).
 
 Other figures of the CI run:
@@ -120,9 +119,9 @@ Other figures of the CI run:
 | figure | tt | ss_1v08_0c | ff_1v32_70c | bench |
 |---|---|---|---|---|
 | code found by the search | 16 | 6 | 30 | cal, loop |
-| R*C error of int1 after the search, % | 0.09 | 1.06 | 0.32 | cal |
+| R*C error of int1 after the search, % | 0.11 | 1.05 | 0.31 | cal |
 | power at vin_fs = +0.5, uW | 155.7 | 123.8 | 194.3 | loop |
-| loop run at vin_fs = +0.5, CPU s / accepted timepoints (eight at once) | 1,444 / 58,232 | 1,484 / 60,327 | 1,370 / 58,942 | loop |
+| loop run at vin_fs = +0.5, CPU s / accepted timepoints (eight at once) | 881 / 58,203 | 919 / 60,494 | 894 / 58,968 | loop |
 
 ## How it works
 
@@ -170,9 +169,10 @@ not met yet, with its measured figure, and every part of the specification not b
 
 `bash .ci/run` is what CI runs: it checks for every tool it uses, installs pytest, builds the logic's model and
 the drawn first integrator from source, runs the tests and `signoff run` on every configuration in signoff/, and
-prints the pending list. On a clean clone with an empty HOME, on 8 cores (2026-12-21, commit ba5f9d8),
-signoff/sdm.toml took 3,754 s of wall time, its twelve loop runs 1,370 to 1,510 s of CPU each; the CI run of
-2026-12-20 had taken 4,751 s of wall time and 31,518 s of CPU in all. Loop runs take most of it (R14 and M1 in
+prints the pending list. On a clean clone with an empty HOME, on 8 cores (2026-12-22, commit f69eb63, with
+one to five other ngspice runs beside it throughout), CI took 2,586 s of wall time and
+signoff/sdm.toml 2,249 s; its loop runs that ran through took 878 to 946 s of CPU each. The CI run of commit
+ba5f9d8 (2026-12-21) had taken 6,275 s, with loop runs of 1,370 to 1,510 s of CPU each. Loop runs take most of it (R14 and M1 in
 doc/design_review.rst). Since nearly all of it is single-threaded ngspice, a 2-core machine would need about half
 of CI's CPU as wall time (an estimate, not run), which is over the 100 minutes CI must land within.
 
@@ -180,8 +180,8 @@ of CI's CPU as wall time (an estimate, not run), which is over the 100 minutes C
 
 | target | what it does | cost on this machine (8 cores) |
 |---|---|---|
-| typical | whole modulator at tt, vin_fs -0.5, 0, +0.5, nominal sample, side by side | three loop runs side by side, 1,440 to 1,510 s of CPU each (loop runs of the CI run of 2026-12-21) |
-| cal CORNER=... | the search on transistors with the logic in d_cosim, nominal sample: code and residual RC error of the loop's own integrators | one run, 877 to 961 s of CPU at the three corners (signoff sim cal, 2026-12-21, eight to twenty runs at once) |
+| typical | whole modulator at tt, vin_fs -0.5, 0, +0.5, nominal sample, side by side | three loop runs side by side, 881 to 900 s of CPU each (tt loop runs of the CI run of 2026-12-22) |
+| cal CORNER=... | the search on transistors with the logic in d_cosim, nominal sample: code and residual RC error of the loop's own integrators | one run, 452 to 475 s of CPU at the three corners (cal runs of the CI run of 2026-12-22) |
 | cal_mismatch CORNER=... SAMPLES=5 | the same for mismatch samples at one corner, side by side | one cal run a sample |
 | sim BENCH=... CORNER=... | one bench at one corner, nominal sample | a few seconds (dacfilt) to a loop run |
 | gds | draws sdm_int1 with Magic into build/layout/sdm_int1.gds | 10 s |

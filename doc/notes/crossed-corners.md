@@ -112,7 +112,9 @@ is judged on the schematic in signoff/sdm.toml, so the miss is listed in signoff
 
 Runs: `make crossed_ext JOBS=5`, 2026-12-22, extracted, beside other work. Code 0 runs took 1 to 3 min and
 code 31 runs 4 to over 40 min, most of it in ngspice's transient operating point of the closed copy of
-sdm_int1 that serves op_match_mv.
+sdm_int1 that serves op_match_mv. At ss_1v32_0c, code 31, that fallback ended in NaN after about an hour and the
+run gave no value. A copy of its deck without the closed copy (run by hand with signoff's start-up file,
+2026-12-22) found its operating point and read the figures in parentheses.
 
 | corner | pm_deg code 0 | pm_deg code 31 | cm_pm_deg code 0 | cm_pm_deg code 31 | ugf_mhz code 0 / 31 |
 |---|---|---|---|---|---|
@@ -121,7 +123,7 @@ sdm_int1 that serves op_match_mv.
 | tt_1v32_0c | 67.31 | 62.89 | 70.39 | 55.99 | 24.85 / 25.99 |
 | tt_1v32_70c | 72.00 | 68.39 | 69.59 | 54.95 | 16.45 / 17.23 |
 | ss_1v08_70c | 76.84 | 73.96 | 65.08 | 55.19 | 14.04 / 14.74 |
-| ss_1v32_0c | 70.92 | not finished | 73.07 | not finished | 23.09 / not finished |
+| ss_1v32_0c | 70.92 | no operating point (66.81) | 73.07 | (58.75) | 23.09 / (24.13) |
 | ss_1v32_70c | 76.66 | 73.38 | 71.58 | 57.87 | 14.76 / 15.46 |
 | ff_1v08_0c | 63.47 | 59.15 | 64.53 | 50.68 | 25.93 / 27.23 |
 | ff_1v08_70c | 66.80 | 63.16 | 64.52 | 50.43 | 17.97 / 18.81 |

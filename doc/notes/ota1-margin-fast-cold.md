@@ -72,7 +72,7 @@ schematic.
 | 0.94 pF (25.0 um) | 21.20 | not run | no |
 | 0.90 pF (24.5 um) | 11.71 | stopped at 2.06 us with timestep too small | no |
 | 0.89 pF (24.4 um) | not run | code 6, 1.05 % | no |
-| 0.91 pF (24.6 um) | 13.27 | see crossed-corners.md | yes |
+| 0.91 pF (24.6 um) | 13.27 | code 6, 1.05 % | yes |
 
 **Startup.** The settling figure at ss_1v08_0c is set by vcm, not by OTA1. Copies of the startup deck that also
 saved vcm and the code (Cc 0.83 and 0.94 pF) show both OTA output common modes 10 to 14 mV above vcm from 13 us
@@ -87,4 +87,8 @@ figure suggests. The swing is listed in signoff/pending (review_vcm_swing).
 **The stop.** With 0.90 pF the cal deck at ss_1v08_0c stopped 8.6 ns after the fifth rising clock edge, the
 whole-chip decks' known simulator stop (timestep-too-small-at-clock-edges.md). The same deck with 0.89 and
 0.91 pF ran through with equal figures, so the stop belongs to the simulator and not to the circuit. 0.90 pF
-was left out because its rc_trim row would have had no value at that corner. 0.91 pF is 0.3 deg better.
+was left out because its rc_trim row would have had no value at that corner. 0.91 pF is 0.3 deg better. With
+0.91 pF the CI run of commit f69eb63 then lost two loop runs at ff_1v32_70c to the same stop, while copies of
+them with the search's numerics kept after ready ran through with exact means
+(timestep-too-small-at-clock-edges.md). We did not try further values of Cc against the stops: the stops move
+with any change, and the loop row keeps a 'tool:' reason instead.

@@ -231,7 +231,7 @@ against the plan's 25 MHz. Rz and Cc are left as they were.
 ## Open points
 
 - With Cc at 0.91 pF (ota1-margin-fast-cold.md), the least extracted margin at the locked corners is 62.88 deg
-  (ff_1v32_70c, code 31), and 58.16 deg over every crossed corner and supply and temperature end (ff_1v32_0c,
+  (ff_1v32_70c, code 31), and 58.16 deg over every crossed corner and supply and temperature end that gave a value (ff_1v32_0c,
   code 31, crossed-corners.md). The tables above are of the earlier cells. x1p and x1n still carry about 16 fF each to
   vss, mostly along their Metal5 tracks over the fixed loads to Rz, and 3.6 fF to each other.
 - s1p to von and s1n to vop carry about 73 fF, about 0.6 % of C1 at code 16. This sits in parallel

@@ -159,3 +159,27 @@ out of main again for another reason (three short benches found no operating poi
 slow-supply-ramp.md), so the rows keep the runs of the earlier cells. In the CI run of commit cec384b, with
 these cells, the tt loop at vin_fs = 0 (124.319 us), the loop at ff_1v32_70c with vin_fs = 0, startup at
 ff_1v32_70c (15.1785 us) and cal sample 1 at tt (20.41 us) stopped.
+
+## OTA1's Miller capacitor moves the stops (2026-12-22)
+
+Raising OTA1's Cc from 0.83 pF (ota1-margin-fast-cold.md) changed no operating point, and still moved the
+stops into other decks. All runs schematic, on the decks of this note's numerics (the clock-edge grid, trtol 1
+through the search, xtrtol 7 after ready):
+
+| Cc | deck | stop | the other whole-chip runs |
+|---|---|---|---|
+| 0.83 pF | CI run of commit ba5f9d8 | none | twelve loop, eight cal and three startup runs through |
+| 0.90 pF | cal at ss_1v08_0c | 2.06176 us, 8.6 ns after the fifth rising clock edge, "cause unrecorded" | cal at tt and ff_1v32_70c and startup at all three corners through |
+| 0.89 and 0.91 pF | cal at ss_1v08_0c | none | |
+| 0.91 pF | CI run of commit f69eb63: loop at ff_1v32_70c, vin_fs = -0.5 and 0 | 130.765 and 126.077 us, "cause unrecorded" | the other ten loop runs, eight cal and three startup runs through |
+
+The two stopped loop decks were run again by hand, with signoff's start-up file, with one change: after ready
+they keep trtol 1 and the falling-edge grid, as through the search (candidate H1 of the stop protocol). Both ran
+through with code 30 and means of exactly -0.5 and 0 (0 %FS), 194.3 and 194.5 uW, in 1,044 and 1,072 s of CPU
+against about 900 s for the decks' own numerics. So the loop works at that corner and only the decks' cheaper
+numerics after ready stop; the loop row keeps a 'tool:' reason in signoff/pending.
+
+**Reproducer.** On commit f69eb63 or later with the same cells, `make cosim`, then `signoff sim
+signoff/sdm.toml loop --corner ff_1v32_70c --at vin_fs=-0.5 --samples 0 --out build/repro`. ngspice is
+deterministic, so the run stops at 130.765 us after about 15 min of CPU; any change of the cells or numerics may
+move the stop.
