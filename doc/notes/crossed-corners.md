@@ -104,7 +104,7 @@ signoff/sdm_int1.toml). ff_1v32_0c, the corner with the highest crossover, is al
 itself, so CI holds the row there.
 
 The cell as it is now (Cc 0.91 pF, ota1-margin-fast-cold.md) meets ota1_pm at every corner, 58.16 deg at worst
-(ff_1v32_0c, code 31). Its common-mode margin misses the modulator's 45 deg at one crossing:
+(ff_1v32_0c, code 31; one run gave no value, below). Its common-mode margin misses the modulator's 45 deg at one crossing:
 ss_1v08_0c_rc_bcs reads 48.72 and 43.09 deg at codes 0 and 31, where the schematic reads 60.65 and 53.48 deg
 (`signoff sim sweeps/sdm_sweeps.toml ota1_stb --corner ss_1v08_0c_rc_bcs --samples 0`, 2026-12-22). That row
 is judged on the schematic in signoff/sdm.toml, so the miss is listed in signoff/pending

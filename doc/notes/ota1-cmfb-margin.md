@@ -26,7 +26,8 @@ master while the lb feed (Vsd 0.6 V) gives more than half, so the fixed loads to
 (x1 = 0.24 V), and pm_deg fell to 51.8 at code 31. 60 % at L = 12 um holds both.
 
 With the split loads the old Cc of 0.7 pF left pm_deg at 54.7 (ff_1v32_70c, code 31). Cc went to 0.83 pF with the
-same 12.9 kOhm nulling resistor (it is 0.91 pF since, ota1-margin-fast-cold.md). ota1_stb with those cells (ideal 2.5 uA bias, schematic):
+same 12.9 kOhm nulling resistor (it is 0.91 pF since, ota1-margin-fast-cold.md). ota1_stb with those cells
+(ideal 2.5 uA bias, schematic):
 
 | corner | pm_deg code 0 / 31 | cm_pm_deg code 0 / 31 | ugf_mhz code 0 / 31 |
 |---|---|---|---|
