@@ -181,6 +181,6 @@ numerics after ready stop; the loop row keeps a 'tool:' reason in signoff/pendin
 
 **Reproducer.** On commit f69eb63 or later with the same cells, `make cosim`, then `signoff sim
 signoff/sdm.toml loop --corner ff_1v32_70c --at vin_fs=-0.5 --samples 0 --out build/repro`. ngspice is
-deterministic, so the run stops at 130.765 us, as it did in the CI run (checked in a second clone on
-2026-12-22: 638 s of wall time, alone but for one other run); any change of the cells or numerics may move the
+deterministic, so the run stops at 130.765 us, as it did in the CI run (checked in the working clone on
+2026-12-22: 638 s of wall time, beside a whole CI run); any change of the cells or numerics may move the
 stop.
