@@ -173,7 +173,7 @@ prints the pending list. On a clean clone with an empty HOME, on 8 cores (2026-1
 one to five other ngspice runs beside it throughout), CI took 2,586 s of wall time and
 signoff/sdm.toml 2,249 s; its loop runs that ran through took 878 to 946 s of CPU each. The CI run of commit
 f43405a, which adds the loop row's pending reason, gave the same two tables and ended with exit 0 (SIGNOFF OPEN
-for sdm.toml, SIGNOFF PASS for sdm_int1.toml) in 2,225 s of wall time, with one other ngspice run beside it. The CI run of commit
+for sdm.toml, SIGNOFF PASS for sdm_int1.toml) in 2,225 s of wall time, with one other ngspice run beside it for about a quarter of an hour. The CI run of commit
 ba5f9d8 (2026-12-21) had taken 6,275 s, with loop runs of 1,370 to 1,510 s of CPU each. Loop runs take most of it (R14 and M1 in
 doc/design_review.rst). Since nearly all of it is single-threaded ngspice, a 2-core machine would need about half
 of CI's CPU as wall time (an estimate, not run), which is over the 100 minutes CI must land within.
