@@ -9,7 +9,7 @@ supply ends with the temperature ends met the row (table below). The locked corn
 at ff_1v32_0c, code 31, against 19.66 MHz at ff_1v08_70c. The input pair works in weak inversion, so its gm
 rises as the temperature falls, and code 31 raises the feedback factor. Cc 0.83 pF left too little phase at that
 crossover. The Rz trials below show that the crossover follows Rz (24.4 MHz at 42 um, 36.1 MHz at 60 um), so
-there it lies above 1/(2 pi Rz Cc), where Rz and not Cc sets the first stage's load.
+there it lies above 1/(2 pi Rz Cc), where the compensation branch's impedance is mostly Rz.
 
 **Fix.** Cc is 0.91 pF (24.6 um square, was 23.5 um). Rz, the second stage and every current are unchanged, so
 no operating point moves. The crossover falls by about 2.5 % and the margin rises by 3.6 deg at ff_1v32_0c.
@@ -68,7 +68,7 @@ schematic.
 | Cc | startup settle_us at ss_1v08_0c (at most 20) | cal at ss_1v08_0c | taken |
 |---|---|---|---|
 | 0.83 pF (23.5 um), before | 11.50 | code 6, 1.06 % (CI run of commit ba5f9d8) | |
-| 0.98 pF with M5/M6 at 10/0.35 um, tried in an earlier change | 21.20 | | no |
+| 0.98 pF with M5/M6 at 10/0.35 um, tried in an earlier change (run of 2026-12-21) | 21.20 | | no |
 | 0.94 pF (25.0 um) | 21.20 | not run | no |
 | 0.90 pF (24.5 um) | 11.71 | stopped at 2.06 us with timestep too small | no |
 | 0.89 pF (24.4 um) | not run | code 6, 1.05 % | no |
@@ -80,13 +80,13 @@ on, while vcm itself swings by about +/-20 mV with a period of about 4 us throug
 The two runs agree within about 1 mV until 14 us and part after that. With 0.94 pF the search's fourth decision
 went the other way (code 5, not 6; the cal decks with 0.89 and 0.91 pF take that decision on 0.37 mV), and vcm
 with both common modes stayed 10 to 12 mV from its final value until 31 us, where with 0.83 pF it was inside
-10 mV from 21.5 us. Any change of the loop can move this figure by
-several microseconds, as 0.91 pF did (13.27 us), so the startup row's margin at ss_1v08_0c is smaller than the
-figure suggests. The swing is listed in signoff/pending (review_vcm_swing).
+10 mV from 21.5 us. Any change of the loop can move this figure by several microseconds, as 0.91 pF did
+(13.27 us), so the startup row's margin at ss_1v08_0c is smaller than the figure suggests. The swing is listed in signoff/pending (review_vcm_swing).
 
 **The stop.** With 0.90 pF the cal deck at ss_1v08_0c stopped 8.6 ns after the fifth rising clock edge, the
 whole-chip decks' known simulator stop (timestep-too-small-at-clock-edges.md). The same deck with 0.89 and
-0.91 pF ran through with equal figures, so the stop belongs to the simulator and not to the circuit. 0.90 pF
+0.91 pF ran through with equal figures. One run a value shows no rate, but it fits the earlier stops, which
+moved with every change of cells or numerics. 0.90 pF
 was left out because its rc_trim row would have had no value at that corner. 0.91 pF is 0.3 deg better. With
 0.91 pF the CI run of commit f69eb63 then lost two loop runs at ff_1v32_70c to the same stop, while copies of
 them with the search's numerics kept after ready ran through with exact means

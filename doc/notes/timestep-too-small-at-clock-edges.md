@@ -176,7 +176,7 @@ through the search, xtrtol 7 after ready):
 The two stopped loop decks were run again by hand, with signoff's start-up file, with one change: after ready
 they keep trtol 1 and the falling-edge grid, as through the search (candidate H1 of the stop protocol). Both ran
 through with code 30 and means of exactly -0.5 and 0 (0 %FS), 194.3 and 194.5 uW, in 1,044 and 1,072 s of CPU
-against about 900 s for the decks' own numerics. So the loop works at that corner and only the decks' cheaper
+(the loop runs of that CI run that went through took 878 to 946 s; not side by side). So the loop works at that corner and only the decks' cheaper
 numerics after ready stop; the loop row keeps a 'tool:' reason in signoff/pending.
 
 **Reproducer.** On commit f69eb63 or later with the same cells, `make cosim`, then `signoff sim
