@@ -106,8 +106,8 @@ startup runs) ran through.
 | Rising less falling supply trip of bias_ok's supply check | at least 10 | 53.86 | mV | ff_1v32_70c | 53.86 | 58.049 | met on the schematic |
 | Rising less falling supply trip of bias_ok's supply check, under mismatch | at least 10 | 56.855 | mV | tt sample 5 | 56.855 | 58.488 | met on the schematic |
 
-The drawn sdm_int1 (signoff/sdm_int1.toml in the same CI run, 300 s, **extracted**, capacitance only): SIGNOFF PASS, DRC 0 errors, LVS match, its planted fault caught, and ota1_pm 58.16 deg at worst
-(ff_1v32_0c, code 31; 66.59, 67.68 and 62.88 deg at code 31 at tt, ss_1v08_0c and ff_1v32_70c). Beside the
+The drawn sdm_int1 (signoff/sdm_int1.toml in the same CI run, 300 s, **extracted**, capacitance only): SIGNOFF
+PASS, DRC 0 errors, LVS match, its planted fault caught, and ota1_pm 58.16 deg at worst (ff_1v32_0c, code 31; 66.59, 67.68 and 62.88 deg at code 31 at tt, ss_1v08_0c and ff_1v32_70c). Beside the
 locked corners this configuration runs ff at 1.32 V and 0 C, where the loop's crossover is highest. `make
 crossed_ext` runs the same bench at the crossed corners and at every supply and temperature end: ota1_pm is
 58.16 deg at worst there (ss_1v32_0c at code 31 found no operating point; a copy of its deck without the closed
@@ -173,8 +173,9 @@ prints the pending list. On a clean clone with an empty HOME, on 8 cores (2026-1
 one to five other ngspice runs beside it throughout), CI took 2,586 s of wall time and
 signoff/sdm.toml 2,249 s; its loop runs that ran through took 878 to 946 s of CPU each. The CI run of commit
 f43405a, which adds the loop row's pending reason, gave the same two tables and ended with exit 0 (SIGNOFF OPEN
-for sdm.toml, SIGNOFF PASS for sdm_int1.toml) in 2,225 s of wall time, with one other ngspice run beside it for about a quarter of an hour. The CI run of commit
-ba5f9d8 (2026-12-21) had taken 6,275 s, with loop runs of 1,370 to 1,510 s of CPU each. Loop runs take most of it (R14 and M1 in
+for sdm.toml, SIGNOFF PASS for sdm_int1.toml) in 2,225 s of wall time, with one other ngspice run beside it
+for about a quarter of an hour. The CI run of commit ba5f9d8 (2026-12-21) had taken 6,275 s, with loop runs of
+1,370 to 1,510 s of CPU each. Loop runs take most of it (R14 and M1 in
 doc/design_review.rst). Since nearly all of it is single-threaded ngspice, a 2-core machine would need about half
 of CI's CPU as wall time (an estimate, not run), which is over the 100 minutes CI must land within.
 
