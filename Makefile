@@ -46,18 +46,18 @@ cal_mismatch: cosim
 	signoff sim $(CONFIG) cal --corner $(CORNER) --samples $(SAMPLES) -j $(SAMPLES) --out build/cal-mismatch-$(CORNER)
 
 # RUNS OUTSIDE CI, RECORDED IN DOC/NOTES
-# Each block's shortest bench at the crossed corners, and the replica comparator's trip sweep at the search's
+# Each block's shortest bench at the crossed corners and the supply and temperature ends, and the replica comparator's trip sweep at the search's
 # corners with five mismatch samples (about 15 minutes of CPU a run beside other work).
 SWEEPS  := sweeps/sdm_sweeps.toml
 CROSSED := sf,fs,ss_1v32_70c,ff_1v08_0c,ss_1v08_0c_rc_bcs,ff_1v32_70c_rc_wcs
+ENDS    := tt_1v08_0c,tt_1v08_70c,tt_1v32_0c,tt_1v32_70c,ss_1v08_70c,ss_1v32_0c,ff_1v08_70c,ff_1v32_0c
 JOBS    ?= 4
 crossed: cosim
-	signoff sim $(SWEEPS) ota1_stb ota2_stb rep_stb ref_stb eld dacfilt --corner $(CROSSED) --samples 0 -j $(JOBS) \
-	  --out build/crossed
+	signoff sim $(SWEEPS) ota1_stb ota2_stb rep_stb ref_stb eld dacfilt --corner $(CROSSED),$(ENDS) --samples 0 \
+	  -j $(JOBS) --out build/crossed
 
 # The drawn first integrator's extracted ota1_stb at the crossed corners and at every supply and temperature end,
 # codes 0 and 31
-ENDS    := tt_1v08_0c,tt_1v08_70c,tt_1v32_0c,tt_1v32_70c,ss_1v08_70c,ss_1v32_0c,ff_1v08_70c,ff_1v32_0c
 crossed_ext: gds
 	signoff sim sweeps/sdm_int1_crossed.toml ota1_stb --corner $(CROSSED),$(ENDS) --samples 0 -j $(JOBS) \
 	  --out build/crossed-ext

@@ -73,6 +73,11 @@ Cs2n s2n 0 30f
 Cv2p v2p 0 30f
 Cv2n v2n 0 30f
 
+* 1 pA/V from every node to ground: at ss_1v08_0c_rc_bcs (slow transistors, fast passives) gmin stepping, source
+* stepping and the transient fallback all failed (make crossed, 2026-12-22, and a copy of that deck with the
+* reference's earlier Rz); with it the operating point converges there by source stepping, and the delay reads
+* 0.45 % as on the earlier cells; the node that needs it has not been found
+.options rshunt=1e12
 .options method=gear reltol=1e-4
 .control
 save v(clk) i(vm1p) v(q) v(v2p) v(v2n) v(vdd)

@@ -61,8 +61,8 @@ XRGN2 gmn s1p vss rppd w=0.5u l=1969u b=0                                       
 XRGS gmp gmn vss rppd w=0.5u l=386u b=0                                               ; shunt 196.1 kOhm = 2 Ra^2/(Rg - 2 Ra); drawn as 4 segments of 96.295 um
 XRCP vop vcms vss rppd w=0.5u l=1969u b=0                                             ; CM sense 1 MOhm: light load next to the 400 kOhm R2 load; drawn like XRGP1
 XRCN von vcms vss rppd w=0.5u l=1969u b=0                                             ; matched to XRCP
-XCLP vop vcms cap_cmim w=7.25u l=7.25u                                                         ; lead C 80 fF across the sense R: keeps the CMFB pair's gate pole out of the CM loop
-XCLN von vcms cap_cmim w=7.25u l=7.25u                                                         ; matched to XCLP
+XCLP vop vcms cap_cmim w=10.25u l=10.25u                                                       ; lead C 160 fF across the sense R: carries the CM sense above 1 MHz past the pair's gate and the drawn resistor's spread capacitance (80 fF left 43 deg extracted at ss_1v08_0c_rc_bcs)
+XCLN von vcms cap_cmim w=10.25u l=10.25u                                                       ; matched to XCLP
 X_IC4A code4 c4b vdd vss sdm_int1_inv                                         ; code4 complement: TG PMOS gates and parking switches
 X_IC4B c4b c4l vdd vss sdm_int1_inv                                          ; code4 local drive: TG NMOS gates
 X_IC3A code3 c3b vdd vss sdm_int1_inv                                         ; code3 complement: TG PMOS gates and parking switches

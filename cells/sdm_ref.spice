@@ -44,11 +44,13 @@ XMA4 o1 da vdd vdd sg13_lv_pmos w=12e-6 l=15e-6 ng=1 as=3.6e-12 ad=3.6e-12 ps=24
 XMA5 pg o1 vdd vdd sg13_lv_pmos w=24e-6 l=15e-6 ng=2 as=3.6e-12 ad=3.6e-12 ps=27e-6 pd=27e-6
 * stage-2 load: 2.6 uA sink, a copy of the tail
 XMA6 pg nbias vss vss sg13_lv_nmos w=14.2e-6 l=4e-6 ng=2 as=2.1e-12 ad=2.1e-12 ps=14.8e-6 pd=14.8e-6
-* Miller capacitor 21.6 pF with a 65 kOhm nulling rppd: ref_stb 67-81 deg over the corners with the larger pair
-* and the 2 x Iref nb1 mirror on pg. The margin is steep in Rz: at 15 pF, 51 kOhm gave 64.6 deg and 101 kOhm
-* -11 deg at tt; 18 pF gave 56 deg at ff_1v32_70c.
+* Miller capacitor 21.6 pF with a 56 kOhm nulling rppd (tt, 27 C): ref_stb 57.7-80.2 deg over the locked and
+* crossed corners. The margin is steep in Rz: above the zero the first stage's gain flattens near gm1*Rz, and a
+* larger Rz moves the crossover out towards pg's pole. 63 kOhm gave 45.4 deg at ff_1v32_0c (the high supply raises
+* XRB's bias current), 77 kOhm 13.7 deg there; 51 kOhm gave 51.5 deg at ss_1v08_0c_rc_bcs. 56 kOhm sits between
+* the two ends (doc/notes/crossed-corners.md).
 XCM o1 cz cap_cmim w=120e-6 l=120e-6
-XRZ cz pg vss rppd w=0.5e-6 l=62e-6 b=1
+XRZ cz pg vss rppd w=0.5e-6 l=55e-6 b=1
 * o1 to vdd while en = 0 (stage 2 off)
 XMO1 o1 enl vdd vdd sg13_lv_pmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 * pg to vdd while en = 0 (all PMOS branches off)

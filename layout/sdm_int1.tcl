@@ -743,9 +743,9 @@ set x [level [expr {$x + 2.0}] $rowb_y {
     {XMOVP sg13_lv_nmos 0.3 0.13 1 {vop enb vcm vss}}
     {XMOVN sg13_lv_nmos 0.3 0.13 1 {von enb vcm vss}}
 }]
-set bb [mim XCLP 7.25 vop vcms $x [expr {$rowb_y + 3.0}] down]
+set bb [mim XCLP 10.25 vop vcms $x [expr {$rowb_y + 3.0}] down]
 set x [expr {[lindex $bb 2] + 4.0}]
-set bb [mim XCLN 7.25 von vcms $x [expr {$rowb_y + 3.0}] down]
+set bb [mim XCLN 10.25 von vcms $x [expr {$rowb_y + 3.0}] down]
 set x [expr {[lindex $bb 2] + 4.0}]
 mim XCLB 36.5 lb vss $x [expr {$rowb_y + 3.0}] down
 
