@@ -46,8 +46,9 @@ cal_mismatch: cosim
 	signoff sim $(CONFIG) cal --corner $(CORNER) --samples $(SAMPLES) -j $(SAMPLES) --out build/cal-mismatch-$(CORNER)
 
 # RUNS OUTSIDE CI, RECORDED IN DOC/NOTES
-# Each block's shortest bench at the crossed corners and the supply and temperature ends, and the replica comparator's trip sweep at the search's
-# corners with five mismatch samples (about 15 minutes of CPU a run beside other work).
+# Each block's shortest bench at the crossed corners and the supply and temperature ends, and the replica
+# comparator's trip sweep at the search's corners with five mismatch samples (about 15 minutes of CPU a run beside
+# other work).
 SWEEPS  := sweeps/sdm_sweeps.toml
 CROSSED := sf,fs,ss_1v32_70c,ff_1v08_0c,ss_1v08_0c_rc_bcs,ff_1v32_70c_rc_wcs
 ENDS    := tt_1v08_0c,tt_1v08_70c,tt_1v32_0c,tt_1v32_70c,ss_1v08_70c,ss_1v32_0c,ff_1v08_70c,ff_1v32_0c

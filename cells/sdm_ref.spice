@@ -48,7 +48,7 @@ XMA6 pg nbias vss vss sg13_lv_nmos w=14.2e-6 l=4e-6 ng=2 as=2.1e-12 ad=2.1e-12 p
 * crossed corners. The margin is steep in Rz: above the zero the first stage's gain flattens near gm1*Rz, and a
 * larger Rz moves the crossover out towards pg's pole. 63 kOhm gave 45.4 deg at ff_1v32_0c (the high supply raises
 * XRB's bias current), 77 kOhm 13.7 deg there; 51 kOhm gave 51.5 deg at ss_1v08_0c_rc_bcs. 56 kOhm sits between
-* the two ends (doc/notes/crossed-corners.md).
+* the two ends (doc/notes/reference-margin-high-supply-cold.md).
 XCM o1 cz cap_cmim w=120e-6 l=120e-6
 XRZ cz pg vss rppd w=0.5e-6 l=55e-6 b=1
 * o1 to vdd while en = 0 (stage 2 off)

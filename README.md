@@ -61,37 +61,37 @@ mean resolves steps of 0.78125 %FS and reads 0 or 0.78125 %FS for a perfect loop
 
 ## Results
 
-All figures below come from one CI run: `bash .ci/run` on a clean clone of commit f69eb63 with an empty HOME, on
-this machine (8 cores), 2026-12-22, where signoff/sdm.toml took 2,249 s. The table is signoff's own
-(build/signoff/sdm/spec/table.md of that run). Every figure is **schematic** (junction areas and estimated wire
-loads). No figure is from a model: the model is not built yet.
+All figures below come from one CI run: `bash .ci/run` on a clean clone of commit 6c60fd8 with an empty HOME, on
+this machine (8 cores), 2026-12-22, where signoff/sdm.toml took 4,656 s beside other work (below). The table is
+signoff's own (build/signoff/sdm/spec/table.md of that run). Every figure is **schematic** (junction areas and
+estimated wire loads). No figure is from a model: the model is not built yet.
 
-That run ended SIGNOFF FAIL. ngspice stopped two of the nine loop runs of the every-corner row, at ff_1v32_70c
-with vin_fs = -0.5 and 0 (timestep too small at 130.8 and 126.1 us), so that row has no value below. The other
-seven met, and copies of the two stopped decks with the search's numerics kept after ready ran through with
-both means exact (doc/notes/timestep-too-small-at-clock-edges.md). The row stands in signoff/pending with a
-'tool:' reason. The other 21 whole-chip runs (three loop runs under mismatch, eight cal runs and three
-startup runs) ran through.
+That run ended SIGNOFF OPEN. ngspice stopped two of the nine loop runs of the every-corner row: ss_1v08_0c with
+vin_fs = 0 at 6.05 us and ff_1v32_70c with vin_fs = 0 at 129.98 us (timestep too small), so that row has no value
+below. The other seven met, and copies of the two stopped decks, one with KLU and one with the search's numerics
+kept after ready, ran through and met (doc/notes/timestep-too-small-at-clock-edges.md). The row stands in
+signoff/pending with a 'tool:' reason. The other 21 whole-chip runs (three loop runs under mismatch, eight cal
+runs and three startup runs) ran through.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bit-stream mean of 256 bits after 64 settling cycles against the DC input, at typical (transistors, after calibration) | at most 2.5 | 0.78125 | %FS | tt vin_fs=0.5 | 0 | 0.78125 | met on the schematic |
+| Bit-stream mean of 256 bits after 64 settling cycles against the DC input, at typical (transistors, after calibration) | at most 2.5 | 0.78125 | %FS | tt vin_fs=-0.5 | 0 | 0.78125 | met on the schematic |
 | Bit-stream mean of 256 bits after 64 settling cycles against the DC input, every corner (transistors, after calibration) | at most 2.5 |  | %FS |  |  |  | not measured |
-| Bit-stream mean error at +0.5 of full scale under mismatch (transistors, after calibration) | at most 2.5 | 0.78125 | %FS | tt vin_fs=0.5 sample 1 | 0 | 0.78125 | met on the schematic |
-| Power from vdd at typical, 1.2 V, 27 C, reference excluded (transistors) | at most 170 | 155.77 | uW | tt vin_fs=0.0 | 155.74 | 155.77 | met on the schematic |
-| Residual RC error of both main integrators after the search (transistors with the logic) | at most 3 | 1.0529 | % | ss_1v08_0c | 0.112 | 1.0529 | met on the schematic |
-| Residual RC error after the search under mismatch (transistors with the logic) | at most 3 | 1.4729 | % | tt sample 3 | 0.1197 | 1.4729 | met on the schematic |
-| Residual RC error after the search, stretch goal (transistors with the logic) | at most 1.5 | 1.0529 | % | ss_1v08_0c | 0.112 | 1.0529 | met on the schematic (stretch) |
-| First OTA phase margin with its feedback network and the second integrator as load, at both ends of the bank | at least 55 | 65.831 | deg | ff_1v32_70c code=31 | 65.831 | 75.234 | met on the schematic |
-| First OTA common-mode feedback loop phase margin | at least 45 | 61.242 | deg | ff_1v32_70c code=31 | 61.242 | 78.484 | met on the schematic |
-| Second OTA phase margin with its feedback network and the comparator as load, at both ends of the bank | at least 55 | 58.232 | deg | ff_1v32_70c code=31 | 58.232 | 71.926 | met on the schematic |
-| Second OTA common-mode feedback loop phase margin | at least 45 | 55.555 | deg | ff_1v32_70c code=31 | 55.555 | 64.354 | met on the schematic |
+| Bit-stream mean error at +0.5 of full scale under mismatch (transistors, after calibration) | at most 2.5 | 0 | %FS | tt vin_fs=0.5 sample 1 | 0 | 0 | met on the schematic |
+| Power from vdd at typical, 1.2 V, 27 C, reference excluded (transistors) | at most 170 | 155.79 | uW | tt vin_fs=0.0 | 155.72 | 155.79 | met on the schematic |
+| Residual RC error of both main integrators after the search (transistors with the logic) | at most 3 | 1.0511 | % | ss_1v08_0c | 0.1135 | 1.0511 | met on the schematic |
+| Residual RC error after the search under mismatch (transistors with the logic) | at most 3 | 1.4726 | % | tt sample 3 | 0.2514 | 1.4726 | met on the schematic |
+| Residual RC error after the search, stretch goal (transistors with the logic) | at most 1.5 | 1.0511 | % | ss_1v08_0c | 0.1135 | 1.0511 | met on the schematic (stretch) |
+| First OTA phase margin with its feedback network and the second integrator as load, at both ends of the bank | at least 55 | 65.373 | deg | ff_1v32_70c code=31 | 65.373 | 75.223 | met on the schematic |
+| First OTA common-mode feedback loop phase margin | at least 45 | 74.68 | deg | ff_1v32_70c code=31 | 74.68 | 92.92 | met on the schematic |
+| Second OTA phase margin with its feedback network and the comparator as load, at both ends of the bank | at least 55 | 58.23 | deg | ff_1v32_70c code=31 | 58.23 | 71.926 | met on the schematic |
+| Second OTA common-mode feedback loop phase margin | at least 45 | 55.555 | deg | ff_1v32_70c code=31 | 55.555 | 64.46 | met on the schematic |
 | Replica integrator OTA phase margin with its feedback network and comparator as load, at both ends of the bank | at least 55 | 59.508 | deg | ff_1v32_70c code=31 | 59.508 | 74.274 | met on the schematic |
 | Replica integrator OTA common-mode feedback loop phase margin | at least 45 | 52.613 | deg | ff_1v32_70c code=31 | 52.613 | 58.65 | met on the schematic |
-| Reference V-to-I loop phase margin (vref across the rppd reference resistor) | at least 45 | 67.114 | deg | ff_1v32_70c | 67.114 | 80.691 | met on the schematic |
-| Bias currents and OTA output common modes settle after a supply ramp | at most 20 | 13.27 | us | ss_1v08_0c | 7.1772 | 13.27 | met on the schematic |
-| Clock edge to DAC current half-step at 1 mV overdrive, as a share of the clock period | at most 5 | 0.46387 | % | ss_1v08_0c | 0.10342 | 0.46387 | met on the schematic |
-| Input-referred noise 20 Hz to 20 kHz at 70 C, first integrator with its resistors and DAC (.noise estimate) | at most 25 | 22.271 | uVrms | ss_1v08_0c temp=70 | 20.112 | 22.271 | met on the schematic |
+| Reference V-to-I loop phase margin (vref across the rppd reference resistor) | at least 45 | 63.929 | deg | ff_1v32_70c | 63.929 | 74.284 | met on the schematic |
+| Bias currents and OTA output common modes settle after a supply ramp | at most 20 | 11.003 | us | ss_1v08_0c | 7.5212 | 11.003 | met on the schematic |
+| Clock edge to DAC current half-step at 1 mV overdrive, as a share of the clock period | at most 5 | 0.46438 | % | ss_1v08_0c | 0.10317 | 0.46438 | met on the schematic |
+| Input-referred noise 20 Hz to 20 kHz at 70 C, first integrator with its resistors and DAC (.noise estimate) | at most 25 | 22.275 | uVrms | ss_1v08_0c temp=70 | 20.113 | 22.275 | met on the schematic |
 | SNDR in 20 kHz, -6 dBFS sine near 1 kHz, after calibration (model fitted at this corner) | at least 68 |  | dB |  |  |  | not measured |
 | SNDR in 20 kHz, -6 dBFS sine near 1 kHz, stretch goal (model) | at least 74 |  | dB |  |  |  | not measured (stretch) |
 | Model against transistors: bit-stream mean at -0.5, 0 and +0.5 of full scale | at most 1.5 |  | %FS |  |  |  | not measured |
@@ -100,28 +100,30 @@ startup runs) ran through.
 | Worst setup slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 | 115.92 | ns | tt | 115.92 | 115.92 | met |
 | Worst hold slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 | 0.0737 | ns | tt | 0.0737 | 0.0737 | met |
 | Routing and DRC violations of the routed logic | at most 0 | 0 | count | tt | 0 | 0 | met |
-| DAC currents with the gate-line filters closed (filt = 1) within 0.5 % of their bypassed values, DC point with the kit's leakage | at most 0.5 | 0.083931 | % | tt | 0.01975 | 0.083931 | met on the schematic |
+| DAC currents with the gate-line filters closed (filt = 1) within 0.5 % of their bypassed values, DC point with the kit's leakage | at most 0.5 | 0.08393 | % | tt | 0.019719 | 0.08393 | met on the schematic |
 | Supply at which bias_ok's supply check rises, with the reference's real loads | at least 0.95, at most 1 | 0.98596 | V | tt | 0.97347 | 0.98596 | met on the schematic |
-| Supply at which bias_ok's supply check rises, under mismatch | at least 0.95, at most 1 | 0.99032 | V | tt sample 3 | 0.98229 | 0.99032 | met on the schematic |
-| Rising less falling supply trip of bias_ok's supply check | at least 10 | 53.86 | mV | ff_1v32_70c | 53.86 | 58.049 | met on the schematic |
-| Rising less falling supply trip of bias_ok's supply check, under mismatch | at least 10 | 56.855 | mV | tt sample 5 | 56.855 | 58.488 | met on the schematic |
+| Supply at which bias_ok's supply check rises, under mismatch | at least 0.95, at most 1 | 0.99033 | V | tt sample 3 | 0.98228 | 0.99033 | met on the schematic |
+| Rising less falling supply trip of bias_ok's supply check | at least 10 | 53.864 | mV | ff_1v32_70c | 53.864 | 58.187 | met on the schematic |
+| Rising less falling supply trip of bias_ok's supply check, under mismatch | at least 10 | 56.848 | mV | tt sample 5 | 56.848 | 58.494 | met on the schematic |
 
-The drawn sdm_int1 (signoff/sdm_int1.toml in the same CI run, 300 s, **extracted**, capacitance only): SIGNOFF
-PASS, DRC 0 errors, LVS match, its planted fault caught, and ota1_pm 58.16 deg at worst (ff_1v32_0c, code 31; 66.59, 67.68 and 62.88 deg at code 31 at tt, ss_1v08_0c and ff_1v32_70c). Beside the
-locked corners this configuration runs ff at 1.32 V and 0 C, where the loop's crossover is highest. `make
-crossed_ext` runs the same bench at the crossed corners and at every supply and temperature end: ota1_pm is
-58.16 deg at worst there (ss_1v32_0c at code 31 found no operating point; a copy of its deck without the closed
-integrator read 66.81 deg), and ota1_cm_pm misses 45 deg at slow transistors with fast passives
-(doc/notes/crossed-corners.md, pending key crossed_ota1_cm_margin).
+The drawn sdm_int1 (signoff/sdm_int1.toml in the same CI run, 473 s, **extracted**, capacitance only): SIGNOFF
+PASS, DRC 0 errors, LVS match, its planted fault caught, and ota1_pm 58.18 deg at worst (ff_1v32_0c, code 31;
+66.32, 67.78 and 62.46 deg at code 31 at tt, ss_1v08_0c and ff_1v32_70c). Beside the locked corners this
+configuration runs ff at 1.32 V and 0 C, where the loop's crossover is highest. `make crossed_ext` runs the same
+bench at the crossed corners and at every supply and temperature end (2026-12-22, extracted): ota1_pm is 58.18
+deg and ota1_cm_pm 63.30 deg at worst there; ss_1v32_0c at code 31 gave no value, since its operating point was
+still in ngspice's transient fallback after 60 minutes, and a copy of its deck without the closed integrator read
+66.92 and 77.02 deg (doc/notes/crossed-corners.md). `make crossed` runs each block's shortest bench at the same
+14 corners on the schematic, where every row is met (same note).
 
 Other figures of the CI run:
 
 | figure | tt | ss_1v08_0c | ff_1v32_70c | bench |
 |---|---|---|---|---|
 | code found by the search | 16 | 6 | 30 | cal, loop |
-| R*C error of int1 after the search, % | 0.11 | 1.05 | 0.31 | cal |
+| R*C error of int1 after the search, % | 0.11 | 1.05 | 0.32 | cal |
 | power at vin_fs = +0.5, uW | 155.7 | 123.8 | 194.3 | loop |
-| loop run at vin_fs = +0.5, CPU s / accepted timepoints (eight at once) | 881 / 58,203 | 919 / 60,494 | 894 / 58,968 | loop |
+| loop run at vin_fs = +0.5, CPU s / accepted timepoints (beside other work) | 1,903 / 58,136 | 1,817 / 60,390 | 1,956 / 58,981 | loop |
 
 ## How it works
 
@@ -167,24 +169,23 @@ not met yet, with its measured figure, and every part of the specification not b
                           # one line each with its input (vin_fs) and bit-stream mean (bits_mean)
     make test             # the project's own tests (installs pytest if it is missing)
 
-`bash .ci/run` is what CI runs: it checks for every tool it uses, installs pytest, builds the logic's model and
-the drawn first integrator from source, runs the tests and `signoff run` on every configuration in signoff/, and
-prints the pending list. On a clean clone with an empty HOME, on 8 cores (2026-12-22, commit f69eb63, with
-one to five other ngspice runs beside it throughout), CI took 2,586 s of wall time and
-signoff/sdm.toml 2,249 s; its loop runs that ran through took 878 to 946 s of CPU each. The CI run of commit
-f43405a, which adds the loop row's pending reason, gave the same two tables and ended with exit 0 (SIGNOFF OPEN
-for sdm.toml, SIGNOFF PASS for sdm_int1.toml) in 2,225 s of wall time, with one other ngspice run beside it
-for about a quarter of an hour. The CI run of commit ba5f9d8 (2026-12-21) had taken 6,275 s, with loop runs of
-1,370 to 1,510 s of CPU each. Loop runs take most of it (R14 and M1 in
+`bash .ci/run` is what CI runs: it checks for every tool it uses, installs pytest, builds the logic's model and the
+drawn first integrator from source, runs the tests and `signoff run` on every configuration in signoff/, and prints
+the pending list. On a clean clone with an empty HOME, on 8 cores (2026-12-22, commit 6c60fd8), CI took 5,180 s of
+wall time, signoff/sdm.toml 4,656 s and signoff/sdm_int1.toml 473 s, with exit 0 (SIGNOFF OPEN for sdm.toml,
+SIGNOFF PASS for sdm_int1.toml). That run shared the machine with two to five other ngspice runs throughout (load
+average about 11), and its loop runs took 1,817 to 1,966 s of CPU each. The CI run of commit f43405a, with one
+other ngspice run beside it for about a quarter of an hour, had taken 2,225 s, with loop runs of 878 to 946 s of
+CPU each, so the CPU a run takes grows with the machine's load. Loop runs take most of it (R14 and M1 in
 doc/design_review.rst). Since nearly all of it is single-threaded ngspice, a 2-core machine would need about half
-of CI's CPU as wall time (an estimate, not run), which is over the 100 minutes CI must land within.
+of CI's CPU as wall time (an estimate, not run), which is over the 120 minutes CI has.
 
 ## Make targets
 
 | target | what it does | cost on this machine (8 cores) |
 |---|---|---|
-| typical | whole modulator at tt, vin_fs -0.5, 0, +0.5, nominal sample, side by side | three loop runs side by side, 881 to 900 s of CPU each (tt loop runs of the CI run of 2026-12-22) |
-| cal CORNER=... | the search on transistors with the logic in d_cosim, nominal sample: code and residual RC error of the loop's own integrators | one run, 452 to 475 s of CPU at the three corners (cal runs of the CI run of 2026-12-22) |
+| typical | whole modulator at tt, vin_fs -0.5, 0, +0.5, nominal sample, side by side | three loop runs side by side, 881 to 900 s of CPU each (tt loop runs of the CI run of commit f69eb63, 2026-12-22) |
+| cal CORNER=... | the search on transistors with the logic in d_cosim, nominal sample: code and residual RC error of the loop's own integrators | one run, 452 to 475 s of CPU at the three corners (cal runs of the CI run of commit f69eb63, 2026-12-22) |
 | cal_mismatch CORNER=... SAMPLES=5 | the same for mismatch samples at one corner, side by side | one cal run a sample |
 | sim BENCH=... CORNER=... | one bench at one corner, nominal sample | a few seconds (dacfilt) to a loop run |
 | gds | draws sdm_int1 with Magic into build/layout/sdm_int1.gds | 10 s |
@@ -194,8 +195,8 @@ of CI's CPU as wall time (an estimate, not run), which is over the 100 minutes C
 | test | pytest | a few seconds |
 | logic_tb, logic_reset | the logic's Verilator bench and Icarus reset test | seconds |
 | signoff | gds, then `signoff run` on every configuration in signoff/ | as CI |
-| crossed JOBS=2 | each block's shortest bench at the crossed corners (sweeps/sdm_sweeps.toml) | 54 short runs, 29 min of wall time with JOBS=2 |
-| crossed_ext JOBS=5 | gds, then the extracted ota1_stb of sdm_int1 at the six crossed corners and every supply and temperature end for tt, ss and ff, codes 0 and 31 (sweeps/sdm_int1_crossed.toml) | 28 runs: 1 to 3 min each at code 0, 4 to over 40 min at code 31 (2026-12-22, beside other work) |
+| crossed JOBS=5 | each block's shortest bench (ota1_stb, ota2_stb, rep_stb, ref_stb, eld, dacfilt) at the six crossed corners and every supply and temperature end for tt, ss and ff (sweeps/sdm_sweeps.toml) | 126 short runs, 27 min of wall time with JOBS=5 (2026-12-22, beside other work) |
+| crossed_ext JOBS=3 | gds, then the extracted ota1_stb of sdm_int1 at the six crossed corners and every supply and temperature end for tt, ss and ff, codes 0 and 31 (sweeps/sdm_int1_crossed.toml) | 28 runs: 1 to 4 min each at code 0, 3 to 28 min at code 31, and ss_1v32_0c at code 31 stopped by signoff after 60 min (2026-12-22, beside other work) |
 | rep_sweep | the replica comparator's trip point at three corners, 5 mismatch samples each | about 15 min of CPU a run (three at once beside other work, 2026-12-20) |
 | slowramp | a 1 ms supply ramp with en tied high against a 10 us ramp | about 4,000 to 5,000 s of CPU (estimate) |
 
@@ -214,7 +215,7 @@ of CI's CPU as wall time (an estimate, not run), which is over the 100 minutes C
 | sdm/ | measurement code: bit-stream mean and power, run cost, residual RC error, noise shares, settling, phase margins at the falling unity crossings, and the opening of an integrator's loop in a netlist |
 | flow/ | the logic through the stock OpenROAD flow for ihp-sg13g2 (config.mk, sdm_cal.sdc, run.sh) |
 | signoff/ | sdm.toml (modulator), sdm_int1.toml (the drawn first integrator), their locked copies, pending |
-| sweeps/ | sdm_sweeps.toml: the runs too long for CI (crossed corners, trip sweep, slow ramp); sdm_int1_crossed.toml: the extracted first integrator at the crossed corners and the supply and temperature ends |
+| sweeps/ | sdm_sweeps.toml: the runs too long for CI (crossed corners and supply and temperature ends, trip sweep, slow ramp); sdm_int1_crossed.toml: the extracted first integrator at the crossed corners and the supply and temperature ends |
 | doc/ | design_review.rst (review table), replica.md, notes/ (design failures, cause and fix), the layout picture |
 | tests/ | pytest cases; cases/ (inputs written here); faults/ (deliberate test bugs, as patches) |
 

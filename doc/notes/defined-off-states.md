@@ -194,3 +194,15 @@ transient fallback all failed ("trouble with node xref1.enb"). On copies of that
 earlier comparator cell ran its transient fallback through, and so did the new cell with en high and clk low,
 while the new cell with en low did not. So ota1_stb holds the comparator with en high. Which node of the
 comparator's off state makes the difference was not traced.
+
+## rshunt in eld
+
+`make crossed` (2026-12-22) found no operating point for eld at ss_1v08_0c_rc_bcs (slow transistors, fast
+passives): dynamic and true gmin stepping, source stepping and the transient fallback all failed. A copy of the
+deck with the reference's earlier nulling resistor failed the same way, so it is not the cell change of that
+commit. Copies with `.options rshunt=1e12` or with a 54 um nulling resistor converged (0.447 % both), and
+`itl1=2000` did not. eld therefore carries `.options rshunt=1e12`, as ota1_stb and ota2_stb do, with a comment that
+says why; tt, ss_1v08_0c and ff_1v32_70c read 0.167, 0.464 and 0.103 % with it (`signoff sim
+sweeps/sdm_sweeps.toml eld --corner tt,ss_1v08_0c,ff_1v32_70c,ss_1v08_0c_rc_bcs --samples 0`, 2026-12-22,
+schematic), against 0.464 and 0.103 % at ss_1v08_0c and ff_1v32_70c in the CI run of commit f69eb63. The node
+that needs it has not been found.

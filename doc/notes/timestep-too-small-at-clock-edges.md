@@ -184,3 +184,21 @@ signoff/sdm.toml loop --corner ff_1v32_70c --at vin_fs=-0.5 --samples 0 --out bu
 deterministic, so the run stops at 130.765 us, as it did in the CI run (checked in the working clone on
 2026-12-22: 638 s of wall time, beside a whole CI run); any change of the cells or numerics may move the
 stop.
+
+## Runs of 2026-12-22, commit 6c60fd8
+
+The CI run of commit 6c60fd8 (OTA1's lead capacitors 160 fF, the reference's nulling resistor 56 kOhm, clean
+clone, beside other work) lost two of its twelve loop runs: ss_1v08_0c, vin_fs = 0 at 6.0518 us, just after
+bias_ok rose and before the search, and ff_1v32_70c, vin_fs = 0 at 129.983 us, inside the 256-bit window. The cal
+and startup runs all ran through. Copies run by hand with signoff's start-up file, schematic:
+
+- The ss deck with its tran line ending at 10u stopped at the same 6.0518 us (113 s of CPU). With XRZ at its
+  earlier 62 um, or at 54 um, the same 10 us copy ran through. From 4 us to the stop, the reference's pg, o1, x,
+  nb1, pb1 and vcm stayed within 10 mV of the run with 62 um.
+- The whole ss deck with KLU ran through: code 6, ready at 27.84 us, mean -0.0078 (0.78125 %FS), 123.86 uW,
+  1,560 s of CPU.
+- The whole ff deck keeping trtol 1 and the falling-edge grid after ready ran through: code 30, ready at
+  20.02 us, mean 0 exactly, 194.49 uW, 2,150 s of CPU.
+
+Both copies ran beside the CI run on the same machine, so their CPU is not comparable with the CI run's loop
+runs (1,817 to 1,966 s there).
