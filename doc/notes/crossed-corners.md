@@ -23,7 +23,8 @@ What failed there, and what was done:
   56 kOhm instead of 63: 57.68 deg at worst over the 17 corners (reference-margin-high-supply-cold.md).
 
 With the cells as they are now, every row of these benches is met at every one of the 14 corners, on the
-schematic and, for ota1_stb, extracted (tables below).
+schematic and, for ota1_stb, extracted, where one run (ss_1v32_0c, code 31) gave no value and a copy of its deck
+met (tables below).
 
 ## Runs
 
