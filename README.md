@@ -62,9 +62,10 @@ mean resolves steps of 0.78125 %FS and reads 0 or 0.78125 %FS for a perfect loop
 ## Results
 
 All figures below come from one CI run: `bash .ci/run` on a clean clone of commit 6c60fd8 with an empty HOME, on
-this machine (8 cores), 2026-12-22, where signoff/sdm.toml took 4,656 s beside other work (below). The table is
-signoff's own (build/signoff/sdm/spec/table.md of that run). Every figure is **schematic** (junction areas and
-estimated wire loads). No figure is from a model: the model is not built yet.
+this machine (8 cores), 2026-12-22, where signoff/sdm.toml took 4,656 s beside other work; the CI run of commit
+366202c, with the same cells and nothing else running, gave the same table (below). The table is signoff's own
+(build/signoff/sdm/spec/table.md of that run). Every figure is **schematic** (junction areas and estimated wire
+loads). No figure is from a model: the model is not built yet.
 
 That run ended SIGNOFF OPEN. ngspice stopped two of the nine loop runs of the every-corner row: ss_1v08_0c with
 vin_fs = 0 at 6.05 us and ff_1v32_70c with vin_fs = 0 at 129.98 us (timestep too small), so that row has no value
@@ -171,14 +172,13 @@ not met yet, with its measured figure, and every part of the specification not b
 
 `bash .ci/run` is what CI runs: it checks for every tool it uses, installs pytest, builds the logic's model and the
 drawn first integrator from source, runs the tests and `signoff run` on every configuration in signoff/, and prints
-the pending list. On a clean clone with an empty HOME, on 8 cores (2026-12-22, commit 6c60fd8), CI took 5,180 s of
-wall time, signoff/sdm.toml 4,656 s and signoff/sdm_int1.toml 473 s, with exit 0 (SIGNOFF OPEN for sdm.toml,
-SIGNOFF PASS for sdm_int1.toml). That run shared the machine with two to five other ngspice runs throughout (load
-average about 11), and its loop runs took 1,817 to 1,966 s of CPU each. The CI run of commit f43405a, with one
-other ngspice run beside it for about a quarter of an hour, had taken 2,225 s, with loop runs of 878 to 946 s of
-CPU each, so the CPU a run takes grows with the machine's load. Loop runs take most of it (R14 and M1 in
-doc/design_review.rst). Since nearly all of it is single-threaded ngspice, a 2-core machine would need about half
-of CI's CPU as wall time (an estimate, not run), which is over the 120 minutes CI has.
+the pending list. On a clean clone of commit 366202c with an empty HOME, on 8 cores with nothing else running
+(2026-12-22), CI took 3,694 s of wall time, signoff/sdm.toml 3,273 s and signoff/sdm_int1.toml 391 s, with exit 0
+(SIGNOFF OPEN for sdm.toml, SIGNOFF PASS for sdm_int1.toml); its loop runs took 1,174 to 1,568 s of CPU each. That
+commit has the cells of commit 6c60fd8, whose CI run beside two to five other ngspice runs (load average about 11)
+gave the same two tables in 5,180 s, with loop runs of 1,817 to 1,966 s of CPU each. Loop runs take most of it (R14
+and M1 in doc/design_review.rst). Since nearly all of it is single-threaded ngspice, a 2-core machine would need
+about half of CI's CPU as wall time (an estimate, not run), which is over the 120 minutes CI has.
 
 ## Make targets
 
