@@ -184,8 +184,8 @@ about half of CI's CPU as wall time (an estimate, not run), which is over the 12
 
 | target | what it does | cost on this machine (8 cores) |
 |---|---|---|
-| typical | whole modulator at tt, vin_fs -0.5, 0, +0.5, nominal sample, side by side | three loop runs side by side, 881 to 900 s of CPU each (tt loop runs of the CI run of commit f69eb63, 2026-12-22) |
-| cal CORNER=... | the search on transistors with the logic in d_cosim, nominal sample: code and residual RC error of the loop's own integrators | one run, 452 to 475 s of CPU at the three corners (cal runs of the CI run of commit f69eb63, 2026-12-22) |
+| typical | whole modulator at tt, vin_fs -0.5, 0, +0.5, nominal sample, side by side | three loop runs side by side, 1,174 to 1,223 s of CPU each (tt loop runs of the CI run of commit 366202c, 2026-12-22, nothing else running) |
+| cal CORNER=... | the search on transistors with the logic in d_cosim, nominal sample: code and residual RC error of the loop's own integrators | one run, 774 to 849 s of CPU at the three corners (cal runs of the CI run of commit 366202c, 2026-12-22, nothing else running) |
 | cal_mismatch CORNER=... SAMPLES=5 | the same for mismatch samples at one corner, side by side | one cal run a sample |
 | sim BENCH=... CORNER=... | one bench at one corner, nominal sample | a few seconds (dacfilt) to a loop run |
 | gds | draws sdm_int1 with Magic into build/layout/sdm_int1.gds | 10 s |

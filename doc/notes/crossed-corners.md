@@ -143,12 +143,12 @@ still fell back with rshunt = 1e12 and repeated the run's margins. No figure mov
 verdict changed, so ota1_stb, ota2_stb and ref_stb are as they were. The results table keeps the run's figures.
 The lowest ota2 common-mode margin is 49.2 deg on the converged copy.
 
-In `make crossed` of 2026-12-22 (ota1_stb and ota2_stb carry rshunt = 1e12 since, defined-off-states.md) the
-code 31 runs of ota1_stb at fs, ss_1v08_0c_rc_bcs, ss_1v08_70c, tt_1v08_0c, tt_1v08_70c and ff_1v32_70c_rc_wcs
-and of ota2_stb at sf, ss_1v32_70c, ss_1v08_70c, tt_1v08_0c, tt_1v08_70c and ff_1v32_70c_rc_wcs reached their
-operating point through the transient fallback for at least one of their analyses ("Transient op started" in
-their logs). Their margins lie between those of the neighbouring corners in the table above; they were not rerun
-on converged copies. This stays under review_d1_operating_point in signoff/pending.
+In `make crossed` of 2026-12-22 (ota1_stb and ota2_stb carry rshunt = 1e12 since, defined-off-states.md) the code
+31 runs of ota1_stb at fs, ss_1v08_0c_rc_bcs, ss_1v08_70c, tt_1v08_0c, tt_1v08_70c and ff_1v32_70c_rc_wcs and of
+ota2_stb at sf, ss_1v32_70c, ss_1v08_70c, tt_1v08_0c, tt_1v08_70c and ff_1v32_70c_rc_wcs reached their operating
+point through the transient fallback for at least one of their analyses ("Transient op started" in their logs).
+They were not rerun on converged copies. The closest of their figures is 6.9 deg above its limit (ota2_pm 61.89 deg
+at tt_1v08_70c). This stays under review_d1_operating_point in signoff/pending.
 
 ## Extracted sdm_int1
 
@@ -166,13 +166,13 @@ modulator's 45 deg common-mode margin at every corner, 63.30 deg at worst (ss_1v
 2026-12-22); the table of that cell is in the history of this file.
 
 Runs: `make crossed_ext JOBS=3`, 2026-12-22, extracted, beside other work. Code 0 runs took 1 to 4 min and code 31
-runs 3 to 28 min (from the run folders' file times), most of it in ngspice's transient operating point of the closed copy of sdm_int1 that
-serves op_match_mv. At ss_1v32_0c, code 31, that fallback had not finished when signoff's 60 minutes ran out, so
-the run gave no value, as with the earlier cell (whose fallback ended in NaN). A copy of its deck without the
-closed copy (run by hand with signoff's start-up file, 2026-12-22) found its operating point and read the figures
-in parentheses. At tt_1v08_0c, code 0, the two copies' operating points differed by 23.8 mV (op_match_mv; 0.05 to
-1.7 mV elsewhere); that run's operating point came from the transient fallback, and its margins lie between those
-of its neighbours.
+runs 3 to 28 min (from the run folders' file times), most of it, as far as the logs show, in ngspice's transient
+operating point (the earlier run traced it to the closed copy of sdm_int1 that serves op_match_mv). At ss_1v32_0c,
+code 31, that fallback had not finished when signoff's 60 minutes ran out, so the run gave no value, as with the
+earlier cell (whose fallback ended in NaN). A copy of its deck without the closed copy (run by hand with signoff's
+start-up file, 2026-12-22) found its operating point and read the figures in parentheses. At tt_1v08_0c, code 0,
+the two copies' operating points differed by 23.8 mV (op_match_mv; 0.05 to 1.7 mV elsewhere); that run's operating
+point came from the transient fallback; its margins (68.45 and 88.31 deg) are 13 deg or more above their limits.
 
 | corner | pm_deg code 0 | pm_deg code 31 | cm_pm_deg code 0 | cm_pm_deg code 31 | ugf_mhz code 0 / 31 |
 |---|---|---|---|---|---|

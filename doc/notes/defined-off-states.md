@@ -199,10 +199,9 @@ comparator's off state makes the difference was not traced.
 
 `make crossed` (2026-12-22) found no operating point for eld at ss_1v08_0c_rc_bcs (slow transistors, fast
 passives): dynamic and true gmin stepping, source stepping and the transient fallback all failed. A copy of the
-deck with the reference's earlier nulling resistor failed the same way, so it is not the cell change of that
-commit. Copies with `.options rshunt=1e12` or with a 54 um nulling resistor converged (0.447 % both), and
-`itl1=2000` did not. eld therefore carries `.options rshunt=1e12`, as ota1_stb and ota2_stb do, with a comment that
-says why; tt, ss_1v08_0c and ff_1v32_70c read 0.167, 0.464 and 0.103 % with it (`signoff sim
-sweeps/sdm_sweeps.toml eld --corner tt,ss_1v08_0c,ff_1v32_70c,ss_1v08_0c_rc_bcs --samples 0`, 2026-12-22,
-schematic), against 0.464 and 0.103 % at ss_1v08_0c and ff_1v32_70c in the CI run of commit f69eb63. The node
-that needs it has not been found.
+deck with the reference's earlier nulling resistor failed the same way, so the new resistor did not cause it.
+Copies with `.options rshunt=1e12` or with a 54 um nulling resistor converged (0.447 and 0.448 %), and `itl1=2000`
+did not. eld therefore carries `.options rshunt=1e12`, as ota1_stb and ota2_stb do, with a comment that says why;
+tt, ss_1v08_0c and ff_1v32_70c read 0.167, 0.464 and 0.103 % with it (`signoff sim sweeps/sdm_sweeps.toml eld
+--corner tt,ss_1v08_0c,ff_1v32_70c,ss_1v08_0c_rc_bcs --samples 0`, 2026-12-22, schematic), against 0.464 and 0.103
+% at ss_1v08_0c and ff_1v32_70c in the CI run of commit f69eb63. The node that needs it has not been found.

@@ -7,9 +7,9 @@ phase fell by about 225 degrees near 1 to 2 MHz while the loop gain was still ab
 3 MHz; and at code 0 the off bank units (6.25 pF a side), parked at vcm through about 100 kOhm switches, fed
 the output common mode into vcm, the CMFB reference.
 
-**Fix.** An 80 fF lead capacitor (160 fF since, for the drawn cell: ota1-cm-lead-capacitor.md) across each sense resistor and a CMFB pair half as wide; weak parking
-switches (W/L = 0.15/10, 0.5 to 0.8 MOhm). ota1_stb then read cm_pm_deg 71.2/63.3 (codes 0/31, tt),
-65.1/55.6 at ff_1v32_70c.
+**Fix.** An 80 fF lead capacitor (160 fF since, for the drawn cell: ota1-cm-lead-capacitor.md) across each sense
+resistor and a CMFB pair half as wide; weak parking switches (W/L = 0.15/10, 0.5 to 0.8 MOhm). ota1_stb then read
+cm_pm_deg 71.2/63.3 (codes 0/31, tt), 65.1/55.6 at ff_1v32_70c.
 
 ## Split first-stage loads
 

@@ -5,17 +5,17 @@
 inside the specification's ranges (`signoff sim sweeps/sdm_sweeps.toml ... --corner tt_1v08_0c,...,ff_1v32_0c`,
 cells of commit e1aa125, 2026-12-22, schematic).
 
-**Cause.** The amplifier's bias comes from XRB, a resistor from vdd, so the high supply raises its current and
-with it the first stage's gm: the crossover was 0.68 MHz at ff_1v32_0c against 0.38 MHz at ff_1v32_70c and
-0.25 MHz at ss_1v08_0c. The margin is steep in the nulling resistor Rz. On copies of the run decks with only
-XRZ's length changed (ref_stb, schematic, 2026-12-22), a larger Rz moved the crossover out and the margin fell
-off a cliff: at ff_1v32_0c, 63 kOhm gave 45.4 deg at 0.68 MHz and 77 kOhm 13.7 deg at 0.95 MHz. Above the
-zero the first stage's gain flattens near gm1*Rz, so the crossover then runs towards pg's pole; this reading
-fits the figures but was not traced further. A smaller Rz costs margin at the other end, where the zero moves
-above a low crossover: ss_1v08_0c_rc_bcs and ff_1v08_70c.
+**Cause.** The amplifier's bias comes from XRB, a resistor from vdd, so the high supply raises its current and with
+it the first stage's gm: the crossover was 0.68 MHz at ff_1v32_0c against 0.38 MHz at ff_1v32_70c and 0.25 MHz at
+ss_1v08_0c. The margin is steep in the nulling resistor Rz. On copies of the run decks with only XRZ's length
+changed (ref_stb, schematic, 2026-12-22), a larger Rz moved the crossover out and the margin fell off a cliff: at
+ff_1v32_0c, 63 kOhm gave 45.4 deg at 0.68 MHz and 77 kOhm 13.7 deg at 0.95 MHz. Above the zero the first stage's
+gain flattens near gm1*Rz, so the crossover then runs towards pg's pole; this reading fits the figures but was not
+traced further. A smaller Rz costs margin at other corners, most at ss_1v08_0c_rc_bcs and ff_1v08_70c (table).
 
 **Fix.** XRZ is 55 um long instead of 62 um: 56 kOhm at tt, 27 C, instead of 63 kOhm (values from an operating
-point of the rppd alone; the cell's comment had called the earlier one 65 kOhm). Cm and every current are unchanged, so no operating point moves.
+point of the rppd alone; the cell's comment had called the earlier one 65 kOhm). Cm and every current are
+unchanged, so no operating point moves.
 
 | Rz at tt, 27 C | 46 kOhm | 51 kOhm | **56 kOhm** | 63 kOhm (before) | 77 kOhm |
 |---|---|---|---|---|---|
